@@ -1,0 +1,90 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was brought up at the typical corner, with its
+cause and the fix that went in. Figures come from schematic runs of ngspice at typical unless
+another corner is named.
+
+Reference starved by its enable switch
+--------------------------------------
+The first bias block passed ``iref`` to the stacked reference diodes through an NMOS switch
+driven by ``en``. The diodes sit near 0.75 V, so the switch had only 0.45 V of gate drive and
+the pin rose to 6.5 V while the mirror got 45 uA. The series switch was removed. With ``en`` low,
+the reference and every replica node are pulled to ground instead, and the off current is
+0.01 uA.
+
+Input stage too slow for 2f0
+----------------------------
+A 10u/0.13u input stage at 1 mA with a 164 ohm resistive load gave a gain of 0.7 and 41 degrees of
+lag at 10.2 GHz. The device ran at 0.3 V of overdrive (gm/Id near 6). It was widened to 20u and
+given a 1.5 nH coil with 400 ohm across it, resonant above 2f0, so the stage now has gain and a
+lead that offsets part of the pi's own lag.
+
+Output power 7 dB under the floor
+---------------------------------
+The output driver first had a resistively damped choke and a 1.35 pF DC block, and delivered
+-25.7 dBm. The DC block is now a 150 fF series element that, with a 1.2 nH shunt choke, matches
+the 50 ohm load up to about 260 ohm at the drain. Together with the larger tap 2f0 described
+below, the output is -4.1 dBm.
+
+Parasitic oscillation of the 2f0 loop
+-------------------------------------
+With the loop driver at 2 mA, a closed-loop run showed the 2f0 loop breaking into its own
+oscillation at 12.4 GHz after 70 ns. Small-signal loop gain, broken at the tail gate at the
+operating point, was +9.4 dB at 10.2 GHz and still +3.6 dB where its phase crossed 360 degrees
+(code 6). The loop driver was cut to 10u at about 0.6 mA. With the common-node capacitor below,
+the same analysis gives -6.7 dB at 10.2 GHz and -11.8 dB at the crossing at code 0, the code of
+highest gain. The loop driver now draws less than the 2 mA that the plan budgets.
+
+Tail-gate 2f0 swamped by feedthrough
+------------------------------------
+With a small common node, the tail gate carried 5.5 mV of 2f0 in open loop, coupled from the
+common node through M1's gate-drain capacitance, while the injected signal was only 3 to 6 mV.
+The measured loop phase went 340, 352, 3, 13, 275 and 231 degrees at codes 0, 3, 6, 9, 12 and 15,
+and the injection nearly cancelled the feedthrough at code 12 (0.18 mV). A stable loop cannot
+raise the injected amplitude much above the pair's own 2f0 current over gm1, and that current
+was small. A 290 fF MIM on the common node raises the pair's 2f0 current and lowers the common
+node's swing. The tail gate then carries 12 to 29 mV injected against 1 to 2 mV of feedthrough,
+and the loop phase runs monotonically from 14 to 104 degrees over the codes.
+
+This moves two plan budgets, and both stay open:
+
+- The tail-gate 2f0 is 12 to 29 mV, below the 50 to 100 mV of the plan.
+- The phase from the tail gate to the tap is now 67 degrees (large signal) at typical, so the
+  effective feedback phase at the chosen code is near 110 degrees.
+
+Slow bias start-up
+------------------
+The bias nodes first took 19 to 24 ns to come within 1% of their final level. The mirror gates
+were large and the buffer's 10 kohm gate feeds charged 400 fF coupling capacitors. The mirror
+devices were halved, the tail replica's decoupling cut to 150 fF, and the gate feeds cut to
+3 kohm, which brought the worst node to 17 ns.
+
+Start-up read from a record that had not settled
+------------------------------------------------
+A start-up time taken at 90% of the last amplitude of a short run can pass while the true final
+amplitude is still far off. The whole-macro bench runs 100 ns, and its start-up measurement
+refuses a record whose 2f0 envelope moves by more than 1% over the last 20 ns. A test on a
+synthetic record that ends at 78% of its final value covers this.
+
+Detector too slow to start for the search
+-----------------------------------------
+The first tester run read offsets of 0.44 V and 0.14 V, far from the detector's own 0.41 V. The
+mixer gates were biased through 100 kohm onto a 0.5 pF ground, a 50 ns time constant, and the
+search also turned the detector on only when it began. The feed is now 10 kohm (5 ns), and test
+mode is entered with enable, so the detector settles during the wait for the 2f0 envelope.
+
+Loop bias switch weak at low supply
+-----------------------------------
+The loop driver's bias passed through an NMOS switch driven by ``inj_en``, which has under
+0.45 V of drive at 1.08 V. A PMOS was added beside it. This raised the tail-gate 2f0 at slow_hot
+only from 3.6 to 5.6 mV, so it is not the main cause of the weak injection at the slow corners,
+which stays open.
+
+Weak injection at the slow corners
+----------------------------------
+At slow_hot and slow_cold the core runs at 3.0 to 3.3 mA instead of 4.6 mA, and the loop path
+from the tap to the tail gate falls from a gain of 0.31 to about 0.1. The injected 2f0 is then
+comparable with the feedthrough, so the normal-mode loop phase at the code chosen at tester
+conditions reads 17 to 22 degrees and misses the specification's 25 degrees. This is not fixed
+in the first cut. The loop driver and the replica bias need more headroom at 1.08 V.

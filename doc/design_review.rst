@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases by hand. A second review of the plan added four cases (R1 to R4). The table keeps each
+failing case, its severity, the fix, the test or run that covers it, and its state after the
+first cut at the typical corner. "Open" means the fix or its test is not complete, and the item
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - DR1
+     - Two inverting buffer legs made the path to the pi inverting, so 45 degrees came only
+       through the pi's resonance, 5.5 dB down.
+     - blocker
+     - A shared input stage feeds a separate loop driver, so the path from the tap to the pi is
+       non-inverting and the pi's lag sets the loop phase.
+     - ``delay`` bench (phase, step and gain at all 16 codes, at every corner in sign-off);
+       ``make stability``.
+     - Fixed at typical. The span is 91 degrees small signal and 90 degrees in closed loop, short
+       of 120, and the gain falls 9.3 dB over the codes against the 3 dB budget. Open.
+   * - DR2
+     - A scalar fit with fixed detector gain picked the wrong code under a 3 dB amplitude tilt,
+       and the mirror solution picked code 0.
+     - blocker
+     - I/Q detector with ``pd_q``, offsets read with the loop open, atan2 phase, phase fitted
+       against code.
+     - ``tests/test_tester.py`` (3 dB tilt both ways, mirror case, missing level); ``tester``
+       bench at every corner.
+     - Fixed in the procedure and its tests. Tester bench run at typical only.
+   * - DR3
+     - Eq. (30) gave a reduction of 50 to 83 dB, infinite at a corner without mismatch.
+     - blocker
+     - Reduction as 1 + (lambda/omega)^2 with lambda the smaller of eq. (19) and the measured
+       recovery rate; tail flicker through measured pushing.
+     - Model tests and the tester bench's model figures.
+     - Open: the model is not built.
+   * - DR4
+     - Common-node capacitance and a high-Q choke delay the tail current at the tap, so code "45"
+       acted near 83 to 100 degrees.
+     - major
+     - About 300 ohm across the choke, common node kept small, tail-gate-to-tap phase within
+       15 degrees of typical at every corner.
+     - ``core`` bench (small signal) and ``osc`` bench (large signal, ``core_phase_deg``);
+       ``make stability``.
+     - Open. The 290 fF common-node MIM that makes the injection dominate the tail gate brings the
+       core phase to 66 degrees (small signal) and 67 degrees (large signal) at typical.
+   * - DR5
+     - 200 mV of tail-gate 2f0 cut M1 off for part of the cycle and raised its mean current by up
+       to 88% in closed loop only.
+     - major
+     - Tail-gate 2f0 of 50 to 100 mV, M1 saturated over the cycle at slow_cold, mean tail current
+       within 10% between loop states.
+     - ``osc`` bench: core current in both loop states, ``tail_headroom_mv``, supply power.
+     - Rectification 0.1% and headroom 136 mV at typical. The tail-gate 2f0 is 26 mV at the
+       nominal code, under the 50 mV floor of the budget. Slow_cold not run. Open.
+   * - DR6
+     - Binary steps of 7 to 15 degrees, a 15 to 19 degree fit error and unsimulated drift from
+       tester conditions gave 24 to 30 degrees of trim error against 20.
+     - major
+     - Largest step at most 10 degrees, I/Q detector, search at 27 C and 1.2 V on the corner's
+       process, loop phase then measured at the corner's own conditions.
+     - ``tester`` bench (``loop_phase_deg``); ``delay`` bench (``delay_step_max_deg``).
+     - Largest step 7.7 degrees at typical. Corners not run. Open.
+   * - DR7
+     - At 60 degrees, inside the trim error, the improvement fell to 1.8 dB.
+     - major
+     - Improvement budgeted at 4.8 dB at 45 degrees.
+     - Tester bench model figures; stability sweep.
+     - Open: the model is not built.
+   * - DR8
+     - The code search ran twice per corner and again under a fault, 253 to 300 core-minutes.
+     - major
+     - One command bench holds search and model; 8 ns steps; runs after the search side by side.
+     - CPU time of each bench, recorded in the README.
+     - Fixed in structure. CPU times at typical are in the README.
+   * - DR9
+     - The search read code 0 during start-up, moving the choice by 8 degrees.
+     - major
+     - The search starts once the 2f0 envelope has settled, and code 0 is held like every other
+       code.
+     - ``tests/test_tester.py`` (start-up transient); ``tester`` bench checks the envelope
+       before the search.
+     - Fixed.
+   * - R1
+     - A kicked free-running oscillator keeps a permanent phase shift, so a restoring rate fitted
+       against the settled phase returns the amplitude rate and always wins the minimum.
+     - major
+     - The model must compare the permanent 2f0 phase shifts after kicks at several points of the
+       cycle, open and closed loop, and cap its reduction at their squared rms ratio.
+     - The tester bench prints the permanent phase shift after one kick in each loop state.
+     - Open: the model is not built, and only one kick point is run.
+   * - R2
+     - Closing the loop adds the noise of the input stage, loop driver and termination at the
+       tail gate, which the model leaves out.
+     - major
+     - The model must add the loop devices' noise near 2f0 through the measured phase sensitivity
+       to charge at the tail gate.
+     - Model figures.
+     - Open: the model is not built.
+   * - R3
+     - The core's own tail-gate-to-tap phase adds to the loop phase, so the tester's 45 degrees
+       can act outside the 0 to 90 degree window.
+     - major
+     - Bound the absolute core phase, and judge stability and reduction at loop phase plus core
+       phase.
+     - ``core`` bench and ``core_phase_deg`` of the ``osc`` bench; stability sweep.
+     - Holds for this design (67 degrees of core phase). Open.
+   * - R4
+     - A 60 ns run took its last amplitude as final and passed a 92 ns start-up.
+     - major
+     - Longer run; start-up refused unless the envelope moves by less than 1% over the last
+       20 ns.
+     - ``osc`` bench (100 ns); ``tests/test_measure.py`` (record ending at 78% of final).
+     - Fixed.

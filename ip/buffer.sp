@@ -1,0 +1,44 @@
+* Common-source 2f0 buffer and splitter
+.subckt buffer in out loop bias_in bias_out bias_loop inj_en vdd vss
+
+* INPUT STAGE
+* 400 fF couples the tap, whose DC sits near vdd, onto a gate biased from the mirror
+XC1 in gate_in cap_cmim w=16.3u l=16.3u
+XR1 bias_in gate_in vss rppd w=0.5u l=6u
+* 20u/0.13u at 1 mA, 20:1 to its replica in the bias block
+XM1 drain_in gate_in vss vss sg13_lv_nmos w=20u l=0.13u ng=10
+* coil resonates with the driver gates above 2f0, so the stage leads and offsets the pi's own lag
+Xcoil vdd drain_in coil l=1.5n f=10.2g rs=0.5
+XR2 vdd drain_in vss rppd w=1u l=1.4u
+
+* OUTPUT DRIVER
+XC2 drain_in gate_out cap_cmim w=16.3u l=16.3u
+XR3 bias_out gate_out vss rppd w=0.5u l=6u
+* 40u/0.13u at 3 mA, 40:1 to its replica
+XM2 drain_out gate_out vss vss sg13_lv_nmos w=40u l=0.13u ng=20
+* series 150 fF and the shunt choke match the 50 ohm load up to about 260 ohm at the drain
+Xchoke vdd drain_out coil l=1.2n f=10.2g rs=0.3
+XC3 drain_out out cap_cmim w=10u l=10u
+
+* LOOP DRIVER
+XC4 drain_in gate_loop cap_cmim w=16.3u l=16.3u
+XR5 bias_switched gate_loop vss rppd w=0.5u l=6u
+* 20u/0.13u at 2 mA, 20:1 to its replica
+XM3 loop gate_loop vss vss sg13_lv_nmos w=10u l=0.13u ng=5
+* 100 ohm source termination of the pi to vdd
+XR6 vdd loop vss rppd w=4u l=1.4u
+
+* LOOP ENABLE
+* inj_en low opens the bias path and grounds the driver gate, so the line and the tail gate sit at their bias.
+* A transmission gate passes the bias, because an NMOS alone has under 0.45 V of drive at 1.08 V.
+XM4 bias_loop inj_en bias_switched vss sg13_lv_nmos w=1u l=0.13u
+XM8 bias_loop inj_off bias_switched vdd sg13_lv_pmos w=2u l=0.13u
+XM5 gate_loop inj_off vss vss sg13_lv_nmos w=1u l=0.13u
+XM6 inj_off inj_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+XM7 inj_off inj_en vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* WIRE LOADS
+XW1 drain_in vss cparasitic c=10f
+XW2 drain_out vss cparasitic c=10f
+XW3 loop vss cparasitic c=10f
+.ends buffer

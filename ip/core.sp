@@ -1,0 +1,26 @@
+* Cross-coupled core with injected tail
+.subckt core tank_p tank_n tail_gate vss
+
+* CROSS-COUPLED PAIR
+* 32u/0.13u at 2.75 mA a side gives gm near 25 mS, loop gain about 4 on the 377 ohm tank
+XM2 tank_p tank_n common vss sg13_lv_nmos w=32u l=0.13u ng=16
+XM3 tank_n tank_p common vss sg13_lv_nmos w=32u l=0.13u ng=16
+
+* TAIL
+* short channel keeps the gate light for the injected 2f0, 5.5 mA at 55:1 to its replica
+XM1 common tail_gate vss vss sg13_lv_nmos w=40u l=0.13u ng=20
+
+* TANK CAPACITANCE
+* differential MIM sets f0 near 5.1 GHz with the 2 x 0.5 nH coil and the pair
+XC1 tank_p tank_n cap_cmim w=24.8u l=24.8u
+
+* COMMON NODE
+* 290 fF carries the pair's own 2f0 current, so the injected 2f0 dominates the tail gate over the feedthrough of M1's Cgd
+XC2 common vss cap_cmim w=14u l=14u
+
+* WIRE LOADS
+XW1 tank_p vss cparasitic c=15f
+XW2 tank_n vss cparasitic c=15f
+XW3 common vss cparasitic c=10f
+XW4 tail_gate vss cparasitic c=5f
+.ends core

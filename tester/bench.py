@@ -1,0 +1,179 @@
+"""Tester bench: the loop-phase search at tester conditions, then normal mode at the chosen code.
+
+Run by the sign-off tool once per corner, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
+SIGNOFF_VDD and SIGNOFF_TEMP set. Prints "name = value" lines and exits non-zero when a
+simulation or a measurement fails.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import measure  # noqa: E402
+from tester.calibration import DETECTOR  # noqa: E402
+from tester.procedure import (Schedule, TesterError, check_settled, code_phases,  # noqa: E402
+                              fit_and_choose, step_levels)
+
+TESTER_VDD = 1.2
+TESTER_TEMP = 27.0
+
+T_ENABLE = 1e-9
+T_SEARCH = 60e-9          # start-up budget is 25 ns, the envelope check below guards it
+HOLD = 8e-9
+LOOP_SETTLE = 10e-9
+AVG_FRACTION = 0.4
+SETTLE_CHECK_WINDOW = 10e-9
+SETTLE_CHECK_TOL = 0.02
+
+T_KICK = 100e-9
+KICK_WIDTH = 100e-12
+KICK_STOP = 160e-9
+SETTLE_WINDOW = 20e-9
+PRE_KICK = 20e-9
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def tester_header(header, folder):
+    """The corner's header with supply and temperature moved to tester conditions."""
+    text = Path(header).read_text()
+    text, temps = re.subn(r"(?im)^\.temp[ \t]+\S+[ \t]*$", f".temp {TESTER_TEMP:g}", text)
+    text, vdds = re.subn(r"(?im)^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={TESTER_VDD:g}", text)
+    if temps != 1 or vdds != 1:
+        raise BenchError(f"header {header} has {temps} .temp and {vdds} '.param vdd' lines, "
+                         "expected one of each")
+    path = folder / "tester_header.spice"
+    path.write_text(text)
+    return path
+
+
+def fill(template, values):
+    text = (ROOT / "benches" / template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z0-9_]+@", text)
+    if left:
+        raise BenchError(f"{template}: placeholders left unfilled: {', '.join(sorted(set(left)))}")
+    return text
+
+
+def simulate(folder, deck_text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck_text)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"(?m)^\s*Error|simulation\(s\) aborted|"
+                                           r"Timestep too small", text):
+        raise BenchError(f"ngspice failed in {folder}, see {folder / 'run.log'}")
+
+
+def search(env, folder):
+    schedule = Schedule(T_ENABLE, T_SEARCH, HOLD, LOOP_SETTLE, AVG_FRACTION, TESTER_VDD)
+    sources = schedule.sources()
+    deck = fill("tester_search.sp", {
+        "HEADER": tester_header(env["SIGNOFF_HEADER"], folder),
+        "NETLIST": env["SIGNOFF_NETLIST"],
+        "ROOT": ROOT,
+        "EN": sources["en"], "INJ_EN": sources["inj_en"], "TEST_EN": sources["test_en"],
+        "PD_Q": sources["pd_q"], "CODE0": sources["code0"], "CODE1": sources["code1"],
+        "CODE2": sources["code2"], "CODE3": sources["code3"],
+        "STOP": f"{schedule.stop:.6g}",
+    })
+    run = folder / "search"
+    simulate(run, deck)
+    wave = measure.load_wrdata(run / "search.txt", ["v(pd_out)", "v(xosc.ctap)"])
+    t = wave["time"]
+
+    # the search may start only once the 2f0 envelope has settled after enable
+    tap = wave["v(xosc.ctap)"]
+    f2 = measure.frequency(t, tap, T_SEARCH - SETTLE_CHECK_WINDOW, T_SEARCH)
+    t_env, amplitude = measure.envelope(t, tap, f2, T_ENABLE, T_SEARCH, periods=2)
+    # envelope blocks are centred, so the last one ends half a block before the search
+    if T_SEARCH - t_env[-1] > 2 / f2:
+        raise BenchError(f"envelope stops at {t_env[-1]:.4g} s, short of the search at {T_SEARCH:.4g} s")
+    check_settled(t_env, amplitude, t_env[-1], SETTLE_CHECK_WINDOW, SETTLE_CHECK_TOL)
+
+    levels = step_levels(t, wave["v(pd_out)"], schedule)
+    codes, phases = code_phases(levels, schedule, DETECTOR)
+    choice = fit_and_choose(codes, phases)
+    return choice, f2
+
+
+def kick(env, folder, code, closed):
+    bits = {f"B{bit}": (code >> bit) & 1 for bit in range(4)}
+    deck = fill("tester_kick.sp", {
+        "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT,
+        "INJ": 1 if closed else 0, **bits,
+        "KICK": f"{T_KICK:.6g}", "KICK1": f"{T_KICK + 10e-12:.6g}",
+        "KICK2": f"{T_KICK + 10e-12 + KICK_WIDTH:.6g}",
+        "KICK3": f"{T_KICK + 20e-12 + KICK_WIDTH:.6g}",
+        "STOP": f"{KICK_STOP:.6g}",
+    })
+    run = folder / ("kick_closed" if closed else "kick_open")
+    simulate(run, deck)
+    wave = measure.load_wrdata(run / "kick.txt", ["v(out)", "v(xosc.ctap)", "v(xosc.tail_gate)"])
+    t = wave["time"]
+    out = wave["v(out)"]
+    f2 = measure.frequency(t, out, T_KICK - PRE_KICK, T_KICK)
+    figures = {
+        "settle_ns": 1e9 * measure.settle_time(t, out, f2, T_KICK, tol=0.02,
+                                               settle_window=SETTLE_WINDOW, periods=2),
+        "phase_shift_deg": measure.phase_shift_deg(t, out, f2, T_KICK, PRE_KICK, SETTLE_WINDOW,
+                                                   periods=2),
+    }
+    if closed:
+        figures["loop_phase_deg"] = measure.phase_lag_deg(
+            t, wave["v(xosc.ctap)"], wave["v(xosc.tail_gate)"], f2, T_KICK - PRE_KICK, T_KICK)
+        figures["tail_gate_2f0_mv"] = 1e3 * abs(measure.dft(t, wave["v(xosc.tail_gate)"], f2,
+                                                             T_KICK - PRE_KICK, T_KICK))
+    return figures
+
+
+def main():
+    try:
+        env = environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        choice, f2_tester = search(env, folder)
+        print(f"code = {choice.code}")
+        print(f"tester_fit_slope_deg = {choice.slope:.6g}")
+        print(f"tester_fit_residual_deg = {choice.residual:.6g}")
+        print(f"tester_fitted_phase_deg = {choice.fitted:.6g}")
+        print(f"tester_f2_ghz = {f2_tester / 1e9:.6g}")
+
+        # closed and open loop side by side, one ngspice thread each
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            closed = pool.submit(kick, env, folder, choice.code, True)
+            opened = pool.submit(kick, env, folder, choice.code, False)
+            closed, opened = closed.result(), opened.result()
+        print(f"loop_phase_deg = {closed['loop_phase_deg']:.6g}")
+        print(f"kick_settle_ns = {closed['settle_ns']:.6g}")
+        print(f"kick_phase_shift_closed_deg = {closed['phase_shift_deg']:.6g}")
+        print(f"kick_phase_shift_open_deg = {opened['phase_shift_deg']:.6g}")
+        print(f"kick_settle_open_ns = {opened['settle_ns']:.6g}")
+        print(f"tail_gate_2f0_mv = {closed['tail_gate_2f0_mv']:.6g}")
+    except (BenchError, TesterError, measure.MeasureError, OSError) as error:
+        print(f"tester bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

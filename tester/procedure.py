@@ -1,0 +1,352 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+CODES = tuple(range(16))
+CODE_PINS = ("code0", "code1", "code2", "code3")
+PINS = ("en", "inj_en", "test_en", "pd_q") + CODE_PINS
+
+
+class TesterError(Exception):
+    """A tester step that cannot give a trustworthy answer."""
+
+
+@dataclass(frozen=True)
+class DetectorCal:
+    sign: int                  # +1 or -1
+    offset_deg: float = 0.0
+
+    def __post_init__(self):
+        if self.sign not in (1, -1):
+            raise TesterError(f"detector sign must be +1 or -1, got {self.sign!r}")
+        if not math.isfinite(self.offset_deg):
+            raise TesterError(f"detector offset is not finite: {self.offset_deg!r}")
+
+
+@dataclass(frozen=True)
+class Step:
+    start: float
+    end: float
+    code: int
+    pd_q: int
+    inj_en: int
+    label: str
+
+
+@dataclass(frozen=True)
+class Choice:
+    code: int
+    intercept: float           # deg
+    slope: float               # deg per code
+    residual: float            # deg, max abs
+    fitted: float              # deg, fitted phase at the chosen code
+    target: float              # deg
+
+
+# SCHEDULE
+
+class Schedule:
+    """Pin sequence of the loop-phase search and the averaging window of every step."""
+
+    def __init__(self, t_enable, t_search, hold, loop_settle, avg_fraction, vdd, edge=100e-12):
+        self.t_enable = float(t_enable)
+        self.t_search = float(t_search)
+        self.hold = float(hold)
+        self.loop_settle = float(loop_settle)
+        self.avg_fraction = float(avg_fraction)
+        self.vdd = float(vdd)
+        self.edge = float(edge)
+
+        values = (self.t_enable, self.t_search, self.hold, self.loop_settle,
+                  self.avg_fraction, self.vdd, self.edge)
+        if not all(math.isfinite(x) for x in values):
+            raise TesterError(f"schedule parameters must be finite: {values}")
+        if self.edge <= 0 or self.vdd <= 0:
+            raise TesterError("edge time and vdd must be positive")
+        if self.t_enable < 0 or self.loop_settle < 0:
+            raise TesterError("t_enable and loop_settle must not be negative")
+        if self.t_search <= self.t_enable + self.edge:
+            raise TesterError(
+                f"t_search ({self.t_search:g} s) must come after the enable edge "
+                f"({self.t_enable:g} s + {self.edge:g} s)")
+        if not 0 < self.avg_fraction < 1:
+            raise TesterError(f"avg_fraction must lie in (0, 1), got {self.avg_fraction:g}")
+        if self.hold * (1 - self.avg_fraction) <= self.edge:
+            raise TesterError(
+                f"averaging window of a {self.hold:g} s step would include the {self.edge:g} s edge")
+
+        self.segments = self._build_segments()
+        self.steps = [s for s in self.segments if s.label != "loop settle"]
+        self.stop = self.segments[-1].end
+
+    def _build_segments(self):
+        hold = self.hold
+        segments = []
+
+        # offsets, loop open
+        for index, (pd_q, name) in enumerate(((0, "I"), (1, "Q"))):
+            start = self.t_search + index * hold
+            segments.append(Step(start, start + hold, 0, pd_q, 0, f"offset {name}"))
+
+        # The loop settles in a gap of its own, so code 0 keeps the same step and window as the others.
+        gap = self.t_search + 2 * hold
+        if self.loop_settle > 0:
+            segments.append(Step(gap, gap + self.loop_settle, 0, 0, 1, "loop settle"))
+
+        # code sweep, loop closed
+        sweep = gap + self.loop_settle
+        for code in CODES:
+            for pd_q, name in ((0, "I"), (1, "Q")):
+                start = sweep + (2 * code + pd_q) * hold
+                segments.append(Step(start, start + hold, code, pd_q, 1, f"code {code} {name}"))
+        return segments
+
+    def window(self, step):
+        return (step.end - self.avg_fraction * self.hold, step.end)
+
+    @property
+    def windows(self):
+        return [self.window(step) for step in self.steps]
+
+    def _changes(self, pin):
+        """(time, level) changes of one pin, every pin starting low at time 0."""
+        if pin == "en":
+            return [(self.t_enable, 1)]
+        if pin == "test_en":
+            # the detector and its follower take about 30 ns to come up, so test mode is
+            # entered with enable and settles during the wait for the envelope
+            return [(self.t_enable, 1)]
+        if pin == "inj_en":
+            # loop closed from enable on, open only for the offset steps
+            return [(self.t_enable, 1)] + self._follow(lambda s: s.inj_en, 1)
+        if pin == "pd_q":
+            return self._follow(lambda s: s.pd_q, 0)
+        if pin in CODE_PINS:
+            bit = CODE_PINS.index(pin)
+            return self._follow(lambda s: (s.code >> bit) & 1, 0)
+        raise TesterError(f"unknown pin {pin!r}, expected one of {', '.join(PINS)}")
+
+    def _follow(self, value, level):
+        changes = []
+        for segment in self.segments:
+            new = value(segment)
+            if new != level:
+                changes.append((segment.start, new))
+                level = new
+        return changes
+
+    def pwl(self, pin):
+        """ngspice PWL source text of one pin."""
+        points = [(0.0, 0)]
+        level = 0
+        changes = self._changes(pin)
+        for time, new in changes:
+            if new == level:
+                continue
+            if time > points[-1][0]:
+                points.append((time, level))
+            points.append((time + self.edge, new))
+            level = new
+        if points[-1][0] < self.stop:
+            points.append((self.stop, level))
+
+        times = [float(f"{t:.12g}") for t, _ in points]
+        if any(b <= a for a, b in zip(times, times[1:])) or times[-1] > float(f"{self.stop:.12g}"):
+            raise TesterError(f"PWL of {pin} is not monotone within the stop time")
+        text = " ".join(f"{t:.12g} {self._volts(x)}" for t, x in points)
+        return f"pwl({text})"
+
+    def _volts(self, level):
+        return f"{self.vdd:.12g}" if level else "0"
+
+    def sources(self):
+        return {pin: self.pwl(pin) for pin in PINS}
+
+
+# SETTLING GUARD
+
+def check_settled(t_env, amplitude, t_search, window, tol):
+    """Refuse a search that starts before the 2f0 envelope has settled.
+
+    Returns the relative movement of the envelope over [t_search - window, t_search].
+    """
+    t_env = np.asarray(t_env, dtype=float)
+    amplitude = np.asarray(amplitude, dtype=float)
+    if t_env.ndim != 1 or t_env.shape != amplitude.shape:
+        raise TesterError(f"envelope time and amplitude differ in shape: {t_env.shape} vs {amplitude.shape}")
+    if not (math.isfinite(t_search) and window > 0 and tol > 0):
+        raise TesterError(
+            f"t_search must be finite and window and tol positive, got {t_search!r}, {window!r}, {tol!r}")
+    if not (np.all(np.isfinite(t_env)) and np.all(np.isfinite(amplitude))):
+        raise TesterError("envelope record contains NaN or inf")
+    if t_env.size < 2 or np.any(np.diff(t_env) <= 0):
+        raise TesterError("envelope time is not strictly increasing")
+
+    start = t_search - window
+    if t_env[0] > start or t_env[-1] < t_search:
+        raise TesterError(
+            f"envelope record ({t_env[0]:g} s to {t_env[-1]:g} s) does not cover "
+            f"the settling window {start:g} s to {t_search:g} s")
+
+    inside = (t_env > start) & (t_env < t_search)
+    edges = np.interp([start, t_search], t_env, amplitude)
+    values = np.concatenate([edges, amplitude[inside]])
+    final = edges[1]
+    if final <= 0:
+        raise TesterError(f"no 2f0 envelope at t_search ({final:g})")
+
+    movement = float((values.max() - values.min()) / final)
+    if movement > tol:
+        raise TesterError(
+            f"2f0 envelope moved by {movement:.3g} (relative) in the {window:g} s before "
+            f"t_search = {t_search:g} s, limit {tol:g}")
+    return movement
+
+
+# LEVELS
+
+def step_levels(t, v, schedule):
+    """Time-weighted mean of pd_out over every averaging window, in step order."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise TesterError(f"time and pd_out differ in shape: {t.shape} vs {v.shape}")
+    if t.size < 3:
+        raise TesterError(f"record has only {t.size} samples")
+    if not np.all(np.isfinite(t)):
+        raise TesterError("time axis contains NaN or inf")
+
+    bad = np.flatnonzero(~np.isfinite(v))
+    if bad.size:
+        time = t[bad[0]]
+        where = [s.label for s, (w0, w1) in zip(schedule.steps, schedule.windows) if w0 <= time <= w1]
+        place = f" in the window of {where[0]}" if where else ""
+        raise TesterError(f"pd_out is not finite at t = {time:g} s{place}")
+
+    backward = np.flatnonzero(np.diff(t) <= 0)
+    if backward.size:
+        raise TesterError(f"time is not strictly increasing at t = {t[backward[0]]:g} s")
+
+    windows = schedule.windows
+    if t[0] > windows[0][0]:
+        raise TesterError(f"record starts at {t[0]:g} s, after the first window at {windows[0][0]:g} s")
+    if t[-1] < windows[-1][1]:
+        missing = [s.label for s, (_, w1) in zip(schedule.steps, windows) if w1 > t[-1]]
+        raise TesterError(f"record ends at {t[-1]:g} s, before the windows of {', '.join(missing)}")
+
+    levels = np.empty(len(windows))
+    for index, (step, (w0, w1)) in enumerate(zip(schedule.steps, windows)):
+        inside = (t >= w0) & (t <= w1)
+        count = int(inside.sum())
+        if count < 3:
+            raise TesterError(f"window of {step.label} holds {count} samples, at least 3 are needed")
+        edge_values = np.interp([w0, w1], t, v)
+        times = np.concatenate([[w0], t[inside], [w1]])
+        values = np.concatenate([[edge_values[0]], v[inside], [edge_values[1]]])
+        levels[index] = np.trapezoid(values, times) / (w1 - w0)
+    return levels
+
+
+# PHASES
+
+# Each offset is read to about 1 mV (the pd_out settling error), so the phase of a 5 mV
+# vector can be off by up to about 16 deg. Smaller vectors are refused.
+MIN_VECTOR = 5e-3              # V
+
+
+def code_phases(levels, schedule, cal, min_vector=MIN_VECTOR):
+    """Loop phase (deg) of every code, from the step levels in schedule order.
+
+    Returns (codes, phases) as arrays, codes ascending.
+    """
+    levels = list(levels)
+    steps = schedule.steps
+    if len(levels) > len(steps):
+        raise TesterError(f"{len(levels)} levels given for {len(steps)} steps")
+
+    missing = []
+    for index, step in enumerate(steps):
+        value = levels[index] if index < len(levels) else None
+        if value is None or not math.isfinite(float(value)):
+            missing.append(step.label)
+    if missing:
+        raise TesterError(f"no level for {', '.join(missing)}")
+
+    # offsets and code readings
+    offset = {}
+    reading = {}
+    for step, value in zip(steps, levels):
+        if step.inj_en == 0:
+            offset[step.pd_q] = float(value)
+        else:
+            reading[(step.code, step.pd_q)] = float(value)
+    if set(offset) != {0, 1}:
+        raise TesterError("schedule lacks an I or Q offset step")
+    absent = [f"code {c}" for c in CODES if (c, 0) not in reading or (c, 1) not in reading]
+    if absent:
+        raise TesterError(f"no I/Q pair for {', '.join(absent)}")
+
+    codes = np.array(CODES)
+    di = np.array([reading[(c, 0)] - offset[0] for c in CODES])
+    dq = np.array([reading[(c, 1)] - offset[1] for c in CODES])
+    magnitude = np.hypot(di, dq)
+    small = np.flatnonzero(magnitude < min_vector)
+    if small.size:
+        worst = small[np.argmin(magnitude[small])]
+        raise TesterError(
+            f"I/Q vector too small for a phase at code(s) {', '.join(str(codes[k]) for k in small)} "
+            f"(smallest {magnitude[worst] * 1e3:.3g} mV at code {codes[worst]}, "
+            f"limit {min_vector * 1e3:.3g} mV)")
+
+    detector = np.degrees(np.unwrap(np.arctan2(dq, di)))
+    phases = cal.sign * detector + cal.offset_deg
+
+    # code 0 on the (-180, 180] branch, the others follow by unwrapping
+    turns = math.ceil((phases[0] - 180.0) / 360.0)
+    phases = phases - 360.0 * turns
+    return codes, phases
+
+
+# FIT AND CHOICE
+
+TIE_DEG = 1e-9                 # fitted distances closer than this count as a tie
+
+
+def fit_and_choose(codes, phases, target=45.0, expected_sign=1):
+    """Straight-line fit of phase against code and the code nearest the target phase."""
+    codes = np.asarray(codes, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    if codes.ndim != 1 or codes.shape != phases.shape:
+        raise TesterError(f"codes and phases differ in shape: {codes.shape} vs {phases.shape}")
+    if codes.size < 3:
+        raise TesterError(f"a line fit needs at least 3 codes, got {codes.size}")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(phases)) and math.isfinite(target)):
+        raise TesterError("codes, phases or target contain NaN or inf")
+    if np.any(codes != np.round(codes)) or np.unique(codes).size != codes.size:
+        raise TesterError("codes must be distinct integers")
+    if expected_sign not in (1, -1):
+        raise TesterError(f"expected_sign must be +1 or -1, got {expected_sign!r}")
+
+    design = np.column_stack([np.ones_like(codes), codes])
+    (intercept, slope), *_ = np.linalg.lstsq(design, phases, rcond=None)
+    fitted = intercept + slope * codes
+    residual = float(np.max(np.abs(phases - fitted)))
+
+    # A reversed slope points at swapped detector wiring or a wrong calibration sign.
+    if slope * expected_sign <= 0:
+        raise TesterError(
+            f"phase slope {slope:.3g} deg/code has the wrong sign (expected "
+            f"{'+' if expected_sign > 0 else '-'}), check pd_q wiring and detector sign")
+
+    distance = np.abs(fitted - target)
+    near = distance <= distance.min() + TIE_DEG
+    index = int(np.flatnonzero(near)[np.argmin(codes[near])])
+    return Choice(
+        code=int(codes[index]),
+        intercept=float(intercept),
+        slope=float(slope),
+        residual=residual,
+        fitted=float(fitted[index]),
+        target=float(target),
+    )

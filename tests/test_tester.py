@@ -1,0 +1,476 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+import tester
+from tester import (
+    CODES,
+    PINS,
+    DetectorCal,
+    Schedule,
+    check_settled,
+    code_phases,
+    fit_and_choose,
+    step_levels,
+)
+
+VDD = 1.2
+EDGE = 100e-12
+HOLD = 8e-9
+T_ENABLE = 10e-9
+TAU_ENVELOPE = 10e-9
+TAU_PD = 1e-9
+I0, Q0 = 0.5, 0.45
+
+
+def make_schedule(t_search=T_ENABLE + 80e-9, loop_settle=10e-9):
+    return Schedule(T_ENABLE, t_search, HOLD, loop_settle, 0.4, VDD, EDGE)
+
+
+def loop_phases(first=5.0, step=8.0):
+    return first + step * np.array(CODES, dtype=float)
+
+
+def tilt(db):
+    """Amplitude over the codes, from 1 at code 0 to db at code 15."""
+    return 10 ** (db * np.array(CODES) / 15 / 20)
+
+
+def detector_phases(phases, cal):
+    return (np.asarray(phases) - cal.offset_deg) / cal.sign
+
+
+def ideal_levels(schedule, detector_deg, signal, i0=I0, q0=Q0):
+    """pd_out level of every step for a detector phase and signal (V) per code."""
+    detector = np.radians(detector_deg)
+    levels = []
+    for step in schedule.steps:
+        if step.inj_en == 0:
+            levels.append(q0 if step.pd_q else i0)
+        elif step.pd_q:
+            levels.append(q0 + signal[step.code] * math.sin(detector[step.code]))
+        else:
+            levels.append(i0 + signal[step.code] * math.cos(detector[step.code]))
+    return levels
+
+
+def envelope(t):
+    return np.where(t > T_ENABLE, 1 - np.exp(-(t - T_ENABLE) / TAU_ENVELOPE), 0.0)
+
+
+def time_grid(stop, seed=7, step=20e-12):
+    rng = np.random.default_rng(seed)
+    count = int(stop / step * 1.2) + 10
+    t = np.concatenate([[0.0], np.cumsum(step * rng.uniform(0.5, 1.5, count))])
+    return t[t <= stop + 2e-9]
+
+
+def pd_out_waveform(schedule, detector_deg, signal, seed=7):
+    """pd_out on a jittered grid, settling with 1 ns at every step, 2f0 scaled by the start-up envelope."""
+    t = time_grid(schedule.stop, seed)
+    detector = np.radians(detector_deg)
+
+    # target level
+    target = np.full(t.shape, 0.2)
+    for segment in schedule.segments:
+        inside = (t >= segment.start) & (t < segment.end + 1e-9 * (segment is schedule.segments[-1]))
+        base = Q0 if segment.pd_q else I0
+        if segment.inj_en == 0:
+            target[inside] = base
+            continue
+        trig = math.sin if segment.pd_q else math.cos
+        target[inside] = base + signal[segment.code] * trig(detector[segment.code]) * envelope(t[inside])
+
+    # first-order settling
+    v = np.empty_like(t)
+    v[0] = target[0]
+    decay = np.exp(-np.diff(t) / TAU_PD)
+    for n in range(1, t.size):
+        v[n] = target[n] + (v[n - 1] - target[n]) * decay[n - 1]
+    return t, v
+
+
+def pwl_points(text):
+    match = re.fullmatch(r"pwl\(([^()]*)\)", text)
+    assert match, text
+    numbers = [float(x) for x in match.group(1).split()]
+    assert len(numbers) % 2 == 0
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def pwl_at(text, time):
+    times, values = pwl_points(text)
+    return float(np.interp(time, times, values))
+
+
+def choose(levels, schedule, cal, **kwargs):
+    return fit_and_choose(*code_phases(levels, schedule, cal), **kwargs)
+
+
+# SCHEDULE
+
+def test_steps_in_order():
+    schedule = make_schedule()
+    labels = [step.label for step in schedule.steps]
+    assert labels[:2] == ["offset I", "offset Q"]
+    assert labels[2:] == [f"code {c} {n}" for c in CODES for n in "IQ"]
+    assert len(schedule.steps) == 34
+
+    for step in schedule.steps[:2]:
+        assert (step.inj_en, step.code) == (0, 0)
+    assert [s.pd_q for s in schedule.steps] == [0, 1] * 17
+    assert all(s.inj_en == 1 for s in schedule.steps[2:])
+    assert schedule.steps[0].start == pytest.approx(schedule.t_search)
+    assert schedule.stop == pytest.approx(schedule.steps[-1].end)
+
+
+def test_code_zero_held_like_every_code():
+    schedule = make_schedule(loop_settle=12e-9)
+    offset_q, code0_i = schedule.steps[1], schedule.steps[2]
+    assert code0_i.start - offset_q.end == pytest.approx(12e-9)
+
+    for step, (w0, w1) in zip(schedule.steps, schedule.windows):
+        assert step.end - step.start == pytest.approx(HOLD)
+        assert w1 == pytest.approx(step.end)
+        assert w1 - w0 == pytest.approx(0.4 * HOLD)
+    for a, b in zip(schedule.steps[2:], schedule.steps[3:]):
+        assert b.start == pytest.approx(a.end)
+
+
+@pytest.mark.parametrize("loop_settle", [0.0, 10e-9])
+def test_pwl_sources_well_formed(loop_settle):
+    schedule = make_schedule(loop_settle=loop_settle)
+    sources = schedule.sources()
+    assert set(sources) == set(PINS)
+    for pin, text in sources.items():
+        times, values = pwl_points(text)
+        assert times[0] == 0.0
+        assert np.all(np.diff(times) > 0), pin
+        assert times[-1] <= schedule.stop * (1 + 1e-12), pin
+        assert set(values) <= {0.0, VDD}, pin
+        moving = np.flatnonzero(np.diff(values) != 0)
+        assert np.allclose(np.diff(times)[moving], EDGE, rtol=1e-6), pin
+
+
+@pytest.mark.parametrize("loop_settle", [0.0, 10e-9])
+def test_pwl_matches_steps(loop_settle):
+    schedule = make_schedule(loop_settle=loop_settle)
+    sources = schedule.sources()
+
+    # PWL times are printed to 12 digits, so a step boundary can move by a fraction of an attosecond
+    def level(pin, time):
+        return round(pwl_at(sources[pin], time) / VDD, 6)
+
+    for step, (w0, w1) in zip(schedule.steps, schedule.windows):
+        for time in (w0, 0.5 * (w0 + w1), w1):
+            assert level("en", time) == 1
+            assert level("test_en", time) == 1
+            assert level("inj_en", time) == step.inj_en, step.label
+            assert level("pd_q", time) == step.pd_q, step.label
+            code = sum(int(level(f"code{bit}", time)) << bit for bit in range(4))
+            assert code == step.code, step.label
+
+    # start-up, loop closed and detector already on
+    middle = 0.5 * (T_ENABLE + schedule.t_search)
+    assert level("en", middle) == 1
+    assert level("inj_en", middle) == 1
+    assert level("test_en", middle) == 1
+    assert level("en", 0.5 * T_ENABLE) == 0
+    assert level("test_en", 0.5 * T_ENABLE) == 0
+
+    # loop-settle gap
+    if loop_settle:
+        gap = schedule.steps[1].end + 0.5 * loop_settle
+        assert level("inj_en", gap) == 1
+        assert level("pd_q", gap) == 0
+
+
+def test_schedule_rejects_bad_parameters():
+    with pytest.raises(tester.TesterError, match="avg_fraction"):
+        Schedule(T_ENABLE, 90e-9, HOLD, 0, 1.0, VDD)
+    with pytest.raises(tester.TesterError, match="t_search"):
+        Schedule(T_ENABLE, T_ENABLE, HOLD, 0, 0.4, VDD)
+    with pytest.raises(tester.TesterError, match="edge"):
+        Schedule(T_ENABLE, 90e-9, 150e-12, 0, 0.4, VDD)
+    with pytest.raises(tester.TesterError, match="finite"):
+        Schedule(T_ENABLE, 90e-9, float("nan"), 0, 0.4, VDD)
+    with pytest.raises(tester.TesterError, match="unknown pin"):
+        make_schedule().pwl("code4")
+
+
+def test_detector_cal_rejects_bad_sign():
+    with pytest.raises(tester.TesterError, match="sign"):
+        DetectorCal(sign=0)
+
+
+# PHASE SWEEPS
+
+@pytest.mark.parametrize("db", [3.0, -3.0])
+@pytest.mark.parametrize("cal", [DetectorCal(1, 0.0), DetectorCal(1, -100.0), DetectorCal(-1, 20.0)])
+def test_sweep_with_tilt_chooses_code_5(db, cal):
+    schedule = make_schedule()
+    phases = loop_phases()
+    levels = ideal_levels(schedule, detector_phases(phases, cal), 0.1 * tilt(db))
+
+    codes, measured = code_phases(levels, schedule, cal)
+    assert np.allclose(measured, phases, atol=1e-9)
+
+    choice = fit_and_choose(codes, measured)
+    assert choice.code == 5
+    assert abs(choice.slope - 8.0) < 0.1
+    assert choice.fitted == pytest.approx(45.0, abs=1e-6)
+    assert choice.residual < 1e-6
+
+
+def test_mirrored_detector_refused_with_wrong_sign():
+    schedule = make_schedule()
+    levels = ideal_levels(schedule, -loop_phases(), np.full(16, 0.1))
+
+    with pytest.raises(tester.TesterError, match="wrong sign"):
+        choose(levels, schedule, DetectorCal(sign=1))
+
+    choice = choose(levels, schedule, DetectorCal(sign=-1))
+    assert choice.code == 5
+    assert abs(choice.slope - 8.0) < 0.1
+
+
+def test_expected_sign_negative():
+    codes = np.array(CODES)
+    choice = fit_and_choose(codes, 125 - 8.0 * codes, expected_sign=-1)
+    assert choice.code == 10
+    with pytest.raises(tester.TesterError, match="wrong sign"):
+        fit_and_choose(codes, 5 + 8.0 * codes, expected_sign=-1)
+
+
+@pytest.mark.parametrize("db", [3.0, -3.0])
+def test_large_offsets_small_signal(db):
+    schedule = make_schedule()
+    cal = DetectorCal(1, 0.0)
+    levels = ideal_levels(schedule, loop_phases(), 0.01 * tilt(db), i0=0.5, q0=0.45)
+    choice = choose(levels, schedule, cal)
+    assert choice.code == 5
+    assert abs(choice.slope - 8.0) < 0.1
+
+
+def test_small_vector_refused():
+    schedule = make_schedule()
+    cal = DetectorCal(1, 0.0)
+    levels = ideal_levels(schedule, loop_phases(), np.full(16, 2e-3))
+    with pytest.raises(tester.TesterError, match="too small"):
+        code_phases(levels, schedule, cal)
+
+    # accepted with a lower limit
+    codes, phases = code_phases(levels, schedule, cal, min_vector=1e-3)
+    assert fit_and_choose(codes, phases).code == 5
+
+
+@pytest.mark.parametrize("small, smaller", [(3, 12), (12, 3)])
+def test_small_vector_names_smallest_code(small, smaller):
+    schedule = make_schedule()
+    signal = np.full(16, 0.05)
+    signal[small] = 3e-3
+    signal[smaller] = 1e-3
+    levels = ideal_levels(schedule, loop_phases(), signal)
+    with pytest.raises(tester.TesterError, match=f"smallest 1 mV at code {smaller}\\b"):
+        code_phases(levels, schedule, DetectorCal(1, 0.0))
+
+
+def test_missing_levels_refused():
+    schedule = make_schedule()
+    cal = DetectorCal(1, 0.0)
+    levels = ideal_levels(schedule, loop_phases(), np.full(16, 0.1))
+
+    with pytest.raises(tester.TesterError, match="code 15 Q"):
+        code_phases(levels[:-1], schedule, cal)
+
+    holed = list(levels)
+    holed[2 + 2 * 7] = None
+    with pytest.raises(tester.TesterError, match="code 7 I"):
+        code_phases(holed, schedule, cal)
+
+    holed = list(levels)
+    holed[1] = float("nan")
+    with pytest.raises(tester.TesterError, match="offset Q"):
+        code_phases(holed, schedule, cal)
+
+    with pytest.raises(tester.TesterError, match="35 levels"):
+        code_phases(levels + [0.5], schedule, cal)
+
+
+# FIT AND CHOICE
+
+@pytest.mark.parametrize("order", ["up", "down", "shuffled"])
+@pytest.mark.parametrize("target, expected", [(49.0, 5), (47.0, 5), (51.0, 6), (45.0, 5), (-100.0, 0), (500.0, 15)])
+def test_nearest_code_and_ties(order, target, expected):
+    codes = np.array(CODES)
+    if order == "down":
+        codes = codes[::-1]
+    elif order == "shuffled":
+        codes = np.random.default_rng(3).permutation(codes)
+    choice = fit_and_choose(codes, 5 + 8.0 * codes, target=target)
+    assert choice.code == expected
+    assert choice.target == target
+
+
+@pytest.mark.parametrize("codes", [[5, 6, 7], [7, 6, 5]])
+def test_tie_between_two_codes(codes):
+    codes = np.array(codes)
+    choice = fit_and_choose(codes, 10.0 * codes, target=55.0)
+    assert choice.code == 5
+
+
+@pytest.mark.parametrize("bump", [(2.0, -3.0), (-2.0, 3.0), (3.0, -2.0), (-3.0, 2.0)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_residual_is_worst_absolute(bump, reverse):
+    codes = np.array(CODES, dtype=float)
+    phases = 5 + 8 * codes
+    phases[3] += bump[0]
+    phases[11] += bump[1]
+
+    slope, intercept = np.polyfit(codes, phases, 1)
+    expected = np.max(np.abs(phases - (intercept + slope * codes)))
+    if reverse:
+        codes, phases = codes[::-1], phases[::-1]
+
+    choice = fit_and_choose(codes, phases)
+    assert choice.residual == pytest.approx(expected, rel=1e-9)
+    assert choice.slope == pytest.approx(slope, rel=1e-9)
+    assert choice.intercept == pytest.approx(intercept, rel=1e-9)
+
+
+def test_fit_refuses_bad_input():
+    with pytest.raises(tester.TesterError, match="at least 3"):
+        fit_and_choose([0, 1], [5.0, 13.0])
+    with pytest.raises(tester.TesterError, match="distinct"):
+        fit_and_choose([0, 1, 1], [5.0, 13.0, 14.0])
+    with pytest.raises(tester.TesterError, match="NaN"):
+        fit_and_choose([0, 1, 2], [5.0, float("nan"), 21.0])
+    with pytest.raises(tester.TesterError, match="wrong sign"):
+        fit_and_choose([0, 1, 2], [5.0, 5.0, 5.0])
+
+
+# SETTLING GUARD
+
+def envelope_record(stop=200e-9):
+    t = np.linspace(0, stop, 4001)
+    return t, 2e-3 * envelope(t)
+
+
+def test_check_settled_refuses_early_search():
+    t, amplitude = envelope_record()
+    with pytest.raises(tester.TesterError, match="moved by"):
+        check_settled(t, amplitude, T_ENABLE + 20e-9, 10e-9, 1e-3)
+    movement = check_settled(t, amplitude, T_ENABLE + 80e-9, 10e-9, 1e-3)
+    assert movement < 1e-3
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_check_settled_either_direction(sign):
+    t = np.linspace(0, 100e-9, 1001)
+    amplitude = 1e-3 * (1 + sign * 0.05 * np.exp(-t / 10e-9))
+    with pytest.raises(tester.TesterError, match="moved by"):
+        check_settled(t, amplitude, 20e-9, 10e-9, 1e-2)
+    assert check_settled(t, amplitude, 90e-9, 10e-9, 1e-2) < 1e-2
+
+
+def test_check_settled_refuses_short_record():
+    t, amplitude = envelope_record(stop=85e-9)
+    with pytest.raises(tester.TesterError, match="does not cover"):
+        check_settled(t, amplitude, 90e-9, 10e-9, 1e-3)
+    late = t > 75e-9
+    with pytest.raises(tester.TesterError, match="does not cover"):
+        check_settled(t[late], amplitude[late], 80e-9, 10e-9, 1e-3)
+    amplitude = amplitude.copy()
+    amplitude[-10] = np.nan
+    with pytest.raises(tester.TesterError, match="NaN"):
+        check_settled(t, amplitude, 80e-9, 10e-9, 1e-3)
+
+
+# WAVEFORMS
+
+@pytest.mark.parametrize("db", [3.0, -3.0])
+def test_waveform_after_start_up(db):
+    cal = DetectorCal(1, 0.0)
+    signal = 0.05 * tilt(db)
+
+    # search started 20 ns after enable, still in the start-up transient
+    early = make_schedule(t_search=T_ENABLE + 20e-9)
+    t, _ = pd_out_waveform(early, loop_phases(), signal)
+    with pytest.raises(tester.TesterError, match="moved by"):
+        check_settled(t, envelope(t), early.t_search, 10e-9, 1e-3)
+
+    # search started 80 ns after enable
+    late = make_schedule(t_search=T_ENABLE + 80e-9)
+    t, v = pd_out_waveform(late, loop_phases(), signal)
+    check_settled(t, envelope(t), late.t_search, 10e-9, 1e-3)
+    assert np.std(np.diff(t)) > 1e-12
+
+    levels = step_levels(t, v, late)
+    assert levels[0] == pytest.approx(I0, abs=1e-3)
+    assert levels[1] == pytest.approx(Q0, abs=1e-3)
+    choice = choose(levels, late, cal)
+    assert choice.code == 5
+    assert abs(choice.slope - 8.0) < 0.1
+    assert abs(choice.fitted - 45.0) < 1.0
+
+
+def test_levels_are_time_weighted():
+    schedule = make_schedule()
+    t = np.linspace(0, schedule.stop + 1e-9, 20001)
+    w0, w1 = schedule.windows[5]
+
+    # Crowd the samples into the second half of one window, where the level is 1 V instead of 0 V.
+    middle = 0.5 * (w0 + w1)
+    t = np.union1d(t[(t < middle) | (t > w1)], np.linspace(middle, w1, 500))
+    v = np.where((t >= middle) & (t <= w1), 1.0, 0.0)
+    levels = step_levels(t, v, schedule)
+    assert levels[5] == pytest.approx(0.5, abs=0.01)
+
+
+def test_levels_refuse_short_record():
+    schedule = make_schedule()
+    t, v = pd_out_waveform(schedule, loop_phases(), np.full(16, 0.05))
+    keep = t < schedule.windows[-3][1] + 0.1e-9
+    with pytest.raises(tester.TesterError, match="before the windows of code 15 I, code 15 Q"):
+        step_levels(t[keep], v[keep], schedule)
+
+
+def test_levels_refuse_nan():
+    schedule = make_schedule()
+    t, v = pd_out_waveform(schedule, loop_phases(), np.full(16, 0.05))
+    w0, w1 = schedule.windows[2 + 2 * 9 + 1]
+    v = v.copy()
+    v[np.flatnonzero((t > w0) & (t < w1))[10]] = np.nan
+    with pytest.raises(tester.TesterError, match="window of code 9 Q"):
+        step_levels(t, v, schedule)
+
+
+@pytest.mark.parametrize("remaining", [0, 2])
+def test_levels_refuse_empty_window(remaining):
+    schedule = make_schedule()
+    t, v = pd_out_waveform(schedule, loop_phases(), np.full(16, 0.05))
+    w0, w1 = schedule.windows[7]
+    inside = np.flatnonzero((t >= w0) & (t <= w1))
+    drop = np.ones(t.size, dtype=bool)
+    drop[inside[remaining:]] = False
+    with pytest.raises(tester.TesterError, match=f"window of code 2 Q holds {remaining} samples"):
+        step_levels(t[drop], v[drop], schedule)
+
+
+def test_levels_refuse_backward_time():
+    schedule = make_schedule()
+    t, v = pd_out_waveform(schedule, loop_phases(), np.full(16, 0.05))
+    t = t.copy()
+    t[5000] = t[4999]
+    with pytest.raises(tester.TesterError, match="strictly increasing"):
+        step_levels(t, v, schedule)
+
+
+def test_levels_refuse_late_start():
+    schedule = make_schedule()
+    t, v = pd_out_waveform(schedule, loop_phases(), np.full(16, 0.05))
+    late = t > schedule.windows[0][0] + 1e-9
+    with pytest.raises(tester.TesterError, match="starts at"):
+        step_levels(t[late], v[late], schedule)
