@@ -83,8 +83,34 @@ which stays open.
 
 Weak injection at the slow corners
 ----------------------------------
-At slow_hot and slow_cold the core runs at 3.0 to 3.3 mA instead of 4.6 mA, and the loop path
-from the tap to the tail gate falls from a gain of 0.31 to about 0.1. The injected 2f0 is then
-comparable with the feedthrough, so the normal-mode loop phase at the code chosen at tester
-conditions reads 17 to 22 degrees and misses the specification's 25 degrees. This is not fixed
-in the first cut. The loop driver and the replica bias need more headroom at 1.08 V.
+At slow_hot the core runs at 3.0 mA instead of 4.6 mA, and the loop path from the tap to the
+tail gate falls from a gain of about 0.25 to 0.11. The injected 2f0 (5.6 mV) is then comparable
+with the feedthrough, so the normal-mode loop phase at the code chosen at tester conditions
+reads 22.0 degrees and misses the specification's 25 degrees. Slow_cold keeps 13.5 mV and
+reads 29.3 degrees. This is not fixed in the first cut. The loop driver and the replica bias
+need more headroom at 1.08 V.
+
+Tester estimate biased against the loop phase
+---------------------------------------------
+At typical the detector's atan2 phase runs from 17 to 145 degrees over the codes, while the
+loop phase measured directly runs from 14 to 104 degrees. The detector was calibrated on its own
+testbench at 60 mV LO and 75 mV RF, and in the macro it sees about 85 mV at the tap and 20 to
+30 mV at the tail gate. The estimate reads about 10 degrees high near 45 degrees, so the search
+picks code 2, whose loop phase is 28.2 degrees, inside the row but with little margin. The fit
+residual is 11.7 degrees. A calibration at the macro's own levels is still to be done.
+
+Detector signal too small at fast_cold
+--------------------------------------
+At fast_cold the I/Q vector after the offsets are removed is under the 5 mV that the procedure
+needs for a phase at every code (2.5 mV at code 15), so the tester bench stops and prints no loop phase or kick
+figure there. This is open.
+
+Stability sweep shows no unstable region
+----------------------------------------
+The sweep at typical (``make stability``, recorded in ``runs/stability_typical.csv``) covers the
+16 codes (14 to 106 degrees) and the extension section on through 155 to 345 and back to 67
+degrees. Every point settles after a 0.5 pC kick within 1.2 ns, with an envelope ripple under
+0.02%. The loop gain is 7 to 16 dB below unity, so the loop never turns unstable, and the region
+near 180 degrees shows only as a lower output amplitude (the least is near 275 to 310 degrees,
+which is 180 degrees less the core phase). The permanent 2f0 phase shift left by the kick moves
+from -15 to +21 degrees with the loop phase. The sweep at slow_hot and fast_cold is not run yet.

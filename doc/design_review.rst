@@ -25,8 +25,9 @@ stands in ``signoff/pending``.
        non-inverting and the pi's lag sets the loop phase.
      - ``delay`` bench (phase, step and gain at all 16 codes, at every corner in sign-off);
        ``make stability``.
-     - Fixed at typical. The span is 91 degrees small signal and 90 degrees in closed loop, short
-       of 120, and the gain falls 9.3 dB over the codes against the 3 dB budget. Open.
+     - The path is non-inverting and the phase rises monotonically with code at every corner.
+       The span is 79 to 91 degrees small signal, short of 120, and the gain falls 7.3 to
+       11.3 dB over the codes against the 3 dB budget. Open.
    * - DR2
      - A scalar fit with fixed detector gain picked the wrong code under a 3 dB amplitude tilt,
        and the mirror solution picked code 0.
@@ -35,7 +36,8 @@ stands in ``signoff/pending``.
        against code.
      - ``tests/test_tester.py`` (3 dB tilt both ways, mirror case, missing level); ``tester``
        bench at every corner.
-     - Fixed in the procedure and its tests. Tester bench run at typical only.
+     - Fixed in the procedure and its tests. The tester bench picks a code at three corners. At
+       fast_cold the detector's I/Q vector is under the 5 mV the procedure needs. Open.
    * - DR3
      - Eq. (30) gave a reduction of 50 to 83 dB, infinite at a corner without mismatch.
      - blocker
@@ -52,7 +54,8 @@ stands in ``signoff/pending``.
      - ``core`` bench (small signal) and ``osc`` bench (large signal, ``core_phase_deg``);
        ``make stability``.
      - Open. The 290 fF common-node MIM that makes the injection dominate the tail gate brings the
-       core phase to 66 degrees (small signal) and 67 degrees (large signal) at typical.
+       core phase to 66 to 70 degrees (small signal) over the corners. It drifts by 4 degrees,
+       inside the 15 of the budget.
    * - DR5
      - 200 mV of tail-gate 2f0 cut M1 off for part of the cycle and raised its mean current by up
        to 88% in closed loop only.
@@ -60,8 +63,8 @@ stands in ``signoff/pending``.
      - Tail-gate 2f0 of 50 to 100 mV, M1 saturated over the cycle at slow_cold, mean tail current
        within 10% between loop states.
      - ``osc`` bench: core current in both loop states, ``tail_headroom_mv``, supply power.
-     - Rectification 0.1% and headroom 136 mV at typical. The tail-gate 2f0 is 26 mV at the
-       nominal code, under the 50 mV floor of the budget. Slow_cold not run. Open.
+     - Rectification under 0.1% and headroom 54 mV at slow_cold. The tail-gate 2f0 is 5.6 to
+       22.5 mV at the nominal code, under the 50 mV floor of the budget. Open.
    * - DR6
      - Binary steps of 7 to 15 degrees, a 15 to 19 degree fit error and unsimulated drift from
        tester conditions gave 24 to 30 degrees of trim error against 20.
@@ -69,7 +72,9 @@ stands in ``signoff/pending``.
      - Largest step at most 10 degrees, I/Q detector, search at 27 C and 1.2 V on the corner's
        process, loop phase then measured at the corner's own conditions.
      - ``tester`` bench (``loop_phase_deg``); ``delay`` bench (``delay_step_max_deg``).
-     - Largest step 7.7 degrees at typical. Corners not run. Open.
+     - Largest step 7.9 degrees over the corners. The loop phase at the chosen code is 22.0
+       degrees at slow_hot, and the detector's own error reaches 6.6 degrees against the 4 of
+       the budget. Open.
    * - DR7
      - At 60 degrees, inside the trim error, the improvement fell to 1.8 dB.
      - major
@@ -113,7 +118,7 @@ stands in ``signoff/pending``.
      - Bound the absolute core phase, and judge stability and reduction at loop phase plus core
        phase.
      - ``core`` bench and ``core_phase_deg`` of the ``osc`` bench; stability sweep.
-     - Holds for this design (67 degrees of core phase). Open.
+     - Holds for this design (66 to 70 degrees of core phase over the corners). Open.
    * - R4
      - A 60 ns run took its last amplitude as final and passed a 92 ns start-up.
      - major

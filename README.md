@@ -32,21 +32,43 @@ and the datasheet are not built yet, and `signoff/pending` lists them.
 
 ## Results
 
-Figures from `signoff run signoff/oscillator.toml` (run `signoff-typical-1`, schematic with
-estimated wire loads, no layout). The limit column is the specification's. A figure that misses
-its limit stands in `signoff/pending`.
+Figures from the sign-off run SR1 of 2026-12-22 (`signoff run signoff/oscillator.toml`, ngspice
+on the schematic with estimated wire loads, no layout). Limits are the specification's. A figure
+that misses its limit stands in `signoff/pending`.
 
-| Row | Corner | Figure | Limit |
+| Row | Where | Figure | Limit |
 |---|---|---|---|
-| 2f0 | typical | RESULT_F2 | 9.5 to 10.5 GHz |
-| 2f0 | all four | RESULT_F2_ALL | 9.0 to 11.0 GHz |
-| Start-up to 90% | worst (slow_hot) | RESULT_STARTUP | at most 50 ns |
-| Fundamental rejection | typical, 8 mismatch samples | RESULT_REJ | at least 20 dB |
-| Supply power | typical | RESULT_POWER | at most 18 mW |
-| Output power | worst (slow_hot) | RESULT_POUT | floor -20 dBm, stretch -15 dBm |
-| Loop phase at the chosen code | typical | RESULT_LOOP | 25 to 65 deg |
-| Kick settle | typical | RESULT_KICK | at most 20 ns |
-| Phase noise, improvement, model 2f0 | | not built | |
+| 2f0 | typical | 10.15 GHz | 9.5 to 10.5 GHz |
+| 2f0 | four corners | 9.70 to 10.66 GHz | 9.0 to 11.0 GHz |
+| Start-up to 90% | four corners | 12.5 to 43.3 ns (slow_hot) | at most 50 ns |
+| Fundamental rejection | typical, 8 mismatch samples | 69.0 dB worst | at least 20 dB |
+| Supply power | typical | 14.0 mW | at most 18 mW |
+| Output power | four corners | -16.1 (slow_hot) to -3.9 dBm | floor -20 dBm, stretch -15 dBm |
+| Loop phase at the chosen code | typical, slow_cold | 28.2, 29.3 deg | 25 to 65 deg |
+| Loop phase at the chosen code | slow_hot | 22.0 deg, missed | 25 to 65 deg |
+| Loop phase at the chosen code | fast_cold | no value, detector signal too small | 25 to 65 deg |
+| Kick settle | typical, slow_hot, slow_cold | 1.0 to 3.0 ns | at most 20 ns |
+| Phase noise, improvement, model 2f0 | | model not built | |
+
+The same run gives these figures of the plan's budgets, which the configuration holds as rows of
+its own.
+
+| Budget | Figure (four corners) | Budget |
+|---|---|---|
+| Tail-gate 2f0 at the nominal code | 5.6 (slow_hot) to 22.5 mV | 50 to 100 mV |
+| Tail current, closed against open loop | 0.02 to 0.09% | within 10% |
+| Tail headroom, V_DS minus V_DSAT | 54 mV at slow_cold | at least 0 |
+| Tail gate to tap excess phase, small signal | 66 to 70 deg | within 45 deg |
+| Largest step of the bank | 7.9 deg | at most 10 deg |
+| Span of the bank | 79 to 91 deg | at least 120 deg |
+| Gain tilt over the codes | 7.3 to 11.3 dB | within 3 dB |
+| Bias start-up to 99% | 17.5 to 27.2 ns | at most 25 ns |
+| Detector settling after a pd_q step | 2.8 to 3.7 ns | at most 5 ns |
+| Detector phase error | 1.5 (typical) to 6.6 deg | at most 4 deg |
+
+Device stress is printed by the whole-macro bench and is not a row. The largest voltage across
+two terminals of a thin-oxide device is 1.63 V at typical and 2.00 V at fast_cold, against the
+1.5 V of the plan.
 
 ## Ports
 
@@ -94,4 +116,17 @@ and a plot.
 
 ## CPU time
 
-RESULT_CPU
+CPU time of each bench at typical, measured with time(1) on one run of the SR1 decks, on a
+loaded 8-core machine (schematic).
+
+| Bench | CPU time | What runs |
+|---|---|---|
+| osc | 173 s | 100 ns closed loop and 80 ns open loop, whole macro |
+| tester | 660 s (520 s wall) | 346 ns search at tester conditions, then two 160 ns kick runs side by side |
+| detector | 65 s | eight RF phases, offsets and a pd_q step |
+| bias | 21 s | 40 ns start-up, whole macro, loop open |
+| delay | 3 s | AC at 2f0 over the 16 codes |
+| core | 0.3 s | AC at 2f0 |
+
+The whole sign-off run SR1 took 16.5 minutes on 8 cores and 84 CPU-minutes, with the osc bench
+run at four corners and eight mismatch samples and the planted fault run at four corners.
