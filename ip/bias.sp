@@ -48,6 +48,11 @@ XC2 in_ref vss cap_cmim w=10u l=10u
 XC3 out_ref vss cap_cmim w=10u l=10u
 XC4 loop_ref vss cap_cmim w=10u l=10u
 
+* WIRE LOADS
+XW1 pgate vss cparasitic c=10f
+XW2 tail_ref vss cparasitic c=5f
+XW3 tail_bias vss cparasitic c=5f
+
 * TAIL FEED
 * 2.6 kohm isolates the injected 2f0 on the tail gate from the decoupled replica
 XR1 tail_ref tail_bias vss rppd w=1u l=10u
