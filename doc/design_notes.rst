@@ -20,12 +20,12 @@ lag at 10.2 GHz. The device ran at 0.3 V of overdrive (gm/Id near 6). It was wid
 given a 1.5 nH coil with 400 ohm across it, resonant above 2f0, so the stage now has gain and a
 lead that offsets part of the pi's own lag.
 
-Output power 7 dB under the floor
----------------------------------
+Output power under the floor
+-----------------------------
 The output driver first had a resistively damped choke and a 1.35 pF DC block, and delivered
 -25.7 dBm. The DC block is now a 150 fF series element that, with a 1.2 nH shunt choke, matches
 the 50 ohm load up to about 260 ohm at the drain. Together with the larger tap 2f0 described
-below, the output is -4.1 dBm.
+below, the output is -4.7 dBm at typical.
 
 Parasitic oscillation of the 2f0 loop
 -------------------------------------
@@ -58,7 +58,8 @@ Slow bias start-up
 The bias nodes first took 19 to 24 ns to come within 1% of their final level. The mirror gates
 were large and the buffer's 10 kohm gate feeds charged 400 fF coupling capacitors. The mirror
 devices were halved, the tail replica's decoupling cut to 150 fF, and the gate feeds cut to
-3 kohm, which brought the worst node to 17 ns.
+3 kohm. In the final run the worst node takes 22 ns at typical and 27 ns at slow_hot, still over
+the 25 ns budget there.
 
 Start-up read from a record that had not settled
 ------------------------------------------------
@@ -84,10 +85,10 @@ which stays open.
 Weak injection at the slow corners
 ----------------------------------
 At slow_hot the core runs at 3.0 mA instead of 4.6 mA, and the loop path from the tap to the
-tail gate falls from a gain of about 0.25 to 0.11. The injected 2f0 (5.6 mV) is then comparable
+tail gate falls from a gain of about 0.25 to 0.11. The injected 2f0 (5.5 mV) is then comparable
 with the feedthrough, so the normal-mode loop phase at the code chosen at tester conditions
-reads 22.0 degrees and misses the specification's 25 degrees. Slow_cold keeps 13.5 mV and
-reads 29.3 degrees. This is not fixed in the first cut. The loop driver and the replica bias
+reads 22.6 degrees and misses the specification's 25 degrees. Slow_cold keeps 13.3 mV and
+reads 29.9 degrees. This is not fixed in the first cut. The loop driver and the replica bias
 need more headroom at 1.08 V.
 
 Tester estimate biased against the loop phase
@@ -96,13 +97,13 @@ At typical the detector's atan2 phase runs from 17 to 145 degrees over the codes
 loop phase measured directly runs from 14 to 104 degrees. The detector was calibrated on its own
 testbench at 60 mV LO and 75 mV RF, and in the macro it sees about 85 mV at the tap and 20 to
 30 mV at the tail gate. The estimate reads about 10 degrees high near 45 degrees, so the search
-picks code 2, whose loop phase is 28.2 degrees, inside the row but with little margin. The fit
-residual is 11.7 degrees. A calibration at the macro's own levels is still to be done.
+picks code 2, whose loop phase is 28.9 degrees, inside the row but with little margin. The fit
+residual is 11.8 degrees. A calibration at the macro's own levels is still to be done.
 
 Detector signal too small at fast_cold
 --------------------------------------
 At fast_cold the I/Q vector after the offsets are removed is under the 5 mV that the procedure
-needs for a phase at every code (2.5 mV at code 15), so the tester bench stops and prints no loop phase or kick
+needs for a phase at every code (2.4 mV at code 15), so the tester bench stops and prints no loop phase or kick
 figure there. This is open.
 
 Stability sweep shows no unstable region

@@ -26,7 +26,7 @@ stands in ``signoff/pending``.
      - ``delay`` bench (phase, step and gain at all 16 codes, at every corner in sign-off);
        ``make stability``.
      - The path is non-inverting and the phase rises monotonically with code at every corner.
-       The span is 79 to 91 degrees small signal, short of 120, and the gain falls 7.3 to
+       The span is 78 to 91 degrees small signal, short of 120, and the gain falls 7.3 to
        11.3 dB over the codes against the 3 dB budget. Open.
    * - DR2
      - A scalar fit with fixed detector gain picked the wrong code under a 3 dB amplitude tilt,
@@ -63,8 +63,8 @@ stands in ``signoff/pending``.
      - Tail-gate 2f0 of 50 to 100 mV, M1 saturated over the cycle at slow_cold, mean tail current
        within 10% between loop states.
      - ``osc`` bench: core current in both loop states, ``tail_headroom_mv``, supply power.
-     - Rectification under 0.1% and headroom 54 mV at slow_cold. The tail-gate 2f0 is 5.6 to
-       22.5 mV at the nominal code, under the 50 mV floor of the budget. Open.
+     - Rectification under 0.1% and headroom 54 mV at slow_cold. The tail-gate 2f0 is 5.5 to
+       22.2 mV at the nominal code, under the 50 mV floor of the budget. Open.
    * - DR6
      - Binary steps of 7 to 15 degrees, a 15 to 19 degree fit error and unsimulated drift from
        tester conditions gave 24 to 30 degrees of trim error against 20.
@@ -72,7 +72,7 @@ stands in ``signoff/pending``.
      - Largest step at most 10 degrees, I/Q detector, search at 27 C and 1.2 V on the corner's
        process, loop phase then measured at the corner's own conditions.
      - ``tester`` bench (``loop_phase_deg``); ``delay`` bench (``delay_step_max_deg``).
-     - Largest step 7.9 degrees over the corners. The loop phase at the chosen code is 22.0
+     - Largest step 7.8 degrees over the corners. The loop phase at the chosen code is 22.6
        degrees at slow_hot, and the detector's own error reaches 6.6 degrees against the 4 of
        the budget. Open.
    * - DR7

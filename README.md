@@ -10,9 +10,10 @@ Techniques" (Section II). A 4-bit switched MIM bank in the pi sets the loop phas
 an I/Q passive-mixer detector compares the tap with the tail gate and puts a DC level on
 `pd_out`, from which the tester procedure picks the code nearest 45 degrees.
 
-This release is the first cut at the typical corner. Every analog block is in transistors, the
-loop is closed, and the tester search chooses a code. The model, the control logic, the layout
-and the datasheet are not built yet, and `signoff/pending` lists them.
+This is the first cut, designed at the typical corner. Every analog block is in transistors, the
+loop is closed, and the tester search chooses a code. Sign-off already runs all four corners, and
+what misses there stands in `signoff/pending` with the model, the control logic, the layout and
+the datasheet, which are not built yet.
 
 ```
             vdd
@@ -32,20 +33,21 @@ and the datasheet are not built yet, and `signoff/pending` lists them.
 
 ## Results
 
-Figures from the sign-off run SR1 of 2026-12-22 (`signoff run signoff/oscillator.toml`, ngspice
-on the schematic with estimated wire loads, no layout). Limits are the specification's. A figure
+Figures from the sign-off run SR2 of 2026-12-22, the last CI check of this release
+(`signoff run signoff/oscillator.toml`, ngspice on the schematic with estimated wire loads, no
+layout). Limits are the specification's. A figure
 that misses its limit stands in `signoff/pending`.
 
 | Row | Where | Figure | Limit |
 |---|---|---|---|
 | 2f0 | typical | 10.15 GHz | 9.5 to 10.5 GHz |
 | 2f0 | four corners | 9.70 to 10.66 GHz | 9.0 to 11.0 GHz |
-| Start-up to 90% | four corners | 12.5 to 43.3 ns (slow_hot) | at most 50 ns |
+| Start-up to 90% | four corners | 12.6 to 43.8 ns (slow_hot) | at most 50 ns |
 | Fundamental rejection | typical, 8 mismatch samples | 69.0 dB worst | at least 20 dB |
 | Supply power | typical | 14.0 mW | at most 18 mW |
 | Output power | four corners | -16.1 (slow_hot) to -3.9 dBm | floor -20 dBm, stretch -15 dBm |
-| Loop phase at the chosen code | typical, slow_cold | 28.2, 29.3 deg | 25 to 65 deg |
-| Loop phase at the chosen code | slow_hot | 22.0 deg, missed | 25 to 65 deg |
+| Loop phase at the chosen code | typical, slow_cold | 28.9, 29.9 deg | 25 to 65 deg |
+| Loop phase at the chosen code | slow_hot | 22.6 deg, missed | 25 to 65 deg |
 | Loop phase at the chosen code | fast_cold | no value, detector signal too small | 25 to 65 deg |
 | Kick settle | typical, slow_hot, slow_cold | 1.0 to 3.0 ns | at most 20 ns |
 | Phase noise, improvement, model 2f0 | | model not built | |
@@ -55,14 +57,14 @@ its own.
 
 | Budget | Figure (four corners) | Budget |
 |---|---|---|
-| Tail-gate 2f0 at the nominal code | 5.6 (slow_hot) to 22.5 mV | 50 to 100 mV |
+| Tail-gate 2f0 at the nominal code | 5.5 (slow_hot) to 22.2 mV | 50 to 100 mV |
 | Tail current, closed against open loop | 0.02 to 0.09% | within 10% |
 | Tail headroom, V_DS minus V_DSAT | 54 mV at slow_cold | at least 0 |
 | Tail gate to tap excess phase, small signal | 66 to 70 deg | within 45 deg |
-| Largest step of the bank | 7.9 deg | at most 10 deg |
-| Span of the bank | 79 to 91 deg | at least 120 deg |
+| Largest step of the bank | 7.8 deg | at most 10 deg |
+| Span of the bank | 78 to 91 deg | at least 120 deg |
 | Gain tilt over the codes | 7.3 to 11.3 dB | within 3 dB |
-| Bias start-up to 99% | 17.5 to 27.2 ns | at most 25 ns |
+| Bias start-up to 99% | 17.6 to 27.2 ns | at most 25 ns |
 | Detector settling after a pd_q step | 2.8 to 3.7 ns | at most 5 ns |
 | Detector phase error | 1.5 (typical) to 6.6 deg | at most 4 deg |
 
@@ -116,7 +118,8 @@ and a plot.
 
 ## CPU time
 
-CPU time of each bench at typical, measured with time(1) on one run of the SR1 decks, on a
+CPU time of each bench at typical, measured with time(1) on one run of each typical deck of the
+sign-off run SR1, which came just before 20 fF of wire load was added to the bias block, on a
 loaded 8-core machine (schematic).
 
 | Bench | CPU time | What runs |
@@ -128,5 +131,5 @@ loaded 8-core machine (schematic).
 | delay | 3 s | AC at 2f0 over the 16 codes |
 | core | 0.3 s | AC at 2f0 |
 
-The whole sign-off run SR1 took 16.5 minutes on 8 cores and 84 CPU-minutes, with the osc bench
+The whole CI check with SR2 took 13.7 minutes on 8 cores and 83 CPU-minutes, with the osc bench
 run at four corners and eight mismatch samples and the planted fault run at four corners.
