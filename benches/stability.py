@@ -1,9 +1,4 @@
-"""Stability sweep of the self-injection loop: the 16 codes, then a bench-side extension section.
-
-Each point is a closed-loop run of the whole macro with a 0.5 pC current kick into one tank node,
-which moves the tank amplitude by about a third.
-Writes runs/stability_CORNER.csv and runs/stability_CORNER.png, failed points included.
-"""
+"""Stability sweep of the self-injection loop over the 16 codes and a bench-side extension."""
 
 import argparse
 import csv
@@ -77,6 +72,7 @@ Rq q_src pd_q 1k
 Rload out 0 50
 Cpd pd_out 0 20p
 Istart xosc.tank_p xosc.tank_n pwl(0 0 1.2n 0 1.21n 1u 1.27n 1u 1.28n 0)
+* 0.5 pC into one tank node moves the tank amplitude by about a third
 Ikick 0 xosc.tank_p pwl(0 0 {T_KICK:g} 0 {T_KICK + 10e-12:g} 5m {T_KICK + 110e-12:g} 5m {T_KICK + 120e-12:g} 0)
 Xosc vdd 0 iref en inj_en test_en pd_q code0 code1 code2 code3 out pd_out oscillator_ext
 .tran 2p {STOP:g}

@@ -1,9 +1,4 @@
-"""Tester bench: the loop-phase search at tester conditions, then normal mode at the chosen code.
-
-Run by the sign-off tool once per corner, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
-SIGNOFF_VDD and SIGNOFF_TEMP set. Prints "name = value" lines and exits non-zero when a
-simulation or a measurement fails.
-"""
+"""Loop-phase search at tester conditions, then normal mode at the chosen code."""
 
 import os
 import re
