@@ -25,7 +25,8 @@ Output power under the floor
 The output driver first had a resistively damped choke and a 1.35 pF DC block, and delivered
 -25.7 dBm. The DC block is now a 150 fF series element that, with a 1.2 nH shunt choke, matches
 the 50 ohm load up to about 260 ohm at the drain. Together with the larger tap 2f0 described
-below, the output is -4.7 dBm at typical.
+below, the output is -4.7 dBm at typical. The output driver's mirror ratio sets 4 mA, above the
+3 mA of the plan, and the supply power stays at 14.0 mW at typical.
 
 Parasitic oscillation of the 2f0 loop
 -------------------------------------

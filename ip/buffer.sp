@@ -14,7 +14,7 @@ XR2 vdd drain_in vss rppd w=1u l=1.4u
 * OUTPUT DRIVER
 XC2 drain_in gate_out cap_cmim w=16.3u l=16.3u
 XR3 bias_out gate_out vss rppd w=0.5u l=6u
-* 40u/0.13u at 3 mA, 40:1 to its replica
+* 40u/0.13u at 4 mA, 40:1 to its replica
 XM2 drain_out gate_out vss vss sg13_lv_nmos w=40u l=0.13u ng=20
 * series 150 fF and the shunt choke match the 50 ohm load up to about 260 ohm at the drain
 Xchoke vdd drain_out coil l=1.2n f=10.2g rs=0.3
@@ -23,7 +23,7 @@ XC3 drain_out out cap_cmim w=10u l=10u
 * LOOP DRIVER
 XC4 drain_in gate_loop cap_cmim w=16.3u l=16.3u
 XR5 bias_switched gate_loop vss rppd w=0.5u l=6u
-* 20u/0.13u at 2 mA, 20:1 to its replica
+* 10u/0.13u at about 0.6 mA, 6:1 to its replica, keeps the 2f0 loop gain well under unity
 XM3 loop gate_loop vss vss sg13_lv_nmos w=10u l=0.13u ng=5
 * 100 ohm source termination of the pi to vdd
 XR6 vdd loop vss rppd w=4u l=1.4u
