@@ -116,3 +116,11 @@ degrees. Every point settles after a 0.5 pC kick within 1.2 ns, with an envelope
 near 180 degrees shows only as a lower output amplitude (the least is near 275 to 310 degrees,
 which is 180 degrees less the core phase). The permanent 2f0 phase shift left by the kick moves
 from -15 to +21 degrees with the loop phase. The sweep at slow_hot and fast_cold is not run yet.
+
+Tester bench bring-up
+---------------------
+Two faults of the tester bench itself were met before it gave a figure. Its netlist first held
+only the core, so ngspice stopped at the first coil, and the bench now lists every leaf block as
+its cells. Its envelope check then asked for blocks up to the search time, but centred blocks end
+half a block earlier, so the check now ends at the last whole block and refuses a record that
+stops more than two 2f0 periods short of the search.
