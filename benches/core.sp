@@ -20,7 +20,7 @@ Xcoil_p ctap tank_p coil l=0.5n f=5.1g rs=0.3
 Xcoil_n ctap tank_n coil l=0.5n f=5.1g rs=0.3
 Xchoke vdd ctap coil l=1.2n f=10.2g rs=0.2
 XR1 vdd ctap 0 rppd w=1u l=1u
-Xcore tank_p tank_n tail_gate 0 core
+Xcore tank_p tank_n tail_gate common 0 core
 * the tap's next stages: input stage, detector LO input and wire
 Xbuffer ctap out loop bias_in bias_out bias_loop inj_en vdd 0 buffer
 Vinj inj_en 0 0

@@ -34,7 +34,7 @@ Xbias iref en tail_gate bias_in bias_out bias_loop bias_pd vdd 0 bias
 * the core loads the tail gate, its tank held at the tap's DC by the coils
 Xcoil_p vdd tank_p coil l=0.5n f=5.1g rs=0.3
 Xcoil_n vdd tank_n coil l=0.5n f=5.1g rs=0.3
-Xcore tank_p tank_n tail_gate 0 core
+Xcore tank_p tank_n tail_gate common 0 core
 
 .param b0=0 b1=0 b2=0 b3=0
 

@@ -40,7 +40,7 @@ Xosc vdd 0 iref en inj_en test_en pd_q code0 code1 code2 code3 out pd_out oscill
 
 .param inj=1
 .tran 2p 100n
-.save v(out) v(en) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) v(xosc.xcore.common)
+.save v(out) v(en) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) v(xosc.common)
 + v(xosc.xbuffer.drain_in) v(xosc.xbuffer.drain_out) v(xosc.loop) i(Vdd) i(Vref)
 + @n.xosc.xcore.xm1.nsg13_lv_nmos[ids] @n.xosc.xcore.xm1.nsg13_lv_nmos[vdss]
 
@@ -48,7 +48,7 @@ Xosc vdd 0 iref en inj_en test_en pd_q code0 code1 code2 code3 out pd_out oscill
 set wr_singlescale
 set wr_vecnames
 run
-wrdata closed.txt v(out) v(en) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) v(xosc.xcore.common) v(xosc.xbuffer.drain_in) v(xosc.xbuffer.drain_out) v(xosc.loop) i(Vdd) i(Vref) @n.xosc.xcore.xm1.nsg13_lv_nmos[ids] @n.xosc.xcore.xm1.nsg13_lv_nmos[vdss]
+wrdata closed.txt v(out) v(en) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) v(xosc.common) v(xosc.xbuffer.drain_in) v(xosc.xbuffer.drain_out) v(xosc.loop) i(Vdd) i(Vref) @n.xosc.xcore.xm1.nsg13_lv_nmos[ids] @n.xosc.xcore.xm1.nsg13_lv_nmos[vdss]
 
 * open loop for the tail's mean current
 alterparam inj=0

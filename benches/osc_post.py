@@ -14,7 +14,7 @@ SETTLE_WINDOW = 20e-9
 LOAD_OHM = 50.0
 
 CLOSED = ["v(out)", "v(en)", "v(xosc.ctap)", "v(xosc.tail_gate)", "v(xosc.tank_p)",
-          "v(xosc.tank_n)", "v(xosc.xcore.common)", "v(xosc.xbuffer.drain_in)",
+          "v(xosc.tank_n)", "v(xosc.common)", "v(xosc.xbuffer.drain_in)",
           "v(xosc.xbuffer.drain_out)", "v(xosc.loop)", "i(vdd)", "i(vref)",
           "@n.xosc.xcore.xm1.nsg13_lv_nmos[ids]", "@n.xosc.xcore.xm1.nsg13_lv_nmos[vdss]"]
 OPEN = ["v(out)", "v(xosc.ctap)", "v(xosc.tail_gate)", "v(xosc.tank_p)", "v(xosc.tank_n)",
@@ -74,14 +74,14 @@ def figures(folder, vdd):
 
     # tail headroom over whole 2f0 cycles of the settled record
     keep = (t >= t_start) & (t <= t_stop)
-    vds = closed["v(xosc.xcore.common)"][keep]
+    vds = closed["v(xosc.common)"][keep]
     vdsat = closed["@n.xosc.xcore.xm1.nsg13_lv_nmos[vdss]"][keep]
     yield "tail_headroom_mv", lambda: 1e3 * float(np.min(vds - vdsat))
 
     # largest voltage across any two terminals of the thin-oxide devices on the swinging nodes
     tank_p = closed["v(xosc.tank_p)"]
     tank_n = closed["v(xosc.tank_n)"]
-    common = closed["v(xosc.xcore.common)"]
+    common = closed["v(xosc.common)"]
     pairs = {
         "pair gate-drain": tank_p - tank_n,
         "pair drain-source p": tank_p - common,

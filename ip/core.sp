@@ -1,5 +1,5 @@
 * Cross-coupled core with injected tail
-.subckt core tank_p tank_n tail_gate vss
+.subckt core tank_p tank_n tail_gate common vss
 
 * CROSS-COUPLED PAIR
 * 32u/0.13u at 2.75 mA a side gives gm near 25 mS, loop gain about 4 on the 377 ohm tank

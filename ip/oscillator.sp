@@ -12,7 +12,7 @@ Xchoke vdd ctap coil l=1.2n f=10.2g rs=0.2
 XR1 vdd ctap vss rppd w=1u l=1u
 
 * BLOCKS
-Xcore tank_p tank_n tail_gate vss core
+Xcore tank_p tank_n tail_gate common vss core
 Xbuffer ctap out loop bias_in bias_out bias_loop inj_en vdd vss buffer
 Xdelay loop tail_gate code0 code1 code2 code3 vdd vss delay
 Xbias iref en tail_gate bias_in bias_out bias_loop bias_pd vdd vss bias
