@@ -7,8 +7,8 @@ XM2 tank_p tank_n common vss sg13_lv_nmos w=32u l=0.13u ng=16
 XM3 tank_n tank_p common vss sg13_lv_nmos w=32u l=0.13u ng=16
 
 * TAIL
-* short channel keeps the gate light for the injected 2f0, 5.5 mA at 55:1 to its replica
-XM1 common tail_gate vss vss sg13_lv_nmos w=40u l=0.13u ng=20
+* 0.26 um length cuts the flicker that reaches 2f0, 5.5 mA at 10:1 to its replica with 0.24 V of VDSAT
+XM1 common tail_gate vss vss sg13_lv_nmos w=160u l=0.26u ng=32
 
 * TANK CAPACITANCE
 * differential MIM sets f0 near 5.1 GHz with the 2 x 0.5 nH coil and the pair
