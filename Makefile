@@ -5,7 +5,7 @@ CONFIG := signoff/oscillator.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all check test signoff osc tester core delay bias detector stability clean
+.PHONY: all check test signoff osc tester core delay bias detector stability layout layout_png clean
 
 all: check
 
@@ -25,6 +25,15 @@ osc tester core delay bias detector:
 # STABILITY SWEEP, OUTSIDE CI
 stability:
 	$(PYTHON) benches/stability.py --corner $(CORNER)
+
+# LAYOUT
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py
+
+layout_png: layout
+	$${PYTHON_EXE:-$(PYTHON)} layout/png.py
 
 clean:
 	rm -rf build

@@ -32,9 +32,6 @@ XI2a bar2 code2 vdd vss bank_inverter
 XI2b drive2 bar2 vdd vss bank_inverter
 XI3a bar3 code3 vdd vss bank_inverter
 XI3b drive3 bar3 vdd vss bank_inverter
-
-* WIRE LOADS
-XW1 top vss cparasitic c=8f
 .ends bank
 
 .subckt bank_inverter out in vdd vss

@@ -17,10 +17,4 @@ XC1 tank_p tank_n cap_cmim w=24.8u l=24.8u
 * COMMON NODE
 * 290 fF carries the pair's own 2f0 current, so the injected 2f0 dominates the tail gate over the feedthrough of M1's Cgd
 XC2 common vss cap_cmim w=14u l=14u
-
-* WIRE LOADS
-XW1 tank_p vss cparasitic c=15f
-XW2 tank_n vss cparasitic c=15f
-XW3 common vss cparasitic c=10f
-XW4 tail_gate vss cparasitic c=5f
 .ends core
