@@ -1,0 +1,105 @@
+* Pi delay with the drawn banks over the 16 codes, small signal at the corner's own 2f0
+.include $ROOT/ip/delay.sp
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* TAIL BIAS
+* the same bench bias as the tank testbench
+Ibias vdd tail_ref 550u
+XMR tail_ref tail_ref 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+XCR tail_ref 0 cap_cmim w=10u l=10u
+XRT tail_ref tail_gate 0 rppd w=1u l=10u
+
+* CORE AND TAP
+* the drawn core with its tank loads the tail gate, as in the macro
+Xcoil_p ctap tank_p coil l=0.5n f=5.1g rs=0.3
+Xcoil_n ctap tank_n coil l=0.5n f=5.1g rs=0.3
+Xchoke vdd ctap coil l=1.2n f=10.2g rs=0.2
+XRtap vdd ctap 0 rppd w=1u l=1u
+XWtap ctap 0 cparasitic c=15f
+Xcore tank_p tank_n tail_gate common 0 core
+Itank tank_p tank_n dc 0 ac {tank_ac}
+
+* LOOP DRIVER
+* copy of the buffer's loop driver: 10u/0.13u at about 0.6 mA from a 6:1 replica, 100 ohm to vdd
+Iloop vdd loop_ref 100u
+XMLR loop_ref loop_ref 0 0 sg13_lv_nmos w=1.67u l=0.13u
+XCLR loop_ref 0 cap_cmim w=10u l=10u
+XRLB loop_ref gate_loop 0 rppd w=0.5u l=6u
+Vdrive drive_src 0 dc 0 ac {drive_ac}
+Rdrive drive_src drive 50
+XCD drive gate_loop cap_cmim w=16.3u l=16.3u
+XML loop gate_loop 0 0 sg13_lv_nmos w=10u l=0.13u ng=5
+XRL vdd loop 0 rppd w=4u l=1.4u
+
+* CODE PINS
+Vc0 code0_src 0 {vdd*b0}
+Rc0 code0_src code0 1k
+Vc1 code1_src 0 {vdd*b1}
+Rc1 code1_src code1 1k
+Vc2 code2_src 0 {vdd*b2}
+Rc2 code2_src code2 1k
+Vc3 code3_src 0 {vdd*b3}
+Rc3 code3_src code3 1k
+
+* PI
+Xdelay loop tail_gate code0 code1 code2 code3 vdd 0 delay
+
+.param b0=0 b1=0 b2=0 b3=0 tank_ac=1 drive_ac=0
+
+.control
+* vectors made before the first analysis stay reachable from every later plot
+let phase = vector(16)
+let code = 0
+
+* the corner's own f0, where the tank's susceptance crosses zero
+ac lin 1001 3g 8g
+let susceptance = imag(1 / v(tank_p, tank_n))
+meas ac f0 when susceptance=0 cross=1
+let f2 = 2 * f0
+let f2_ghz = f2 / 1e9
+echo "pi_f2_ghz = $&f2_ghz"
+set f2 = "$&f2"
+
+alterparam tank_ac = 0
+alterparam drive_ac = 1
+while code < 16
+  let bit0 = code % 2
+  let bit1 = floor(code / 2) % 2
+  let bit2 = floor(code / 4) % 2
+  let bit3 = floor(code / 8)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+  reset
+  ac lin 1 $f2 $f2
+  let lag = -180 / pi * cph(v(tail_gate) / v(gate_loop))
+  let lag = lag - 360 * floor(lag / 360)
+  let phase[code] = lag
+  let code = code + 1
+end
+
+* SUMMARY
+let step_max = 0
+let step_min = 360
+let k = 1
+while k < 16
+  let step = phase[k] - phase[k - 1]
+  if step > step_max
+    let step_max = step
+  end
+  if step < step_min
+    let step_min = step
+  end
+  let k = k + 1
+end
+let span = phase[15] - phase[0]
+let first = phase[0]
+echo "pi_phase_code0_deg = $&first"
+echo "span_deg = $&span"
+echo "step_max_deg = $&step_max"
+echo "step_min_deg = $&step_min"
+.endc
+.end
