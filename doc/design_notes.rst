@@ -124,3 +124,34 @@ only the core, so ngspice stopped at the first coil, and the bench now lists eve
 its cells. Its envelope check then asked for blocks up to the search time, but centred blocks end
 half a block earlier, so the check now ends at the last whole block and refuses a record that
 stops more than two 2f0 periods short of the search.
+
+Drawing the core and the bank
+-----------------------------
+The core and the bank are drawn by ``layout/draw.py`` from the kit's PCells and checked with
+``signoff run signoff/core.toml``. The failures below were met on the way to a clean DRC and a
+matching LVS. All figures in this section are from the extracted netlists.
+
+- LVS refused both schematics while they still held the estimated wire loads (``cparasitic``),
+  because an ideal element cannot be drawn. The wire loads were removed from ``ip/core.sp`` and
+  ``ip/bank.sp``, and the extraction now supplies the wiring capacitance.
+- The side pieces of the substrate ring were placed 0.3 um from the top and bottom pieces. Each
+  PCell's pSD reaches 0.03 um past its active area, which left pSD gaps of 0.24 um against the
+  0.31 um of pSD.b. The side pieces now keep 0.4 um.
+- The inverter's input pad (0.26 x 0.26 um) and the single via stacks on the common bus and the
+  bank's drain lanes broke the minimum area of Metal1 to Metal4. The pad was made 0.36 um tall,
+  and those stacks now have four vias.
+- The bank's unit MIMs were first placed 1.0 um apart so that their lower plates merged. The
+  upper plates, 0.21 um inside each MIM, were then 1.42 um apart against the 1.64 um of TM1.b.
+  The units are now 1.3 um apart, and a Metal5 sheet joins the lower plates of each bit.
+- The pair's drain lanes sit at thirds of the 2 um finger, which is off the 5 nm drawing grid.
+  Every coordinate the script draws is now snapped to the grid.
+- The dummies' gate bars covered only their contacts, so the shorted strips did not reach them
+  (M1.b, M1.d). A dummy's bar now spans all its strips.
+
+The drawn core's 2f0 (``tank.f2_ghz``) is 10.08 GHz at typical, 9.65 at slow_hot, 9.64 at
+slow_cold and 10.59 at fast_cold, inside 9 to 11 GHz. The pi's span with the drawn banks
+(``pi.span_deg``) is 83.9 degrees at typical, 70.2 at slow_hot, 76.6 at slow_cold and 88.9 at
+fast_cold, and misses 120 degrees as the schematic did. It reads lower than the schematic's 78 to
+91 degrees at the slow corners mostly because the pi testbench works at each corner's own 2f0,
+near 9.66 GHz there, where the delay testbench uses 10.2 GHz. The largest step is 5.4 to 7.0
+degrees.
