@@ -350,7 +350,7 @@ def draw_core(layout):
     # capacitors above the pair
     mim_y = connect_y + 4.0
     tank = mim(top, TANK_CAP, (xl + xr) / 2 - TANK_CAP[0] / 2, mim_y)
-    common = mim(top, COMMON_CAP, tank.right + 2.6, mim_y)
+    common = mim(top, COMMON_CAP, max(tank.right + 2.6, common_x - COMMON_CAP[0] / 2), mim_y)
 
     # tank_n to the tank capacitor's lower plate, on Metal5
     x, y = strap_tops[("left", "tank_n")]
