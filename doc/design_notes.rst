@@ -155,3 +155,22 @@ fast_cold, and misses 120 degrees as the schematic did. It reads lower than the 
 91 degrees at the slow corners mostly because the pi testbench works at each corner's own 2f0,
 near 9.66 GHz there, where the delay testbench uses 10.2 GHz. The largest step is 5.4 to 7.0
 degrees.
+
+Magic's extraction gives 60.2 fF of wiring in the core and 53.4 fF in the bank. In the core, the
+tank nodes carry 8.3 fF (tank_p) and 11.7 fF (tank_n) to ground and 10.4 fF between them, the
+common node 13.0 fF to ground and 12.5 fF to the other nets, and the tail gate 3.9 fF to ground.
+The schematic's estimate was 45 fF in all. The tank nodes differ by 3.4 fF because tank_n's feed
+to the lower plate of the tank MIM runs on Metal5 and tank_p's on TopMetal1. In the bank, the top
+plate carries 8.7 fF to ground against the 8 fF estimate, and each bit's lower plates couple to
+the top plate by 0.5 to 3.0 fF beside their MIMs.
+
+With the layout keys of core and bank in the models configuration, the whole-macro testbench
+stops on the extracted core, because it probes the tail's drain current and saturation voltage
+as device parameters (``@n.xosc.xcore.xm1...``), which extraction renumbers. To see what the
+drawn cells change, the testbench was run once at typical without mismatch samples on a scratch
+copy whose two probes were replaced by other vectors, so the tail current, headroom and
+rectification of that run mean nothing. Against the schematic with its wire loads, 2f0 moves from
+10.150 to 10.085 GHz, start-up from 19.2 to 17.3 ns, the output from -4.70 to -4.84 dBm, the
+loop phase from 46.5 to 44.3 degrees and the core phase from 70.0 to 67.5 degrees. The fundamental
+at the output falls to 57.6 dB below 2f0 from 127 dB, since the drawn tank is no longer exactly
+symmetric. The core testbench (small signal) reads 66.7 degrees against 68.3.
