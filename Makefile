@@ -15,7 +15,7 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit $$?; done
 
 # BENCHES AT ONE CORNER

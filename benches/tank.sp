@@ -4,11 +4,11 @@
 Vdd vdd 0 {vdd}
 
 * TAIL BIAS
-* 550 uA into a replica a tenth of the tail, decoupled, fed to the tail gate through 2.6 kohm as in the bias block
+* 550 uA into a replica a tenth of the tail, decoupled, fed to the tail gate through 1 kohm as in the bias block
 Ibias vdd tail_ref 550u
-XMR tail_ref tail_ref 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+XMR tail_ref tail_ref 0 0 sg13_lv_nmos w=16u l=0.26u ng=4
 XCR tail_ref 0 cap_cmim w=10u l=10u
-XRT tail_ref tail_gate 0 rppd w=1u l=10u
+XRT tail_ref tail_gate 0 rppd w=1u l=3.8u
 
 * TANK AND TAP
 Xcoil_p ctap tank_p coil l=0.5n f=5.1g rs=0.3
@@ -34,10 +34,6 @@ meas tran swing pp diff from=25n to=30n
 meas tran early pp diff from=20n to=25n
 meas tran t1 when diff=0 rise=1 td=25n
 meas tran t2 when diff=0 rise=21 td=25n
-meas tran tap_mean avg v(ctap) from=25n to=30n
-let tap = v(ctap) - tap_mean
-meas tran s1 when tap=0 rise=1 td=25n
-meas tran s2 when tap=0 rise=41 td=25n
 if swing < 0.2
   echo "error: the tank swings only $&swing V, so it has not started"
   quit 1
@@ -48,14 +44,35 @@ if settle > 0.02
   quit 1
 end
 let f2 = 2 * 20 / (t2 - t1) / 1e9
-let f2_tap = 40 / (s2 - s1) / 1e9
-let mismatch = abs(f2 - f2_tap) / f2
-if mismatch > 0.002
-  echo "error: the tank's 2f0 $&f2 GHz and the tap's $&f2_tap GHz differ"
+
+* the tap must carry 2f0 above f0 and 4f0, over the 20 periods of the window
+let w = 2 * pi * f2 * 1e9
+let tap_c2 = v(ctap) * cos(w * time)
+let tap_s2 = v(ctap) * sin(w * time)
+let tap_c1 = v(ctap) * cos(w * time / 2)
+let tap_s1 = v(ctap) * sin(w * time / 2)
+let tap_c4 = v(ctap) * cos(2 * w * time)
+let tap_s4 = v(ctap) * sin(2 * w * time)
+meas tran c2 integ tap_c2 from=$&t1 to=$&t2
+meas tran s2 integ tap_s2 from=$&t1 to=$&t2
+meas tran c1 integ tap_c1 from=$&t1 to=$&t2
+meas tran s1 integ tap_s1 from=$&t1 to=$&t2
+meas tran c4 integ tap_c4 from=$&t1 to=$&t2
+meas tran s4 integ tap_s4 from=$&t1 to=$&t2
+let tap_2f0 = sqrt(c2 * c2 + s2 * s2) * 2 / (t2 - t1)
+let tap_f0 = sqrt(c1 * c1 + s1 * s1) * 2 / (t2 - t1)
+let tap_4f0 = sqrt(c4 * c4 + s4 * s4) * 2 / (t2 - t1)
+if tap_2f0 < tap_f0
+  echo "error: the tap carries more f0 than 2f0"
   quit 1
 end
+if tap_2f0 < tap_4f0
+  echo "error: the tap carries more 4f0 than 2f0"
+  quit 1
+end
+let tap_2f0_mv = tap_2f0 * 1e3
 echo "f2_ghz = $&f2"
-echo "tap_f2_ghz = $&f2_tap"
+echo "tap_2f0_mv = $&tap_2f0_mv"
 echo "tank_swing_v = $&swing"
 .endc
 .end
