@@ -24,7 +24,7 @@ osc tester core delay bias detector:
 
 # STABILITY SWEEP, OUTSIDE CI
 stability:
-	$(PYTHON) benches/stability.py --corner $(CORNER)
+	signoff sim benches/sweeps.toml stability --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -1,39 +1,23 @@
 * Bias start-up from en, whole macro with the loop open
 .include $ROOT/ip/delay.sp
 .include $ROOT/ip/oscillator.sp
+.include $ROOT/benches/pins.sp
+.include $ROOT/benches/startup.sp
 
-* SUPPLY AND REFERENCE
-Vdd vdd 0 {vdd}
-Iref vdd_ref iref 50u
-Rref vdd_ref iref 1meg
-Vref vdd_ref 0 {vdd}
-
-* CONTROL PINS
+* PIN LEVELS
 Ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
-Ren en_src en 1k
 Vinj inj_src 0 0
-Rinj inj_src inj_en 1k
 Vtest test_src 0 0
-Rtest test_src test_en 1k
 Vq q_src 0 0
-Rq q_src pd_q 1k
 Vc0 c0_src 0 {vdd}
-Rc0 c0_src code0 1k
 Vc1 c1_src 0 0
-Rc1 c1_src code1 1k
 Vc2 c2_src 0 {vdd}
-Rc2 c2_src code2 1k
 Vc3 c3_src 0 0
-Rc3 c3_src code3 1k
-
-* LOADS
-Rload out 0 50
-Cpd pd_out 0 20p
 
 Xosc vdd 0 iref en inj_en test_en pd_q code0 code1 code2 code3 out pd_out oscillator
 
 .tran 5p 40n
-.save v(xosc.tail_gate) v(xosc.bias_in) v(xosc.bias_out) v(xosc.bias_loop) v(xosc.bias_pd) i(Vdd)
+.save v(xosc.tail_gate) v(xosc.bias_in) v(xosc.bias_out) v(xosc.bias_loop) v(xosc.bias_pd) v(vdd) v(iref) i(Vdd) i(Vbench) i(Viref)
 
 .control
 run
@@ -54,7 +38,16 @@ foreach node xosc.tail_gate xosc.bias_in xosc.bias_out xosc.bias_loop xosc.bias_
     let worst = rise_ns
   end
 end
-meas tran off_current avg i(Vdd) from=0 to=0.9n
+meas tran vdd_level avg v(vdd) from=35n to=40n
+meas tran iref_level avg v(iref) from=35n to=40n
+let headroom_mv = 1e3 * (vdd_level - iref_level)
+echo "iref_headroom_mv = $&headroom_mv"
+meas tran iref_current avg i(Viref) from=35n to=40n
+let iref_ua = 1e6 * iref_current
+echo "iref_ua = $&iref_ua"
+* the bench's own reference current is left out
+let macro_current = i(Vdd) + i(Vbench)
+meas tran off_current avg macro_current from=0 to=0.9n
 let off_ua = -1e6 * off_current
 echo "off_current_ua = $&off_ua"
 if failed = 0

@@ -1,45 +1,61 @@
 * Loop path from the tap to the tail gate at all 16 codes, small signal at 2f0
 .include $ROOT/ip/delay.sp
 
-* SUPPLY AND REFERENCE
-Vdd vdd 0 {vdd}
-Iref vdd_ref iref 50u
-Rref vdd_ref iref 1meg
-Vref vdd_ref 0 {vdd}
+.include $ROOT/benches/pins.sp
+
+* PIN LEVELS
 Ven en_src 0 {vdd}
-Ren en_src en 1k
 Vinj inj_src 0 {vdd}
-Rinj inj_src inj_en 1k
+Vtest test_src 0 0
+Vq q_src 0 0
+Vc0 c0_src 0 {vdd*b0}
+Vc1 c1_src 0 {vdd*b1}
+Vc2 c2_src 0 {vdd*b2}
+Vc3 c3_src 0 {vdd*b3}
 
 * TAP
 * the tap's own resistance drives the input stage, DC at the tap's level
 Vtap tap_src 0 dc {vdd-0.01} ac 1
 Rtap tap_src tap 250
 
-* CODE PINS
-Vc0 code0_src 0 {vdd*b0}
-Rc0 code0_src code0 1k
-Vc1 code1_src 0 {vdd*b1}
-Rc1 code1_src code1 1k
-Vc2 code2_src 0 {vdd*b2}
-Rc2 code2_src code2 1k
-Vc3 code3_src 0 {vdd*b3}
-Rc3 code3_src code3 1k
-
 * PATH
 Xbuffer tap out loop bias_in bias_out bias_loop inj_en vdd 0 buffer
-Rload out 0 50
 Xdelay loop tail_gate code0 code1 code2 code3 vdd 0 delay
 Xbias iref en tail_gate bias_in bias_out bias_loop bias_pd vdd 0 bias
+* the detector loads the tap and the tail gate as in the macro, test mode off
+Xdetector tap tail_gate test_en pd_q bias_pd pd_out vdd 0 detector
 * the core loads the tail gate, its tank held at the tap's DC by the coils
 Xcoil_p vdd tank_p coil l=0.5n f=5.1g rs=0.3
 Xcoil_n vdd tank_n coil l=0.5n f=5.1g rs=0.3
 Xcore tank_p tank_n tail_gate common 0 core
+* a differential current finds the tank's f0 at code 0
+Itank tank_n tank_p dc 0 ac 0
 
 .param b0=0 b1=0 b2=0 b3=0
 
 .control
-let f2 = 10.2e9
+* F0 OF THE TANK
+* the pair's negative conductance makes the impedance's phase useless, so f0 is where the
+* tank's susceptance changes sign
+* each reset below restores the tap's source and silences the tank's
+alter @vtap[acmag] = 0
+alter @itank[acmag] = 1
+ac lin 201 4g 6.5g
+let susceptance = imag(1 / (v(tank_p) - v(tank_n)))
+let f0 = -1
+meas ac f0 when susceptance=0 cross=1
+if f0 < 0
+  echo "ERROR: the tank's susceptance does not change sign from 4 to 6.5 GHz"
+  quit 1
+end
+let f2_ghz = 2e-9 * f0
+echo "delay_f2_ghz = $&f2_ghz"
+let f2_found = 2 * f0
+set f2 = $&f2_found
+* vectors of the sweep below live in const, which every later plot sees
+setplot const
+
+* CODES AT 2F0
 let phase = vector(16)
 let gain = vector(16)
 let code = 0
@@ -53,7 +69,7 @@ while code < 16
   alterparam b2 = $&bit2
   alterparam b3 = $&bit3
   reset
-  ac lin 1 $&f2 $&f2
+  ac lin 1 $f2 $f2
   let h = v(tail_gate) / v(tap)
   let lag = -180 / pi * cph(h)
   let lag = lag - 360 * floor(lag / 360)

@@ -1,10 +1,20 @@
 * Test-mode phase detector testbench
 
-* SUPPLY AND BIAS
-Vdd vdd 0 {vdd}
-Ibias 0 bias_pd 50u
-Rbias bias_pd 0 1meg
-XMbias bias_pd bias_pd 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+.include $ROOT/benches/pins.sp
+
+* PIN LEVELS
+Ven en_src 0 {vdd}
+Vinj inj_src 0 0
+Vc0 c0_src 0 0
+Vc1 c1_src 0 0
+Vc2 c2_src 0 0
+Vc3 c3_src 0 0
+
+* BIAS AND THE TAP'S OTHER LOAD
+* the mirror feeds bias_pd as in the macro, and the buffer loads lo as it loads the tap
+Xbias iref en tail_gate bias_in bias_out bias_loop bias_pd vdd 0 bias
+Xbuffer lo out loop bias_in bias_out bias_loop inj_en vdd 0 buffer
+Vdet vdd vdd_det 0
 
 * 2F0 AT THE CENTRE TAP AND THE TAIL GATE
 * The RF is a behavioural sine so that its phase can step at 10 ns (dph). It starts at its
@@ -17,15 +27,10 @@ Vrfac rf_src rf_mid dc 0 ac 0
 Rrf rf_mid rf 150
 
 * CONTROLS
-Vten ten_src 0 pwl(0 {en*vdd} 20n {en*vdd} 20.1n 0)
-Rten ten_src test_en 1k
-Vpdq q_src 0 pwl(0 0 10n 0 10.1n {qstep*vdd})
-Rpdq q_src pd_q 1k
+Vtest test_src 0 pwl(0 {en*vdd} 20n {en*vdd} 20.1n 0)
+Vq q_src 0 pwl(0 0 10n 0 10.1n {qstep*vdd})
 
-* PIN LOAD
-Cpin pd_out 0 20p
-
-Xdet lo rf test_en pd_q bias_pd pd_out vdd 0 detector
+Xdet lo rf test_en pd_q bias_pd pd_out vdd_det 0 detector
 
 .control
 set levels_ok = 1
@@ -125,7 +130,7 @@ alterparam dph = 0
 alterparam qstep = 1
 reset
 op
-let const.ion = -i(vdd)
+let const.ion = i(vdet)
 alter @vlo[acmag] = 1
 ac lin 1 10.2g 10.2g
 let const.ylo_on = (v(lo_src) - v(lo))/200/v(lo)
@@ -138,7 +143,7 @@ alter @vrfac[acmag] = 0
 alterparam en = 0
 reset
 op
-let const.ioff_dc = -i(vdd)
+let const.ioff_dc = i(vdet)
 alter @vlo[acmag] = 1
 ac lin 1 10.2g 10.2g
 let const.ylo_off = (v(lo_src) - v(lo))/200/v(lo)

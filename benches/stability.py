@@ -4,7 +4,6 @@ import argparse
 import csv
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,10 +12,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
-from kit import KitError, header  # noqa: E402
+from tester.bench import BenchError, environment, simulate  # noqa: E402
 
 T_KICK = 100e-9
 STOP = 170e-9
@@ -48,32 +46,24 @@ def extended_macro(sections):
     return line.replace(".ends oscillator_ext", "\n".join(chain) + "\n.ends oscillator_ext")
 
 
-def deck(corner, code, sections):
-    bits = [(code >> bit) & 1 for bit in range(4)]
-    codes = "\n".join(f"Vc{bit} c{bit}_src 0 {{vdd*{bits[bit]}}}\nRc{bit} c{bit}_src code{bit} 1k"
-                      for bit in range(4))
+def deck(env, code, sections):
+    bits = "\n".join(f"Vc{bit} c{bit}_src 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(4))
+    kick = (f"pwl(0 0 {T_KICK:g} 0 {T_KICK + 10e-12:g} 5m {T_KICK + 110e-12:g} 5m "
+            f"{T_KICK + 120e-12:g} 0)")
     return f"""* stability point
-{header(corner)}
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
 .include {ROOT / 'ip' / 'delay.sp'}
 {extended_macro(sections)}
-Vdd vdd 0 {{vdd}}
-Iref vdd_ref iref 50u
-Rref vdd_ref iref 1meg
-Vref vdd_ref 0 {{vdd}}
+.include {ROOT / 'benches' / 'pins.sp'}
+.include {ROOT / 'benches' / 'startup.sp'}
 Ven en_src 0 pwl(0 0 1n 0 1.1n {{vdd}})
-Ren en_src en 1k
 Vinj inj_src 0 {{vdd}}
-Rinj inj_src inj_en 1k
 Vtest test_src 0 0
-Rtest test_src test_en 1k
 Vq q_src 0 0
-Rq q_src pd_q 1k
-{codes}
-Rload out 0 50
-Cpd pd_out 0 20p
-Istart xosc.tank_p xosc.tank_n pwl(0 0 1.2n 0 1.21n 1u 1.27n 1u 1.28n 0)
+{bits}
 * 0.5 pC into one tank node moves the tank amplitude by about a third
-Ikick 0 xosc.tank_p pwl(0 0 {T_KICK:g} 0 {T_KICK + 10e-12:g} 5m {T_KICK + 110e-12:g} 5m {T_KICK + 120e-12:g} 0)
+Ikick 0 xosc.tank_p {kick}
 Xosc vdd 0 iref en inj_en test_en pd_q code0 code1 code2 code3 out pd_out oscillator_ext
 .tran 2p {STOP:g}
 .save v(out) v(xosc.ctap) v(xosc.tail_gate)
@@ -87,19 +77,13 @@ wrdata point.txt v(out) v(xosc.ctap) v(xosc.tail_gate)
 """
 
 
-def run_point(corner, folder, point, code, sections):
+def run_point(env, folder, point, code, sections):
     row = {"point": point, "code": code, "sections": sections}
     work = folder / f"point_{point:02d}"
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "run.sp").write_text(deck(corner, code, sections))
-    environment = dict(os.environ, PDK="ihp-sg13g2",
-                       SPICE_USERINIT_DIR=str(Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-                                              / "ihp-sg13g2/libs.tech/ngspice"))
-    with open(work / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log,
-                              stderr=subprocess.STDOUT, env=environment)
-    if done.returncode != 0:
-        return {**row, "status": f"ngspice exit {done.returncode}"}
+    try:
+        simulate(work, deck(env, code, sections))
+    except BenchError as error:
+        return {**row, "status": f"ngspice failed: {error}"}
     try:
         wave = measure.load_wrdata(work / "point.txt", ["v(out)", "v(xosc.ctap)",
                                                         "v(xosc.tail_gate)"])
@@ -162,35 +146,47 @@ def plot(rows, path, corner):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="typical")
-    parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--work", default="build/stability")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--points", type=int, nargs="*", help="run only these points")
     args = parser.parse_args()
     try:
-        header(args.corner)
-    except KitError as error:
+        env = environment()
+    except BenchError as error:
         print(f"stability: {error}", file=sys.stderr)
         return 2
-    folder = ROOT / args.work / args.corner
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        print("stability: not set: SIGNOFF_CORNER", file=sys.stderr)
+        return 2
+    folder = Path(env["SIGNOFF_DIR"])
     points = [(code, 0) for code in range(16)] + [(15, n) for n in SECTIONS]
+    chosen = range(len(points)) if args.points is None else args.points
+    unknown = [index for index in chosen if not 0 <= index < len(points)]
+    if unknown:
+        print(f"stability: no point {unknown[0]}, points run from 0 to {len(points) - 1}",
+              file=sys.stderr)
+        return 2
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        jobs = [pool.submit(run_point, args.corner, folder, index, code, sections)
-                for index, (code, sections) in enumerate(points)]
+        jobs = [pool.submit(run_point, env, folder, index, *points[index]) for index in chosen]
         rows = [job.result() for job in jobs]
 
     (ROOT / "runs").mkdir(exist_ok=True)
-    table = ROOT / "runs" / f"stability_{args.corner}.csv"
+    table = ROOT / "runs" / f"stability_{corner}.csv"
     with open(table, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=FIELDS)
         writer.writeheader()
         for row in rows:
             writer.writerow({k: (f"{v:.4g}" if isinstance(v, float) else v)
                              for k, v in row.items()})
-    plot(rows, ROOT / "runs" / f"stability_{args.corner}.png", args.corner)
-    failed = [r for r in rows if r["status"] != "ok"]
-    print(f"stability {args.corner}: {len(rows)} points, {len(failed)} not settled, "
-          f"table {table.relative_to(ROOT)}")
-    return 0
+    plot(rows, ROOT / "runs" / f"stability_{corner}.png", corner)
+    crashed = [r for r in rows if r["status"].startswith("ngspice failed")]
+    unsettled = [r for r in rows if r["status"] != "ok"]
+    print(f"stability_points = {len(rows)}")
+    print(f"stability_unsettled_points = {len(unsettled)}")
+    print(f"stability {corner}: table {table.relative_to(ROOT)}")
+    for row in crashed:
+        print(f"stability: point {row['point']}: {row['status']}", file=sys.stderr)
+    return 1 if crashed else 0
 
 
 if __name__ == "__main__":
