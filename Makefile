@@ -10,13 +10,17 @@ PYTHON ?= python3
 all: check
 
 # TESTS AND SIGN-OFF
-check: test signoff
+# Every configuration runs even when the tests or another configuration fail.
+check:
+	@status=0; $(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit $$?; done
+	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; \
+	signoff run $$config || status=1; done; exit $$status
 
 # BENCHES AT ONE CORNER
 osc tester core delay bias detector:
