@@ -1,24 +1,40 @@
 """Figures of the whole-macro bench, read from the waveforms that benches/osc.sp writes."""
 
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
 
 SETTLE_WINDOW = 20e-9
 LOAD_OHM = 50.0
+AGREEMENT = 0.005               # output frequency against twice the tank's f0
+THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
 
+TAIL_IDS = "@n.xmtail.nsg13_lv_nmos[ids]"
+TAIL_VDSAT = "@n.xmtail.nsg13_lv_nmos[vdss]"
 CLOSED = ["v(out)", "v(en)", "v(xosc.ctap)", "v(xosc.tail_gate)", "v(xosc.tank_p)",
-          "v(xosc.tank_n)", "v(xosc.common)", "v(xosc.xbuffer.drain_in)",
-          "v(xosc.xbuffer.drain_out)", "v(xosc.loop)", "i(vdd)", "i(vref)",
-          "@n.xosc.xcore.xm1.nsg13_lv_nmos[ids]", "@n.xosc.xcore.xm1.nsg13_lv_nmos[vdss]"]
+          "v(xosc.tank_n)", "v(xosc.common)", "i(vdd)", "i(vbench)", TAIL_IDS, TAIL_VDSAT]
 OPEN = ["v(out)", "v(xosc.ctap)", "v(xosc.tail_gate)", "v(xosc.tank_p)", "v(xosc.tank_n)",
-        "@n.xosc.xcore.xm1.nsg13_lv_nmos[ids]"]
+        TAIL_IDS]
+
+
+class PostError(Exception):
+    pass
+
+
+# WINDOWS AND FREQUENCY
+
+def settled_window(wave):
+    t_stop = wave["time"][-1]
+    return t_stop - SETTLE_WINDOW, t_stop
 
 
 def enable_time(t, en, vdd):
@@ -30,6 +46,62 @@ def enable_time(t, en, vdd):
     return t[k - 1] + (vdd / 2 - en[k - 1]) * (t[k] - t[k - 1]) / (en[k] - en[k - 1])
 
 
+def tank_voltage(wave):
+    return wave["v(xosc.tank_p)"] - wave["v(xosc.tank_n)"]
+
+
+def second_harmonic(wave, t_start, t_stop):
+    """2f0 as twice the differential tank's f0. The output must run at the same frequency, so a
+    fundamental-dominated output is refused rather than measured at f0."""
+    t = wave["time"]
+    f2 = 2 * measure.frequency(t, tank_voltage(wave), t_start, t_stop)
+    f_out = measure.frequency(t, wave["v(out)"], t_start, t_stop)
+    if abs(f_out / f2 - 1) > AGREEMENT:
+        raise measure.MeasureError(
+            f"the output runs at {f_out / 1e9:.5g} GHz, twice the tank's f0 is "
+            f"{f2 / 1e9:.5g} GHz (more than {AGREEMENT:.1%} apart)")
+    return f2
+
+
+# OUTPUT AND SUPPLY
+
+def output_power_dbm(wave, f2, t_start, t_stop):
+    amplitude = abs(measure.dft(wave["time"], wave["v(out)"], f2, t_start, t_stop))
+    return measure.power_dbm(amplitude, LOAD_OHM)
+
+
+def rejection_db(wave, f2, t_start, t_stop):
+    return measure.rejection_db(wave["time"], wave["v(out)"], f2 / 2, f2, t_start, t_stop)
+
+
+def supply_power_mw(wave, vdd, t_start, t_stop):
+    """Power into the macro's vdd and iref pins. Vdd also feeds the bench's reference diodes,
+    whose current Vbench carries, so it is taken off."""
+    return measure.supply_power_mw(wave["time"], vdd, wave["i(vdd)"] + wave["i(vbench)"],
+                                   t_start, t_stop)
+
+
+# LOOP AND TAIL
+
+def loop_phase_deg(wave, f2, t_start, t_stop):
+    """Lag of the tail gate's 2f0 behind the tap's."""
+    return measure.phase_lag_deg(wave["time"], wave["v(xosc.ctap)"], wave["v(xosc.tail_gate)"],
+                                 f2, t_start, t_stop)
+
+
+def amplitude_mv(wave, name, f2, t_start, t_stop):
+    return 1e3 * abs(measure.dft(wave["time"], wave[name], f2, t_start, t_stop))
+
+
+def tail_headroom_mv(wave, t_start, t_stop):
+    """Least V_DS minus V_DSAT of the tail copy, whose drain follows common and source is vss."""
+    t = wave["time"]
+    keep = (t >= t_start) & (t <= t_stop)
+    if np.count_nonzero(keep) < measure.waveform.MIN_ROWS:
+        raise measure.MeasureError("too few samples in the settled window")
+    return 1e3 * float(np.min(wave["v(xosc.common)"][keep] - wave[TAIL_VDSAT][keep]))
+
+
 def tail_current_ma(t, ids, t_start, t_stop):
     keep = (t >= t_start) & (t <= t_stop)
     return 1e3 * np.trapezoid(ids[keep], t[keep]) / (t[keep][-1] - t[keep][0])
@@ -38,103 +110,136 @@ def tail_current_ma(t, ids, t_start, t_stop):
 def locked_phasors(wave, f2, t_start, t_stop):
     """2f0 phasors of the tap and the tail gate, referred to the square of the tank's f0 phase."""
     t = wave["time"]
-    tank = measure.dft(t, wave["v(xosc.tank_p)"] - wave["v(xosc.tank_n)"], f2 / 2, t_start, t_stop)
+    tank = measure.dft(t, tank_voltage(wave), f2 / 2, t_start, t_stop)
     turn = np.exp(-2j * np.angle(tank))
     return (turn * measure.dft(t, wave["v(xosc.ctap)"], f2, t_start, t_stop),
             turn * measure.dft(t, wave["v(xosc.tail_gate)"], f2, t_start, t_stop))
 
 
+def core_phase_deg(closed, opened):
+    """Large-signal core excess phase: what closing the loop added at the tap over what it added
+    at the tail gate, each a (tap, gate) pair of locked phasors. The path inverts, so the excess
+    phase is the lag beyond 180 degrees."""
+    (tap_closed, gate_closed), (tap_open, gate_open) = closed, opened
+    lag = -np.degrees(np.angle((tap_closed - tap_open) / (gate_closed - gate_open))) - 180.0
+    return float((lag + 180.0) % 360.0 - 180.0)
+
+
+# DEVICE STRESS
+
+def deck_text(folder):
+    """The deck of the run and every file it includes that signoff put in the run folder."""
+    deck = Path(folder) / "run.sp"
+    try:
+        text = deck.read_text()
+    except OSError as error:
+        raise PostError(f"cannot read the deck {deck}: {error.strerror}") from None
+    parts = [text]
+    for name in re.findall(r"(?im)^\.include\s+(\S+)", text):
+        path = Path(folder) / name
+        if path.is_file():
+            parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def stress(wave, devices, t_start, t_stop):
+    """Worst terminal pair of the devices over the window: (device, pair, volts)."""
+    peaks = measure.terminal_stress(wave, devices, t_start, t_stop)
+    named = {f"{path} {pair}": volts for (path, pair), volts in peaks.items()}
+    name, volts = measure.worst(named, "max")
+    return name, volts
+
+
+# REPORT
+
 def figures(folder, vdd):
     closed = measure.load_wrdata(folder / "closed.txt", CLOSED)
     t = closed["time"]
-    t_stop = t[-1]
-    t_start = t_stop - SETTLE_WINDOW
-    out = closed["v(out)"]
+    t_start, t_stop = settled_window(closed)
 
-    f2 = measure.frequency(t, out, t_start, t_stop)
+    f2 = second_harmonic(closed, t_start, t_stop)
     yield "f2_ghz", lambda: f2 / 1e9
     t_enable = enable_time(t, closed["v(en)"], vdd)
 
     # periods=2 makes each envelope block a whole f0 period, so the f0 residual does not ripple it
-    yield "startup_ns", lambda: 1e9 * measure.startup_time(t, out, f2, t_enable, SETTLE_WINDOW,
-                                                           periods=2)
-    yield "output_power_dbm", lambda: measure.power_dbm(
-        abs(measure.dft(t, out, f2, t_start, t_stop)), LOAD_OHM)
-    yield "fundamental_rejection_db", lambda: measure.rejection_db(t, out, f2 / 2, f2,
-                                                                    t_start, t_stop)
-    yield "supply_power_mw", lambda: (
-        measure.supply_power_mw(t, vdd, closed["i(vdd)"], t_start, t_stop)
-        + measure.supply_power_mw(t, vdd, closed["i(vref)"], t_start, t_stop))
+    yield "startup_ns", lambda: 1e9 * measure.startup_time(t, closed["v(out)"], f2, t_enable,
+                                                           SETTLE_WINDOW, periods=2)
+    yield "output_power_dbm", lambda: output_power_dbm(closed, f2, t_start, t_stop)
+    yield "fundamental_rejection_db", lambda: rejection_db(closed, f2, t_start, t_stop)
+    yield "supply_power_mw", lambda: supply_power_mw(closed, vdd, t_start, t_stop)
+    yield "tap_2f0_mv", lambda: amplitude_mv(closed, "v(xosc.ctap)", f2, t_start, t_stop)
+    yield "tail_gate_2f0_mv", lambda: amplitude_mv(closed, "v(xosc.tail_gate)", f2, t_start,
+                                                   t_stop)
+    yield "loop_phase_deg", lambda: loop_phase_deg(closed, f2, t_start, t_stop)
+    yield "tail_headroom_mv", lambda: tail_headroom_mv(closed, t_start, t_stop)
 
-    tap = closed["v(xosc.ctap)"]
-    gate = closed["v(xosc.tail_gate)"]
-    yield "tap_2f0_mv", lambda: 1e3 * abs(measure.dft(t, tap, f2, t_start, t_stop))
-    yield "tail_gate_2f0_mv", lambda: 1e3 * abs(measure.dft(t, gate, f2, t_start, t_stop))
-    yield "loop_phase_deg", lambda: measure.phase_lag_deg(t, tap, gate, f2, t_start, t_stop)
+    # terminal stress of every thin-oxide device of the macro, settled and from enable on
+    record = {}
 
-    # tail headroom over whole 2f0 cycles of the settled record
-    keep = (t >= t_start) & (t <= t_stop)
-    vds = closed["v(xosc.common)"][keep]
-    vdsat = closed["@n.xosc.xcore.xm1.nsg13_lv_nmos[vdss]"][keep]
-    yield "tail_headroom_mv", lambda: 1e3 * float(np.min(vds - vdsat))
+    def device_stress(window):
+        if not record:
+            record["devices"] = measure.devices(deck_text(folder), THIN_OXIDE, under="xosc.")
+            record["wave"] = measure.load_raw(folder / "stress.raw")
+        name, volts = stress(record["wave"], record["devices"], *window)
+        print(f"osc_post: largest terminal voltage {volts:.4g} V at {name}, "
+              f"{window[0] * 1e9:.4g} to {window[1] * 1e9:.4g} ns")
+        return volts
+    yield "device_stress_v", lambda: device_stress((t_start, t_stop))
+    yield "device_stress_startup_v", lambda: device_stress((t_enable, t_stop))
 
-    # largest voltage across any two terminals of the thin-oxide devices on the swinging nodes
-    tank_p = closed["v(xosc.tank_p)"]
-    tank_n = closed["v(xosc.tank_n)"]
-    common = closed["v(xosc.common)"]
-    pairs = {
-        "pair gate-drain": tank_p - tank_n,
-        "pair drain-source p": tank_p - common,
-        "pair drain-source n": tank_n - common,
-        "pair drain-bulk p": tank_p,
-        "pair drain-bulk n": tank_n,
-        "input stage drain": closed["v(xosc.xbuffer.drain_in)"],
-        "output driver drain": closed["v(xosc.xbuffer.drain_out)"],
-        "loop driver drain": closed["v(xosc.loop)"],
-    }
-    peaks = {name: float(np.max(np.abs(v[t >= t_enable]))) for name, v in pairs.items()}
-    yield "device_stress_v", lambda: measure.worst(peaks, "max")[1]
-
-    core_closed = tail_current_ma(t, closed["@n.xosc.xcore.xm1.nsg13_lv_nmos[ids]"], t_start, t_stop)
+    core_closed = tail_current_ma(t, closed[TAIL_IDS], t_start, t_stop)
     yield "core_current_closed_ma", lambda: core_closed
 
     opened = measure.load_wrdata(folder / "open.txt", OPEN)
-    t_open = opened["time"]
-    o_stop = t_open[-1]
-    o_start = o_stop - SETTLE_WINDOW
-    core_open = tail_current_ma(t_open, opened["@n.xosc.xcore.xm1.nsg13_lv_nmos[ids]"],
-                                o_start, o_stop)
+    o_start, o_stop = settled_window(opened)
+    f2_open = 2 * measure.frequency(opened["time"], tank_voltage(opened), o_start, o_stop)
+    core_open = tail_current_ma(opened["time"], opened[TAIL_IDS], o_start, o_stop)
     yield "core_current_open_ma", lambda: core_open
     yield "tail_rectification_pct", lambda: 100.0 * (core_closed / core_open - 1.0)
-    f2_open = measure.frequency(t_open, opened["v(out)"], o_start, o_stop)
-    yield "tail_gate_2f0_open_mv", lambda: 1e3 * abs(
-        measure.dft(t_open, opened["v(xosc.tail_gate)"], f2_open, o_start, o_stop))
+    yield "tail_gate_2f0_open_mv", lambda: amplitude_mv(opened, "v(xosc.tail_gate)", f2_open,
+                                                        o_start, o_stop)
+    yield "core_phase_deg", lambda: core_phase_deg(
+        locked_phasors(closed, f2, t_start, t_stop),
+        locked_phasors(opened, f2_open, o_start, o_stop))
 
-    # Large-signal core transfer: what closing the loop added at the tap over what it added at
-    # the tail gate. The path inverts, so the excess phase is the lag beyond 180 degrees.
-    def core_phase():
-        tap_closed, gate_closed = locked_phasors(closed, f2, t_start, t_stop)
-        tap_open, gate_open = locked_phasors(opened, f2_open, o_start, o_stop)
-        lag = -np.degrees(np.angle((tap_closed - tap_open) / (gate_closed - gate_open))) - 180.0
-        return (lag + 180.0) % 360.0 - 180.0
-    yield "core_phase_deg", core_phase
+
+def settings():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
+    if missing:
+        raise PostError(f"not set: {', '.join(missing)}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise PostError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise PostError(f"SIGNOFF_VDD must be a positive voltage, got {vdd}")
+    return Path(os.environ["SIGNOFF_DIR"]), vdd
+
+
+def report(named_figures):
+    """Print every figure that can be measured. Returns the count of those that cannot or that
+    are not finite."""
+    failed = 0
+    for name, compute in named_figures:
+        try:
+            value = float(compute())
+        except (measure.MeasureError, PostError) as error:
+            failed += 1
+            print(f"osc_post: {name} not measured: {error}", file=sys.stderr)
+            continue
+        if not math.isfinite(value):
+            failed += 1
+            print(f"osc_post: {name} is {value}", file=sys.stderr)
+            continue
+        print(f"{name} = {value:.6g}")
+    return failed
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(vdd):
-        print("osc_post: SIGNOFF_VDD is not set", file=sys.stderr)
-        return 2
-    failed = 0
     try:
-        for name, compute in figures(folder, vdd):
-            try:
-                print(f"{name} = {compute():.6g}")
-            except measure.MeasureError as error:
-                failed += 1
-                print(f"osc_post: {name} not measured: {error}", file=sys.stderr)
-    except measure.MeasureError as error:
+        folder, vdd = settings()
+        failed = report(figures(folder, vdd))
+    except (measure.MeasureError, PostError) as error:
         print(f"osc_post: {error}", file=sys.stderr)
         return 1
     return 1 if failed else 0

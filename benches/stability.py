@@ -170,20 +170,22 @@ def main():
         jobs = [pool.submit(run_point, env, folder, index, *points[index]) for index in chosen]
         rows = [job.result() for job in jobs]
 
-    (ROOT / "runs").mkdir(exist_ok=True)
-    table = ROOT / "runs" / f"stability_{corner}.csv"
+    # a partial sweep stays in the run folder, so that it never replaces the recorded one
+    record = ROOT / "runs" if args.points is None else folder
+    record.mkdir(parents=True, exist_ok=True)
+    table = record / f"stability_{corner}.csv"
     with open(table, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=FIELDS)
         writer.writeheader()
         for row in rows:
             writer.writerow({k: (f"{v:.4g}" if isinstance(v, float) else v)
                              for k, v in row.items()})
-    plot(rows, ROOT / "runs" / f"stability_{corner}.png", corner)
+    plot(rows, record / f"stability_{corner}.png", corner)
     crashed = [r for r in rows if r["status"].startswith("ngspice failed")]
     unsettled = [r for r in rows if r["status"] != "ok"]
     print(f"stability_points = {len(rows)}")
     print(f"stability_unsettled_points = {len(unsettled)}")
-    print(f"stability {corner}: table {table.relative_to(ROOT)}")
+    print(f"stability {corner}: table {table}")
     for row in crashed:
         print(f"stability: point {row['point']}: {row['status']}", file=sys.stderr)
     return 1 if crashed else 0

@@ -62,8 +62,9 @@ def startup_time(t, v, freq, t_enable, settle_window=20e-9, settle_tol=0.01,
 def settle_time(t, v, freq, t_kick, tol=0.02, settle_window=20e-9, settle_tol=0.01,
                 periods=1):
     """Time from t_kick until the envelope at freq enters and then stays
-    within tol (relative) of its final value. Returns 0 when no block after
-    the kick is outside the band."""
+    within tol (relative) of its final value. A kick that never moves the
+    envelope out of the band is refused, because it says nothing of the
+    loop's stability."""
     tol = check_positive(tol, "tol")
     centres, amplitudes, _, final = _settled_envelope(
         t, v, freq, t_kick, settle_window, settle_tol, periods)
@@ -71,7 +72,8 @@ def settle_time(t, v, freq, t_kick, tol=0.02, settle_window=20e-9, settle_tol=0.
     excess = np.abs(amplitudes - final) - tol * final
     outside = np.flatnonzero(excess > 0)
     if outside.size == 0:
-        return 0.0
+        raise MeasureError(
+            f"the envelope never leaves the {tol:.2%} band after the kick at {t_kick:.6g} s")
     index = outside[-1]
     if index == len(amplitudes) - 1:
         raise NotSettledError(f"envelope is outside the {tol:.2%} band at the end of the record")

@@ -1,5 +1,6 @@
 """Loop-phase search at tester conditions, then normal mode at the chosen code."""
 
+import math
 import os
 import re
 import subprocess
@@ -17,6 +18,7 @@ from tester.procedure import (Schedule, TesterError, check_settled, code_phases,
 
 TESTER_VDD = 1.2
 TESTER_TEMP = 27.0
+REQUIRED = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
 
 T_ENABLE = 1e-9
 T_SEARCH = 60e-9          # start-up budget is 25 ns, the envelope check below guards it
@@ -37,8 +39,8 @@ class BenchError(Exception):
     pass
 
 
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+def environment(extra=()):
+    names = REQUIRED + tuple(extra)
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not set: {', '.join(missing)}")
@@ -80,6 +82,17 @@ def simulate(folder, deck_text):
         raise BenchError(f"ngspice failed in {folder}, see {folder / 'run.log'}")
 
 
+def settled_before_search(t, tap):
+    """2f0 at the tap, once its envelope has settled before the search starts."""
+    f2 = measure.frequency(t, tap, T_SEARCH - SETTLE_CHECK_WINDOW, T_SEARCH)
+    t_env, amplitude = measure.envelope(t, tap, f2, T_ENABLE, T_SEARCH, periods=2)
+    # envelope blocks are centred, so the last one ends half a block before the search
+    if T_SEARCH - t_env[-1] > 2 / f2:
+        raise BenchError(f"envelope stops at {t_env[-1]:.4g} s, short of the search at {T_SEARCH:.4g} s")
+    check_settled(t_env, amplitude, t_env[-1], SETTLE_CHECK_WINDOW, SETTLE_CHECK_TOL)
+    return f2
+
+
 def search(env, folder):
     schedule = Schedule(T_ENABLE, T_SEARCH, HOLD, LOOP_SETTLE, AVG_FRACTION, TESTER_VDD)
     sources = schedule.sources()
@@ -96,16 +109,7 @@ def search(env, folder):
     simulate(run, deck)
     wave = measure.load_wrdata(run / "search.txt", ["v(pd_out)", "v(xosc.ctap)"])
     t = wave["time"]
-
-    # the search may start only once the 2f0 envelope has settled after enable
-    tap = wave["v(xosc.ctap)"]
-    f2 = measure.frequency(t, tap, T_SEARCH - SETTLE_CHECK_WINDOW, T_SEARCH)
-    t_env, amplitude = measure.envelope(t, tap, f2, T_ENABLE, T_SEARCH, periods=2)
-    # envelope blocks are centred, so the last one ends half a block before the search
-    if T_SEARCH - t_env[-1] > 2 / f2:
-        raise BenchError(f"envelope stops at {t_env[-1]:.4g} s, short of the search at {T_SEARCH:.4g} s")
-    check_settled(t_env, amplitude, t_env[-1], SETTLE_CHECK_WINDOW, SETTLE_CHECK_TOL)
-
+    f2 = settled_before_search(t, wave["v(xosc.ctap)"])
     levels = step_levels(t, wave["v(pd_out)"], schedule)
     codes, phases = code_phases(levels, schedule, DETECTOR)
     choice = fit_and_choose(codes, phases)
@@ -125,6 +129,10 @@ def kick(env, folder, code, closed):
     run = folder / ("kick_closed" if closed else "kick_open")
     simulate(run, deck)
     wave = measure.load_wrdata(run / "kick.txt", ["v(out)", "v(xosc.ctap)", "v(xosc.tail_gate)"])
+    return kick_figures(wave, closed)
+
+
+def kick_figures(wave, closed):
     t = wave["time"]
     out = wave["v(out)"]
     f2 = measure.frequency(t, out, T_KICK - PRE_KICK, T_KICK)
@@ -142,28 +150,35 @@ def kick(env, folder, code, closed):
     return figures
 
 
+def report(name, value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is {value}")
+    print(f"{name} = {value:.6g}")
+
+
 def main():
     try:
         env = environment()
         folder = Path(env["SIGNOFF_DIR"])
         choice, f2_tester = search(env, folder)
-        print(f"code = {choice.code}")
-        print(f"tester_fit_slope_deg = {choice.slope:.6g}")
-        print(f"tester_fit_residual_deg = {choice.residual:.6g}")
-        print(f"tester_fitted_phase_deg = {choice.fitted:.6g}")
-        print(f"tester_f2_ghz = {f2_tester / 1e9:.6g}")
+        report("code", choice.code)
+        report("tester_fit_slope_deg", choice.slope)
+        report("tester_fit_residual_deg", choice.residual)
+        report("tester_fitted_phase_deg", choice.fitted)
+        report("tester_f2_ghz", f2_tester / 1e9)
 
         # closed and open loop side by side, one ngspice thread each
         with ThreadPoolExecutor(max_workers=2) as pool:
             closed = pool.submit(kick, env, folder, choice.code, True)
             opened = pool.submit(kick, env, folder, choice.code, False)
             closed, opened = closed.result(), opened.result()
-        print(f"loop_phase_deg = {closed['loop_phase_deg']:.6g}")
-        print(f"kick_settle_ns = {closed['settle_ns']:.6g}")
-        print(f"kick_phase_shift_closed_deg = {closed['phase_shift_deg']:.6g}")
-        print(f"kick_phase_shift_open_deg = {opened['phase_shift_deg']:.6g}")
-        print(f"kick_settle_open_ns = {opened['settle_ns']:.6g}")
-        print(f"tail_gate_2f0_mv = {closed['tail_gate_2f0_mv']:.6g}")
+        report("loop_phase_deg", closed["loop_phase_deg"])
+        report("kick_settle_ns", closed["settle_ns"])
+        report("kick_phase_shift_closed_deg", closed["phase_shift_deg"])
+        report("kick_phase_shift_open_deg", opened["phase_shift_deg"])
+        report("kick_settle_open_ns", opened["settle_ns"])
+        report("tail_gate_2f0_mv", closed["tail_gate_2f0_mv"])
     except (BenchError, TesterError, measure.MeasureError, OSError) as error:
         print(f"tester bench: {error}", file=sys.stderr)
         return 1

@@ -316,8 +316,16 @@ def test_settle_time(time):
         pytest.approx(tau * math.log(5), rel=5e-3)
 
 
-def test_settle_time_undisturbed(time):
-    assert measure.settle_time(time, tone(time, 0.6, F0), F0, 20e-9) == 0.0
+def test_settle_time_refuses_a_dead_kick(time):
+    with pytest.raises(MeasureError, match="never leaves"):
+        measure.settle_time(time, tone(time, 0.6, F0), F0, 20e-9)
+
+
+def test_settle_time_refuses_a_kick_inside_the_band(time):
+    t_kick = 20e-9
+    growth = 1 + 0.015 * np.where(time > t_kick, np.exp(-(time - t_kick) / 2e-9), 0.0)
+    with pytest.raises(MeasureError, match="never leaves"):
+        measure.settle_time(time, growth * tone(time, 0.6, F0), F0, t_kick)
 
 
 def test_settle_time_not_settled(time):

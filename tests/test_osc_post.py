@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -10,7 +11,34 @@ import measure  # noqa: E402
 import osc_post  # noqa: E402
 
 F0 = 5.1e9
+VDD = 1.2
 
+
+def time_axis(stop=20e-9, seed=3):
+    rng = np.random.default_rng(seed)
+    steps = 2e-12 * (1 + 0.4 * rng.random(int(stop / 2e-12) + 10))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= stop]
+
+
+def record(tank_phase=0.0, tap=0.05, gate=0.02j, out_2f0=0.3, out_f0=0.0, stop=20e-9):
+    """Closed-loop record with the tank at F0 and 2f0 phasors referred to the tank's phase."""
+    t = time_axis(stop)
+    w0 = 2 * np.pi * F0
+    diff = 0.8 * np.cos(w0 * t + tank_phase)
+    wave = {"time": t, "v(xosc.tank_p)": 1.2 + diff / 2, "v(xosc.tank_n)": 1.2 - diff / 2,
+            "v(out)": out_2f0 * np.cos(2 * w0 * t) + out_f0 * np.cos(w0 * t + 0.7)}
+    for name, phasor in (("v(xosc.ctap)", tap), ("v(xosc.tail_gate)", gate)):
+        phasor = phasor * np.exp(2j * tank_phase)
+        wave[name] = 1.1 + abs(phasor) * np.cos(2 * w0 * t + np.angle(phasor))
+    return wave
+
+
+def whole(wave):
+    return 0.0, wave["time"][-1]
+
+
+# ENABLE AND TAIL CURRENT
 
 def test_enable_time_interpolates_the_rising_edge():
     t = np.array([0.0, 1e-9, 1.1e-9, 2e-9])
@@ -31,23 +59,169 @@ def test_tail_current_is_the_time_average():
     assert osc_post.tail_current_ma(t, ids, 0.0, 4e-9) == pytest.approx(2.5, rel=1e-9)
 
 
-def synthetic(tank_phase, tap, gate, stop=20e-9, seed=3):
-    rng = np.random.default_rng(seed)
-    steps = 2e-12 * (1 + 0.4 * rng.random(int(stop / 2e-12) + 10))
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    t = t[t <= stop]
-    w0 = 2 * np.pi * F0
-    diff = 0.8 * np.cos(w0 * t + tank_phase)
-    wave = {"time": t, "v(xosc.tank_p)": 1.2 + diff / 2, "v(xosc.tank_n)": 1.2 - diff / 2}
-    for name, phasor in (("v(xosc.ctap)", tap), ("v(xosc.tail_gate)", gate)):
-        phasor = phasor * np.exp(2j * tank_phase)
-        wave[name] = abs(phasor) * np.cos(2 * w0 * t + np.angle(phasor))
-    return wave
+# 2F0
+
+def test_second_harmonic_is_twice_the_tank_f0():
+    wave = record()
+    assert osc_post.second_harmonic(wave, *whole(wave)) == pytest.approx(2 * F0, rel=1e-4)
+
+
+def test_fundamental_dominated_output_is_refused():
+    wave = record(out_2f0=0.01, out_f0=0.3)
+    with pytest.raises(measure.MeasureError, match="twice the tank"):
+        osc_post.second_harmonic(wave, *whole(wave))
+
+
+def test_output_off_frequency_by_one_percent_is_refused():
+    wave = record()
+    wave["v(out)"] = 0.3 * np.cos(2 * np.pi * 2 * F0 * 1.01 * wave["time"])
+    with pytest.raises(measure.MeasureError, match="apart"):
+        osc_post.second_harmonic(wave, *whole(wave))
+
+
+# MUTANTS OF THE FIGURE CODE
+
+@pytest.mark.parametrize("lag", [60.0, 300.0])
+def test_loop_phase_argument_order(lag):
+    wave = record(tap=0.05, gate=0.02 * np.exp(-1j * math.radians(lag)))
+    assert osc_post.loop_phase_deg(wave, 2 * F0, *whole(wave)) == pytest.approx(lag, abs=0.2)
+
+
+def test_load_50_ohm():
+    # 1 V peak into 50 ohm is 10 mW, and the record's sampling reads 0.02 dB low
+    wave = record(out_2f0=1.0)
+    assert osc_post.output_power_dbm(wave, 2 * F0, *whole(wave)) == pytest.approx(10.0, abs=0.05)
+
+
+def test_one_period_dft():
+    # an f0 term as large as 2f0 leaks into a DFT that is shorter than the window
+    wave = record(out_2f0=0.3, out_f0=0.3)
+    amplitude = 10 ** (osc_post.output_power_dbm(wave, 2 * F0, *whole(wave)) / 20)
+    assert amplitude == pytest.approx(0.3 / math.sqrt(2 * 50 * 1e-3), rel=5e-3)
+    assert osc_post.rejection_db(wave, 2 * F0, *whole(wave)) == pytest.approx(0.0, abs=0.05)
+    assert osc_post.amplitude_mv(wave, "v(out)", 2 * F0, *whole(wave)) == \
+        pytest.approx(300.0, rel=5e-3)
+
+
+def test_reference_current_sign():
+    wave = record()
+    wave["i(vdd)"] = np.full_like(wave["time"], -12e-3)
+    wave["i(vbench)"] = np.full_like(wave["time"], 0.15e-3)
+    # the bench's own 0.15 mA is taken off the 12 mA that vdd delivers
+    assert osc_post.supply_power_mw(wave, VDD, *whole(wave)) == pytest.approx(VDD * 11.85,
+                                                                               rel=1e-9)
+
+
+@pytest.mark.parametrize("excess", [30.0, -20.0])
+def test_core_phase_sign(excess):
+    gate_open, tap_open = 0.002 + 0.001j, 0.08 - 0.01j
+    added = 0.02 * np.exp(0.4j)
+    closed = (tap_open - 0.9 * added * np.exp(-1j * math.radians(excess)), gate_open + added)
+    assert osc_post.core_phase_deg(closed, (tap_open, gate_open)) == \
+        pytest.approx(excess, abs=1e-9)
 
 
 @pytest.mark.parametrize("tank_phase", [0.0, 1.0, -2.5])
 def test_locked_phasors_remove_the_tank_phase(tank_phase):
-    wave = synthetic(tank_phase, 0.05 * np.exp(0.3j), 0.02 * np.exp(-1.1j))
-    tap, gate = osc_post.locked_phasors(wave, 2 * F0, 0.0, wave["time"][-1])
+    wave = record(tank_phase, 0.05 * np.exp(0.3j), 0.02 * np.exp(-1.1j))
+    tap, gate = osc_post.locked_phasors(wave, 2 * F0, *whole(wave))
     assert tap == pytest.approx(0.05 * np.exp(0.3j), abs=2e-4)
     assert gate == pytest.approx(0.02 * np.exp(-1.1j), abs=2e-4)
+
+
+# TAIL HEADROOM
+
+def test_tail_headroom_is_the_least_margin_in_the_window():
+    wave = record()
+    t = wave["time"]
+    wave["v(xosc.common)"] = 0.35 + 0.1 * np.cos(2 * np.pi * 2 * F0 * t)
+    wave[osc_post.TAIL_VDSAT] = np.full_like(t, 0.2)
+    wave[osc_post.TAIL_VDSAT][t < 5e-9] = 0.4
+    assert osc_post.tail_headroom_mv(wave, 5e-9, t[-1]) == pytest.approx(50.0, abs=0.5)
+    assert osc_post.tail_headroom_mv(wave, *whole(wave)) == pytest.approx(-150.0, abs=0.5)
+
+
+# REPORT AND SETTINGS
+
+def test_report_fails_a_figure_that_is_not_finite(capsys):
+    failed = osc_post.report([("good", lambda: 1.5), ("bad", lambda: math.nan),
+                              ("worse", lambda: math.inf)])
+    out = capsys.readouterr().out
+    assert failed == 2
+    assert "good = 1.5" in out and "bad" not in out and "worse" not in out
+
+
+def test_report_counts_a_figure_that_cannot_be_measured(capsys):
+    def broken():
+        raise measure.MeasureError("flat")
+    assert osc_post.report([("broken", broken)]) == 1
+    assert "broken" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("unset", ["SIGNOFF_DIR", "SIGNOFF_VDD"])
+def test_settings_require_the_signoff_environment(monkeypatch, tmp_path, unset):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.delenv(unset)
+    with pytest.raises(osc_post.PostError, match=unset):
+        osc_post.settings()
+
+
+def test_settings_refuse_a_garbled_supply(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2V")
+    with pytest.raises(osc_post.PostError, match="not a number"):
+        osc_post.settings()
+
+
+def test_main_exits_non_zero_without_waveforms(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert osc_post.main() == 1
+
+
+# DEVICE STRESS
+
+DECK = """* stress case
+.subckt inner a b vss
+XM1 a b mid vss sg13_lv_nmos w=1u l=0.13u
+XM2 mid b vss vss sg13_lv_nmos w=1u
++ l=0.13u
+.ends inner
+.subckt macro vdd vss out
+Xinner out vdd vss inner
+XMp out vss vdd vdd sg13_lv_pmos w=2u l=0.13u
+XR1 vdd out vss rppd w=1u l=1u
+.ends macro
+XMbench bench vdd 0 0 sg13_lv_nmos w=1u l=1u
+Xosc vdd 0 out macro
+.control
+XMnot a b c d sg13_lv_nmos
+.endc
+.end
+"""
+
+
+def test_deck_text_follows_the_includes(tmp_path):
+    (tmp_path / "run.sp").write_text("* top\n.include cells.spice\n.include /absent/x.lib\n")
+    (tmp_path / "cells.spice").write_text(DECK)
+    devices = measure.devices(osc_post.deck_text(tmp_path), osc_post.THIN_OXIDE, under="xosc.")
+    assert [path for path, _, _ in devices] == ["xosc.xinner.xm1", "xosc.xinner.xm2",
+                                                "xosc.xmp"]
+
+
+def test_deck_text_refuses_a_missing_deck(tmp_path):
+    with pytest.raises(osc_post.PostError):
+        osc_post.deck_text(tmp_path)
+
+
+def test_stress_names_the_worst_device_and_pair():
+    t = np.linspace(0, 10e-9, 200)
+    devices = measure.devices(DECK, osc_post.THIN_OXIDE, under="xosc.")
+    swing = np.sin(2 * np.pi * 1e9 * t)
+    wave = {"time": t, "v(vdd)": np.full_like(t, 1.2), "v(out)": 0.7 + 0.9 * swing,
+            "v(xosc.xinner.mid)": np.full_like(t, 0.3)}
+    name, volts = osc_post.stress(wave, devices, 0.0, t[-1])
+    # the PMOS's gate-drain reaches 1.6 V, its drain-source 1.4 V and XM1's gate-drain 1.4 V
+    assert name == "xosc.xmp V_GD"
+    assert volts == pytest.approx(1.6, abs=1e-3)
