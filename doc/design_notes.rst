@@ -124,3 +124,48 @@ only the core, so ngspice stopped at the first coil, and the bench now lists eve
 its cells. Its envelope check then asked for blocks up to the search time, but centred blocks end
 half a block earlier, so the check now ends at the last whole block and refuses a record that
 stops more than two 2f0 periods short of the search.
+
+Bench reference squeezed by the first cut's mirror
+--------------------------------------------------
+With the bench's ideal 50 uA source replaced by a PMOS cascode on vdd, the first cut's stacked
+reference diodes hold the ``iref`` pin at 1.12 V at typical, 78 mV below vdd
+(``iref_headroom_mv`` of the ``bias`` bench). The cascode then sits in triode and delivers
+39 uA (``iref_ua``). The tail falls from 4.63 to 4.06 mA, the output from -4.7 to -6.3 dBm and
+the supply power from 14.0 to 12.1 mW in the ``osc`` bench. The fix is the mirror's own
+headroom (Design Review, Review of the first cut, FC1). The bench source is not eased to hide it.
+
+Pin loads on nodes that a block bench lacks
+-------------------------------------------
+signoff refuses a load on a node that nothing else touches, so the shared pin loads first failed
+the ``delay`` bench (no ``pd_out``) and the ``detector`` bench (no ``out``). Each bench now
+carries the block that loads its node in the macro: the ``delay`` bench has the detector on the
+tap and the tail gate, and the ``detector`` bench has the buffer on its LO input, with the bias
+block feeding both as in the macro. The detector's supply current is read through its own
+zero-volt source.
+
+Control-language state in the delay bench
+-----------------------------------------
+The first run of the ``delay`` bench with its own f0 search divided by zero. ``reset`` reloads
+the netlist, so the AC magnitudes set by ``alter`` before the search were lost, and vectors made
+after an analysis live in that analysis's plot, so the code loop could not see them. The tap
+source now keeps its AC magnitude in the netlist, the search silences it with ``alter``, 2f0 is
+kept in a control variable, and the sweep's vectors are made in the ``const`` plot.
+
+Cost of the start-up noise
+--------------------------
+Noise held for 20 ps steps added about 30% more time points to the whole-macro run, because
+every step is a discontinuity that the integrator must resolve. Steps of 50 ps add about 12%.
+Their spectrum falls by sinc(pi f ts), 0.90 at f0, so sigma is raised to 0.81 uA to keep
+7.3 pA/rtHz at f0.
+
+Partial stability sweep over the record
+---------------------------------------
+A one-point check of the stability sweep wrote its single row over
+``runs/stability_typical.csv``. The recorded file was restored, and a sweep run with
+``--points`` now writes its table and plot into its run folder.
+
+Stress record size
+------------------
+Saving every node of the closed-loop run gives a binary raw file of about 320 MB, most of it
+model-internal nodes of the transistors, which ngspice cannot leave out of a ``.save all``. It is
+written only for the closed-loop run and read once by the post script.

@@ -126,3 +126,84 @@ stands in ``signoff/pending``.
        20 ns.
      - ``osc`` bench (100 ns); ``tests/test_measure.py`` (record ending at 78% of final).
      - Fixed.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed at all four corners (Design Review, Review of the first cut) and its
+revised plan once more (Review of the revised plan). This table holds the items of the benches,
+the measurement code and CI. The figures are from schematic runs at typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - FC5
+     - A fundamental-dominated output read 139 dB of rejection, a kick that never left the 2%
+       band read 0 ns of settling, NaN and inf were printed with exit 0, and five mutants of the
+       figure code passed the tests.
+     - major
+     - 2f0 is twice the f0 of ``tank_p`` minus ``tank_n``, and the ``osc`` bench fails when the
+       output runs more than 0.5% away from it. A dead kick raises. A figure that is not finite
+       fails the bench, and ``SIGNOFF_DIR`` and ``SIGNOFF_VDD`` are required. The figure code
+       of ``benches/osc_post.py`` and ``tester/bench.py`` sits in small functions.
+     - ``tests/test_osc_post.py`` (``test_loop_phase_argument_order``, ``test_load_50_ohm``,
+       ``test_one_period_dft``, ``test_reference_current_sign``, ``test_core_phase_sign``,
+       fundamental-dominated output, finite figures); ``tests/test_benches.py``
+       (``test_tester_settled_check_removed``, ``test_tester_settled_check_inverted``);
+       ``tests/test_measure.py`` (dead kick).
+     - Fixed. Each named mutant fails its test.
+   * - FC7
+     - The stress figure was a peak from enable on, over a few nodes only.
+     - major
+     - Every thin-oxide device of the macro is found in the run's netlist, and its largest
+       \|V_GS\|, \|V_GD\| and \|V_DS\| are read from every node of the closed-loop run.
+       ``device_stress_v`` covers the last 20 ns and ``device_stress_startup_v`` the whole run
+       from enable on.
+     - Row ``device_stress_v`` at fast_cold, at most 1.65 V (SG13G2 Process Specification,
+       Sections 2.1 and 2.2); ``tests/test_osc_post.py`` and ``tests/test_stress.py``.
+     - Fixed in the bench. 1.56 V settled at typical, not yet run at fast_cold.
+   * - FC8
+     - The start-up kick landed before the bias settled, and block benches worked at a fixed
+       10.2 GHz.
+     - major
+     - ``benches/startup.sp`` puts a seeded noise current at the tank's own thermal level
+       (7.3 pA/rtHz) across the tank over the whole run of every whole-macro deck. The ``core``
+       and ``delay`` benches find f0 where the tank's susceptance changes sign and work at
+       twice it.
+     - ``startup_ns`` at every corner; ``core_f2_ghz`` and ``delay_f2_ghz``.
+     - Fixed. Start-up is 19.6 ns at typical, and the blocks find 10.16 GHz there.
+   * - FC9
+     - The system Python refused pip, so CI stopped before the tests, and a test failure stopped
+       the sign-off.
+     - major
+     - ``.ci/run`` works in a virtual environment, runs every configuration whatever failed,
+       always prints ``signoff/pending`` and stops with a message when ``signoff`` or
+       ``ngspice`` is missing.
+     - Dry runs of ``.ci/run`` on a clean copy with stub ``signoff`` and ``ngspice``, the system
+       Python first on PATH and an empty HOME: passing, failing sign-off, failing test, no
+       tests (exit 5), missing ngspice.
+     - Fixed. Not yet run on a fresh machine with the real sign-off.
+   * - FC10
+     - The same preamble stood in five decks and the stability sweep, and ``benches/kit.py``
+       repeated the corner mapping.
+     - minor
+     - ``benches/pins.sp`` holds the supply, a cascoded PMOS source for ``iref``, the pin
+       resistors and the loads. The stability sweep runs through ``signoff sim``.
+     - ``tests/test_benches.py`` (every deck takes its pins from the include, no ideal source on
+       ``iref``).
+     - Fixed.
+   * - RP3
+     - The tail headroom read ``@n...xm1[vdss]``, which extraction renumbers.
+     - blocker
+     - A bench copy of the tail in ``benches/tail.sp``, driven from the labelled nets
+       ``tail_gate`` and ``common``, gives V_DSAT and the mean tail current.
+     - ``tail_headroom_mv`` and ``tail_rectification_pct``; ``tests/test_benches.py`` (the copy
+       matches the core's tail).
+     - Fixed for the schematic. Not yet run on the extracted core.

@@ -68,9 +68,8 @@ its own.
 | Detector settling after a pd_q step | 2.8 to 3.7 ns | at most 5 ns |
 | Detector phase error | 1.5 (typical) to 6.6 deg | at most 4 deg |
 
-Device stress is printed by the whole-macro bench and is not a row. The largest voltage across
-two terminals of a thin-oxide device is 1.63 V at typical and 2.00 V at fast_cold, against the
-1.5 V of the plan.
+In that run device stress was a peak over a few nodes from enable on (1.63 V at typical, 2.00 V
+at fast_cold). It is now the row `device_stress_v` at fast_cold, described under Benches.
 
 ## Ports
 
@@ -94,14 +93,48 @@ last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failu
 `signoff/pending`. The other tools are ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ```
-python3 -m pip install -r requirements.txt
+python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
+export PATH=$PWD/build/venv/bin:$PATH
 make osc            # main job: the whole-macro bench at typical
 make check          # the tests: pytest, then signoff run on every configuration in signoff/
 ```
 
-Other targets run one bench at one corner (`make core delay bias detector tester CORNER=typical`)
-and the stability sweep (`make stability CORNER=typical`), which writes `runs/stability_*.csv`
-and a plot.
+The post scripts that signoff starts use the first `python3` on PATH, so the virtual
+environment must come first. Other targets run one bench at one corner
+(`make core delay bias detector tester CORNER=typical`) and the stability sweep
+(`make stability CORNER=typical`), which runs through `signoff sim benches/sweeps.toml` and
+writes `runs/stability_*.csv` and a plot. Note that `signoff sim` of the osc bench at typical
+also runs its eight mismatch samples, eight ngspice processes at once, unless `--samples 0` is
+given.
+
+CI runs `.ci/run` on a fresh machine. It installs `python3-venv`, `make` and `patch` when they
+are missing, installs `requirements.txt` into `build/venv`, runs the tests and then `signoff run`
+on every configuration in `signoff/` even when the tests fail, and always prints
+`signoff/pending`. It exits non-zero when a test or a configuration fails, and with a message
+when `signoff` or `ngspice` is missing.
+
+## Benches
+
+Every deck includes `benches/pins.sp`, which holds the supply, the reference current, the
+1 kohm resistors of the control pins and the pin loads (50 ohm on `out`, 20 pF on `pd_out`).
+Each deck drives the pins' `*_src` nodes with its own levels or schedule. The reference is a
+wide-swing PMOS cascode on the macro's own vdd, 50 uA within 2% down to 0.25 V below vdd and 3 to
+6 Mohm at mid-rail. Its gate levels come from two ideal 50 uA sinks, whose current `Vbench`
+carries so that supply power leaves it out.
+
+Every whole-macro deck also includes `benches/startup.sp`, a seeded white noise current across
+the tank at the tank's own thermal level, so that start-up grows from noise as on silicon. The
+`core` and `delay` benches find the corner's f0 where the tank's susceptance changes sign, and
+work at twice it.
+
+The osc bench takes 2f0 as twice the f0 of `tank_p` minus `tank_n`, and fails when the output
+runs more than 0.5% away from it or when any figure is not finite. Tail headroom and the tail's
+mean current come from `benches/tail.sp`, a copy of the core's tail driven by the labelled nets
+`tail_gate` and `common`, so they hold on an extracted core. Its size must follow the core's tail,
+which a test checks. For device stress the closed-loop run writes every node to `stress.raw`
+(about 320 MB), and the post script finds every thin-oxide device of the macro in the run's
+netlist. `device_stress_v` is the largest |V_GS|, |V_GD| or |V_DS| over the last 20 ns, and
+`device_stress_startup_v` the same from enable on.
 
 ## Layout of the repository
 
@@ -124,12 +157,16 @@ loaded 8-core machine (schematic).
 
 | Bench | CPU time | What runs |
 |---|---|---|
-| osc | 173 s | 100 ns closed loop and 80 ns open loop, whole macro |
+| osc | 171 s | 100 ns closed loop with every node saved, and 80 ns open loop, whole macro |
 | tester | 660 s (520 s wall) | 346 ns search at tester conditions, then two 160 ns kick runs side by side |
 | detector | 65 s | eight RF phases, offsets and a pd_q step |
 | bias | 21 s | 40 ns start-up, whole macro, loop open |
 | delay | 3 s | AC at 2f0 over the 16 codes |
 | core | 0.3 s | AC at 2f0 |
+
+The osc figure is from one later run at typical, after the noise start-up and the stress record
+were added, on a heavily loaded machine. The previous deck took 132 s on the same machine when it
+was quieter. The noise source adds about 12% more time points and saving every node about 7%.
 
 The whole CI check with SR2 took 13.7 minutes on 8 cores and 83 CPU-minutes, with the osc bench
 run at four corners and eight mismatch samples and the planted fault run at four corners.
