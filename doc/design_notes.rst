@@ -169,3 +169,12 @@ Stress record size
 Saving every node of the closed-loop run gives a binary raw file of about 320 MB, most of it
 model-internal nodes of the transistors, which ngspice cannot leave out of a ``.save all``. It is
 written only for the closed-loop run and read once by the post script.
+
+Output driver over the thin-oxide rating
+----------------------------------------
+The per-device stress check finds its worst case in the output driver, not in the pair. Its drain
+is fed through a choke and swings well above vdd, so its V_DS reaches 1.56 V at typical and
+1.83 V at fast_cold against the 1.65 V rating, and 1.61 to 1.97 V over the eight mismatch
+samples at fast_cold. The start-up peak is no higher than the settled one. The row
+``device_stress_v`` stands in ``signoff/pending`` until the driver's swing or its device
+changes.

@@ -168,7 +168,8 @@ the measurement code and CI. The figures are from schematic runs at typical.
        from enable on.
      - Row ``device_stress_v`` at fast_cold, at most 1.65 V (SG13G2 Process Specification,
        Sections 2.1 and 2.2); ``tests/test_osc_post.py`` and ``tests/test_stress.py``.
-     - Fixed in the bench. 1.56 V settled at typical, not yet run at fast_cold.
+     - The bench is fixed. The settled figure is 1.56 V at typical and 1.83 V at fast_cold, the
+       V_DS of the output driver, so the row misses and is pending. Open.
    * - FC8
      - The start-up kick landed before the bias settled, and block benches worked at a fixed
        10.2 GHz.
