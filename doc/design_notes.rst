@@ -178,3 +178,12 @@ is fed through a choke and swings well above vdd, so its V_DS reaches 1.56 V at 
 samples at fast_cold. The start-up peak is no higher than the settled one. The row
 ``device_stress_v`` stands in ``signoff/pending`` until the driver's swing or its device
 changes.
+
+Tester search without a phase at typical
+----------------------------------------
+With the bench's reference from the PMOS cascode, the ``tester`` bench at typical runs its
+search deck without error, but the detector's I/Q vector is under the procedure's 5 mV from code
+6 upward (3.96 mV at code 15), so it stops before the kicks. The first cut's mirror draws only
+39 uA from the cascode (see above), which weakens the tail-gate 2f0 that drives the detector.
+The procedure's floor is kept, and ``loop_phase_deg`` and ``kick_settle_ns`` stand in
+``signoff/pending`` until the mirror is rebuilt.
