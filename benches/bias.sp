@@ -3,6 +3,7 @@
 .include $ROOT/ip/oscillator.sp
 .include $ROOT/benches/pins.sp
 .include $ROOT/benches/startup.sp
+.include $ROOT/benches/tail.sp
 
 * PIN LEVELS
 Ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
@@ -17,7 +18,10 @@ Vc3 c3_src 0 0
 Xosc vdd 0 iref en inj_en test_en pd_q code0 code1 code2 code3 out pd_out oscillator
 
 .tran 5p 40n
-.save v(xosc.tail_gate) v(xosc.bias_in) v(xosc.bias_out) v(xosc.bias_loop) v(xosc.bias_pd) v(vdd) v(iref) i(Vdd) i(Vbench) i(Viref)
+.save @n.xmtail.nsg13_lv_nmos[ids] @n.xosc.xbuffer.xm1.nsg13_lv_nmos[ids] @n.xosc.xbuffer.xm2.nsg13_lv_nmos[ids]
++ @n.xosc.xbias.xm8.nsg13_lv_pmos[ids] @n.xosc.xbias.xm9.nsg13_lv_pmos[ids] @n.xosc.xbias.xm10.nsg13_lv_pmos[ids]
++ @n.xosc.xbias.xm11.nsg13_lv_pmos[ids] @n.xosc.xbias.xm12.nsg13_lv_pmos[ids]
++ v(xosc.tail_gate) v(xosc.bias_in) v(xosc.bias_out) v(xosc.bias_loop) v(xosc.bias_pd) v(vdd) v(iref) i(Vdd) i(Vbench) i(Viref)
 
 .control
 run
@@ -53,5 +57,54 @@ echo "off_current_ua = $&off_ua"
 if failed = 0
   echo "bias_startup_ns = $&worst"
 end
+
+* BRANCH CURRENTS
+* mean over the last 5 ns against the design current of each branch, the tail from its
+* bench-side copy and the loop driver left out because the loop is open here
+let design = vector(8)
+let design[0] = 5.5e-3
+let design[1] = 1.15e-3
+let design[2] = 4.6e-3
+let design[3] = 550e-6
+let design[4] = 100e-6
+let design[5] = 225e-6
+let design[6] = 100e-6
+let design[7] = 50e-6
+let branch = vector(8)
+meas tran b0 avg @n.xmtail.nsg13_lv_nmos[ids] from=35n to=40n
+meas tran b1 avg @n.xosc.xbuffer.xm1.nsg13_lv_nmos[ids] from=35n to=40n
+meas tran b2 avg @n.xosc.xbuffer.xm2.nsg13_lv_nmos[ids] from=35n to=40n
+meas tran b3 avg @n.xosc.xbias.xm8.nsg13_lv_pmos[ids] from=35n to=40n
+meas tran b4 avg @n.xosc.xbias.xm9.nsg13_lv_pmos[ids] from=35n to=40n
+meas tran b5 avg @n.xosc.xbias.xm10.nsg13_lv_pmos[ids] from=35n to=40n
+meas tran b6 avg @n.xosc.xbias.xm11.nsg13_lv_pmos[ids] from=35n to=40n
+meas tran b7 avg @n.xosc.xbias.xm12.nsg13_lv_pmos[ids] from=35n to=40n
+let branch[0] = abs(b0)
+let branch[1] = abs(b1)
+let branch[2] = abs(b2)
+let branch[3] = abs(b3)
+let branch[4] = abs(b4)
+let branch[5] = abs(b5)
+let branch[6] = abs(b6)
+let branch[7] = abs(b7)
+let error = 100 * (branch / design - 1)
+let worst_error = 0
+let k = 0
+while k < 8
+  let size = abs(error[k])
+  if size > abs(worst_error)
+    let worst_error = error[k]
+  end
+  let k = k + 1
+end
+let tail_ma = 1e3 * b0
+let input_ma = 1e3 * b1
+let output_ma = 1e3 * b2
+echo "tail_current_ma = $&tail_ma"
+echo "input_stage_ma = $&input_ma"
+echo "output_driver_ma = $&output_ma"
+echo "branch_error_pct = $&worst_error"
+let worst_size = abs(worst_error)
+echo "branch_error_abs_pct = $&worst_size"
 .endc
 .end

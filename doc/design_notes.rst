@@ -237,3 +237,52 @@ rectification of that run mean nothing. Against the schematic with its wire load
 loop phase from 46.5 to 44.3 degrees and the core phase from 70.0 to 67.5 degrees. The fundamental
 at the output falls to 57.6 dB below 2f0 from 127 dB, since the drawn tank is no longer exactly
 symmetric. The core testbench (small signal) reads 66.7 degrees against 68.3.
+
+Bias mirror rebuilt for 1.08 V
+------------------------------
+The first cut's stacked reference diodes put the iref pin above a 1.08 V supply, so only an
+ideal bench source kept the mirror alive. The reference is now one long NMOS diode (32u/2u),
+which holds the pin 0.35 to 0.40 V above ground, so the headroom to vdd is 677 mV at slow_cold
+and 853 mV at typical (bias bench, schematic). A 4:1 NMOS mirror feeds a PMOS diode whose
+10u/0.5u units of 50 uA keep VSG near 0.65 V, and each PMOS branch feeds a replica of its
+driven device. The tail and its replica are 160u/0.26u and 16u/0.26u (10:1), against 40u/0.13u
+at 55:1 in the first cut.
+
+The branch currents were brought toward their design values in three recorded attempts. The
+worst branch error, loop open, over the four corners (bias bench, schematic):
+
+- A plain 4:1 NMOS mirror of 1 um length: the PMOS diode's level moves 0.3 V with the supply,
+  so the mirror's ratio ran from 3.5 to 4.4, and the tail from -19% (slow_cold) to +8%.
+- The NMOS mirror cascoded, with its gate from a stack of two diodes at the reference's and the
+  cascode's densities, and 250 ohm in the tail replica's drain so that it sits near the tail's
+  own VDS: the mirror's ratio now holds within 3%, and the worst branch was -15% (the output
+  driver's 100 uA branch, whose replica sat at 0.86 V and left its PMOS 0.22 V at slow_cold).
+  A variant with 1 um PMOS devices slowed the PMOS gate line so much that the tail's filter
+  window closed first (4.0 mA at fast_cold after 40 ns), and a 1 kohm drop in the PMOS diode's
+  drain only shifted every branch by 2.5%.
+- The input-stage and output-driver replicas widened to 2u (10:1 and 20:1) so that their PMOS
+  branches stay saturated: the PMOS branches now hold within 8%, but the tail (-10%, +12%) and
+  the output driver (-11%, +11%) still follow the supply through their own drain voltages,
+  which no cascode can fix at 1.08 V.
+
+The row stays open with the last figure.
+
+Tail line filter and its start-up path
+--------------------------------------
+The tail bias passes a 300 kohm rhigh and 3 pF filter (corner near 180 kHz), so the mirror's
+flicker reaches the tail 15 dB down at 1 MHz. A 1 us time constant would miss the start-up
+budget, so for about 20 ns after enable the filter is bypassed.
+
+- A PMOS switch with its well on vdd barely conducted at the tail's 0.55 to 0.7 V bias, because
+  of the body effect. With its well tied to the replica it charged the filter at only 40 mV/ns.
+- A second replica and mirror branch switched at the rails held the filter node quickly, but
+  released it 40 mV off, first low (the sink's switch opened after the source's) and then high
+  (the source's own charge drained into the filter after its switch opened).
+- A transmission gate works: the NMOS slews the node up from ground and the PMOS, well on the
+  replica, closes the last 100 mV. Equal halves cancel most of the channel charge, and the
+  filter ends within 0.7 to 2.3 mV of the replica after release.
+
+The tail current noise at 1 MHz (tail_noise bench, typical, schematic) is 435 pA/sqrt(Hz). The
+filter resistor gives 390, the 1 kohm isolation resistor 148 (it was 2.6 kohm, which gave 236),
+the tail itself 89, the reference 39, the replica 33 and its PMOS branch 23 pA/sqrt(Hz). Both
+poly resistors are noisy in ngspice's .noise.

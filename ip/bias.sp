@@ -30,18 +30,19 @@ XM41 cas_mid cas_mid vss vss sg13_lv_nmos w=16u l=2u ng=4
 XM6 pgate pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
 XM7 pgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XM8 tail_ref pgate vdd vdd sg13_lv_pmos w=110u l=0.5u ng=22
-XM9 in_ref pgate vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
-XM10 out_ref pgate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+XM9 in_ref pgate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+XM10 out_ref pgate vdd vdd sg13_lv_pmos w=45u l=0.5u ng=9
 XM11 loop_ref pgate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
 XM12 bias_pd pgate vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 
 * REPLICA DIODES
-* each is its driven device scaled down at the same length, the tail at 10:1
+* each is its driven device scaled down at the same length, the tail at 10:1 and the input
+* stage and output driver at 10:1 and 20:1, wide enough that their PMOS branches stay saturated
 * 250 ohm drops the tail replica's drain toward the tail's own 0.33 to 0.57 V
 XR9 tail_ref tail_rep vss rppd w=2u l=2u
 XM13 tail_rep tail_ref vss vss sg13_lv_nmos w=16u l=0.26u ng=4
-XM14 in_ref in_ref vss vss sg13_lv_nmos w=1u l=0.13u
-XM15 out_ref out_ref vss vss sg13_lv_nmos w=1u l=0.13u
+XM14 in_ref in_ref vss vss sg13_lv_nmos w=2u l=0.13u
+XM15 out_ref out_ref vss vss sg13_lv_nmos w=2u l=0.13u
 XM16 loop_ref loop_ref vss vss sg13_lv_nmos w=1.67u l=0.13u
 XM17 bias_pd bias_pd vss vss sg13_lv_nmos w=2u l=0.5u
 
