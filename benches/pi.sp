@@ -1,4 +1,4 @@
-* Pi delay with the drawn banks over the 16 codes, small signal at the corner's own 2f0
+* Loop-phase delay with the drawn banks over the 16 codes, small signal at the corner's own 2f0
 .include $ROOT/ip/delay.sp
 
 * SUPPLY
@@ -51,6 +51,7 @@ Xdelay loop tail_gate code0 code1 code2 code3 vdd 0 delay
 .control
 * vectors made before the first analysis stay reachable from every later plot
 let phase = vector(16)
+let gain = vector(16)
 let code = 0
 
 * the corner's own f0, where the tank's susceptance crosses zero
@@ -78,28 +79,44 @@ while code < 16
   let lag = -180 / pi * cph(v(tail_gate) / v(gate_loop))
   let lag = lag - 360 * floor(lag / 360)
   let phase[code] = lag
+  let gain[code] = mag(v(tail_gate) / v(gate_loop))
   let code = code + 1
 end
 
 * SUMMARY
-let step_max = 0
+* The lag passes through 360 degrees within the codes, so each step is wrapped to -180..180 and the span is their sum.
+let step_max = -360
 let step_min = 360
+let span = 0
+let gain_max = gain[0]
+let gain_min = gain[0]
 let k = 1
 while k < 16
   let step = phase[k] - phase[k - 1]
+  let step = step - 360 * floor((step + 180) / 360)
+  let span = span + step
   if step > step_max
     let step_max = step
   end
   if step < step_min
     let step_min = step
   end
+  if gain[k] > gain_max
+    let gain_max = gain[k]
+  end
+  if gain[k] < gain_min
+    let gain_min = gain[k]
+  end
   let k = k + 1
 end
-let span = phase[15] - phase[0]
 let first = phase[0]
+let tilt = db(gain_max / gain_min)
+let gain_low = db(gain_min)
 echo "pi_phase_code0_deg = $&first"
 echo "span_deg = $&span"
 echo "step_max_deg = $&step_max"
 echo "step_min_deg = $&step_min"
+echo "tilt_db = $&tilt"
+echo "gain_min_db = $&gain_low"
 .endc
 .end
