@@ -16,10 +16,12 @@ TANK_CAP = (24.8, 24.8)  # XC1, w and l
 COMMON_CAP = (14.0, 14.0)  # XC2
 DUMMY_NG = 1  # each end of the pair
 
-UNIT_CAP = (4.2, 4.2)  # XC0, XC1a..b, XC2a..d
-WIDE_CAP = (8.4, 4.2)  # XC3a..d
-BIT_UNITS = [(UNIT_CAP, 1), (UNIT_CAP, 2), (UNIT_CAP, 4), (WIDE_CAP, 4)]
-SWITCH = [(3.0, 0.13, 2), (6.0, 0.13, 3), (12.0, 0.13, 6), (24.0, 0.13, 12)]  # XS0..XS3, w l ng
+UNIT_CAP = (3.7, 3.7)  # XC1a..b, XC2a..d, XC3a..h
+FIRST_CAP = (3.85, 3.85)  # XC0
+BIT_UNITS = [(FIRST_CAP, 1), (UNIT_CAP, 2), (UNIT_CAP, 4), (UNIT_CAP, 8)]
+SWITCH = [(10.0, 0.13, 5), (20.0, 0.13, 10), (40.0, 0.13, 20), (80.0, 0.13, 40)]  # XS0..XS3, w l ng
+LOSS_SWITCH = [(2.0, 0.13, 1), (4.0, 0.13, 2), (8.0, 0.13, 4), (16.0, 0.13, 8)]  # XA0..XA3
+LOSS = [(0.5, 5.7), (1.0, 5.7), (2.0, 5.7), (4.0, 5.7)]  # XL0..XL3, rppd w l
 INVERTER_P = (1.0, 0.13)  # XP of bank_inverter
 INVERTER_N = (0.5, 0.13)  # XN of bank_inverter
 
@@ -41,6 +43,7 @@ GATE_BAR = 0.26  # Metal1 over the gate contacts
 LANE = 0.3  # Metal2 bus height
 GATE_LANE_PITCH = 0.8
 SEGMENT_GAP = 0.8
+LOSS_GAP = 1.5  # switch row or MIM group to its bit's resistor
 
 
 def snap(value):
@@ -430,15 +433,17 @@ def draw_inverter(sheet, x, y):
 def draw_bank(layout):
     top = Sheet(layout, layout.create_cell("bank"))
     gap = 2.0
-    pitch = 1.3  # keeps the upper plates 1.64 um apart, so the lower plates are joined by a Metal5 sheet
+    pitch = 1.75  # keeps the upper plates 1.64 um apart, so the lower plates are joined by a Metal5 sheet
     plate = 0.6
 
     # slice widths
     groups = []
     for (w, l), count in BIT_UNITS:
         groups.append(count * w + (count - 1) * pitch + 2 * plate)
-    switches = [Row(subcell(layout, f"bank_switch{bit}"), [(w, l, ng, f"node{bit}", f"drive{bit}", "vss")]) for bit, (w, l, ng) in enumerate(SWITCH)]
-    widths = [max(group, row.right - row.left, 3.4) for group, row in zip(groups, switches)]
+    switches = [Row(subcell(layout, f"bank_switch{bit}"), [(w, l, ng, f"node{bit}", f"drive{bit}", "vss"), (*LOSS_SWITCH[bit], f"loss{bit}", f"bar{bit}", "vss")])
+                for bit, (w, l, ng) in enumerate(SWITCH)]
+    bases = [max(group, row.right - row.left, 3.4) for group, row in zip(groups, switches)]
+    widths = [base + LOSS_GAP + w + 0.4 for base, (w, l) in zip(bases, LOSS)]
 
     # inverters at the bottom
     wn = INVERTER_N[0]
@@ -449,7 +454,7 @@ def draw_bank(layout):
         lefts.append(x)
         x += width + gap
     right_edge = x - gap
-    inverter_outputs, code_pads = [], []
+    inverter_outputs, bar_outputs, code_pads = [], [], []
     for bit, left in enumerate(lefts):
         a_x = left + 0.6
         b_x = a_x + 1.6
@@ -461,6 +466,9 @@ def draw_bank(layout):
         top.metal("Metal2", box(out_b - 0.15, mid - 0.25, out_b + 0.15, mid + 0.25))
         code_pads.append((pad_a.center().x, mid))
         inverter_outputs.append((out_b, mid))
+        top.via("Metal1", "Metal3", out_a, mid)
+        top.metal("Metal2", box(out_a - 0.15, mid - 0.25, out_a + 0.15, mid + 0.25))
+        bar_outputs.append((out_a, mid))
     p_top = wn + 1.1 + INVERTER_P[0]
     top.metal("Metal1", box(-0.5, vss_rail[0], right_edge + 0.5, vss_rail[1]))
     vdd_bottom = p_top + 0.6
@@ -474,17 +482,20 @@ def draw_bank(layout):
     axis = vdd_bottom + 1.6 + 1.0 + max(row.top() for row in switches)
     source_ys = []
     drain_points = []
-    for bit, (row, left, width) in enumerate(zip(switches, lefts, widths)):
-        row_x = left + (width - (row.right - row.left)) / 2 - row.left
+    loss_points = []
+    for bit, (row, left, base) in enumerate(zip(switches, lefts, bases)):
+        row_x = left + (base - (row.right - row.left)) / 2 - row.left
         mx, my = place(top, row, f"switch{bit}", row_x, axis, mirror=True)
-        g_left, g_right, g_y = row.lane(f"drive{bit}", "gate")
-        out_x, out_y = inverter_outputs[bit]
-        lane_y = my(0, g_y)
-        top.metal("Metal2", box(min(mx(g_left, 0), out_x - 0.3), lane_y - LANE / 2, max(mx(g_right, 0), out_x + 0.3), lane_y + LANE / 2))
-        top.wire("Metal3", [(out_x, out_y), (out_x, lane_y)], 0.3)
-        top.via("Metal2", "Metal3", out_x, lane_y)
+        for net, (out_x, out_y) in ((f"drive{bit}", inverter_outputs[bit]), (f"bar{bit}", bar_outputs[bit])):
+            g_left, g_right, g_y = row.lane(net, "gate")
+            lane_y = my(0, g_y)
+            top.metal("Metal2", box(min(mx(g_left, 0), out_x - 0.3), lane_y - LANE / 2, max(mx(g_right, 0), out_x + 0.3), lane_y + LANE / 2))
+            top.wire("Metal3", [(out_x, out_y), (out_x, lane_y)], 0.3)
+            top.via("Metal2", "Metal3", out_x, lane_y)
         d_left, d_right, d_y = row.lane(f"node{bit}")
         drain_points.append((mx((d_left + d_right) / 2, 0), my(0, d_y)))
+        l_left, l_right, l_y = row.lane(f"loss{bit}")
+        loss_points.append((max(mx(l_left, 0), mx(l_right, 0)), my(0, l_y)))
         source_ys.append((my(0, row.bottom()), my(0, row.bottom() + SOURCE_BUS)))
     source_low = max(min(pair) for pair in source_ys)
     source_high = min(max(pair) for pair in source_ys)
@@ -494,7 +505,7 @@ def draw_bank(layout):
     mim_y = axis + 1.0 + 2.5
     units_top = 0.0
     for bit, ((w, l), count) in enumerate(BIT_UNITS):
-        left = lefts[bit] + (widths[bit] - groups[bit]) / 2 + plate
+        left = lefts[bit] + (bases[bit] - groups[bit]) / 2 + plate
         for index in range(count):
             unit = mim(top, (w, l), left + index * (w + pitch), mim_y)
             units_top = max(units_top, unit.top)
@@ -504,6 +515,24 @@ def draw_bank(layout):
         x, y = drain_points[bit]
         top.via("Metal2", "Metal5", x, y, 2, 2)
         top.wire("Metal5", [(x, y), (x, mim_y - plate)], 0.8)
+        sheet_right = left + count * w + (count - 1) * pitch + plate
+
+        # loss resistor beside the bit, its lower contact on the loss lane and its upper one on the lower plates
+        loss_w, loss_l = LOSS[bit]
+        end_x, lane_y = loss_points[bit]
+        res_x = lefts[bit] + bases[bit] + LOSS_GAP + 0.2
+        res_y = lane_y + 0.28
+        resistor = top.pcell("rppd", {"w": f"{loss_w:.2f}u", "l": f"{loss_l:.2f}u"}, res_x, res_y)
+        contacts = [b.moved(db.DVector(res_x, res_y)) for b in shapes_of(layout, resistor, METAL["Metal1"])]
+        low, high = min(contacts, key=lambda b: b.bottom), max(contacts, key=lambda b: b.bottom)
+        centre_x = snap((low.left + low.right) / 2)
+        top.metal("Metal2", box(end_x - 0.3, lane_y - LANE / 2, centre_x, lane_y + LANE / 2))
+        top.via("Metal1", "Metal2", centre_x, snap(low.center().y))
+        top_y = snap(high.center().y)
+        top.via("Metal1", "Metal5", centre_x, top_y)
+        for name in ("Metal2", "Metal3", "Metal4"):
+            top.metal(name, box(centre_x - 0.2, top_y - 0.25, centre_x + 0.2, top_y + 0.25))
+        top.metal("Metal5", box(sheet_right - 0.5, top_y - 0.4, centre_x + 0.4, top_y + 0.4))
     bus_y = units_top + 3.0
     top.metal("TopMetal1", box(lefts[0], bus_y - 1.0, right_edge, bus_y + 1.0))
 
