@@ -174,3 +174,99 @@ rectification of that run mean nothing. Against the schematic with its wire load
 loop phase from 46.5 to 44.3 degrees and the core phase from 70.0 to 67.5 degrees. The fundamental
 at the output falls to 57.6 dB below 2f0 from 127 dB, since the drawn tank is no longer exactly
 symmetric. The core testbench (small signal) reads 66.7 degrees against 68.3.
+
+Widening the loop-phase trim to 120 degrees
+-------------------------------------------
+With the 160u/0.26u tail, the single C-L-C pi spanned 73.1 degrees at typical, 59.6 at slow_hot,
+66.0 at slow_cold and 78.1 at fast_cold (``pi.span_deg``, drawn banks extracted, each corner's own
+2f0), with steps of 2.9 to 6.2 degrees. On the schematic its gain from the loop driver's gate to
+the tail gate fell by 7.9 to 9.5 dB from code 0 to code 15. A small-signal check of the bank alone
+showed why: at code 15 its switches leave it a Q of only 2.7 at typical and 1.8 at slow_hot, so the
+bank's loss grows with the code. The switches' on-resistance times their off capacitance
+(about 650 ohm um and 0.55 fF/um) limits any switched bank to a capacitance range of about 40
+over its Q at 10 GHz.
+
+Three changes were tried. Each was sized on a lumped model of the ladder that was fitted to the
+old pi within 1 degree and 1 dB, and then simulated with ngspice on the schematic bank at the four
+corners with the pi testbench's loads. The attempt we kept was drawn and checked with
+``signoff run signoff/core.toml``.
+
+- Two C-L-C sections with fixed terminations. Each section works near 90 degrees, where its phase
+  follows the capacitance most evenly and its image impedance moves least, so each node only needs
+  a 3:1 capacitance range. The near end gets 91 ohm beside the driver's 100 ohm, the far end 58 ohm,
+  the coils are 1.24 nH, the coupling MIM 300 fF, and the middle node carries two banks. Each bank
+  has 3.3 um units and 8 um of switch a unit.
+- The same ladder with a loss in every off bit. Each bit's lower plate goes to ground through an
+  rppd resistor of about 3 kohm a unit and a small NMOS switch driven by the bit's inverted code,
+  so an off bit loses about as much as an on switch and the loss no longer grows with the code.
+  This frees the ladder to use a wider capacitance range. Units are 3.75 um (the MSB as four double
+  units), with 10 um of switch a unit and coils of 1.19 nH.
+- The kept design, the second attempt with the MSB as eight single units, 3.7 um units, a 3.85 um
+  unit for bit 0, and a 340 fF coupling MIM. The double units and the fixed parasitics of the
+  smallest switch had made the bits depart from binary weights by about a tenth of a step.
+
+Figures are given at typical, slow_hot, slow_cold and fast_cold, in that order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Netlist
+     - Span (deg)
+     - Largest step (deg)
+     - Smallest step (deg)
+     - Tilt (dB)
+   * - Single pi
+     - extracted
+     - 73.1 / 59.6 / 66.0 / 78.1
+     - 5.9 / 5.0 / 5.5 / 6.2
+     - 4.1 / 2.9 / 3.3 / 4.3
+     - 8.6 / 9.5 / 9.3 / 7.9 (schematic)
+   * - 1, fixed terminations
+     - schematic
+     - 112.7 / 112.6 / 113.9 / 111.4
+     - 8.5 / 8.1 / 8.3 / 8.9
+     - 6.8 / 7.2 / 7.2 / 6.3
+     - 1.2 / 2.0 / 1.7 / 1.2
+   * - 2, loss in off bits
+     - schematic
+     - 133.2 / 134.8 / 136.8 / 128.5
+     - 9.9 / 10.0 / 10.1 / 10.0
+     - 8.2 / 8.3 / 8.5 / 7.5
+     - 1.3 / 2.2 / 1.8 / 1.6
+   * - 3, kept
+     - schematic
+     - 130.4 / 132.3 / 134.1 / 125.9
+     - 9.5 / 9.5 / 9.6 / 9.3
+     - 7.8 / 8.0 / 8.1 / 7.2
+     - 1.1 / 2.0 / 1.7 / 1.7
+   * - 3, kept
+     - extracted
+     - 124.0 / 124.2 / 126.6 / 120.7
+     - 9.0 / 8.9 / 8.9 / 9.2
+     - 7.6 / 7.6 / 7.8 / 7.2
+     - 2.0 / 3.1 / 2.6 / 1.5
+
+The first attempt falls short because a wider capacitance range makes the switches' loss at the
+high codes pull the gain down by more than 3 dB, first at slow_hot. The second reaches the span with
+room, but its largest step is 10.07 degrees at slow_cold. The kept design meets the span, the step
+and monotonicity at every corner on the extracted banks, and its tilt meets 3 dB except at slow_hot
+(3.08 dB), where the switches lose about 1.5 times more than at typical while the loss resistors do
+not follow. Its span at fast_cold has only 0.7 degrees of margin, and extraction takes 4 to 8
+degrees off the schematic's span, mostly through the wiring on the bit nodes.
+
+The delay now has four banks and two coils of 1.19 nH. Its gain from the loop driver's gate to
+the tail gate is -30.5 to -32.7 dB at its lowest over the codes (extracted), against -22.7 to
+-31.3 dB before, so the broken loop has more margin. The worst gain where the loop phase crosses
+0 modulo 360 degrees (``loop_gain``, schematic, 5 to 20 GHz over the codes) is -20.1 dB at typical
+and -16.5 dB at fast_cold, against -15.2 and -12.4 dB before. The lower gain also lowers the
+tail-gate 2f0, whose own row was already open.
+
+The whole-macro testbench was run once on the kept design, schematic, at typical, without mismatch
+samples. At code 5 it reads a loop phase of 153.0 degrees, against 46.5 before, and a tail-gate
+2f0 of 2.8 mV closed loop against 1.9 mV open loop, so the reading is set largely by the
+feedthrough. The two sections lag the old pi by about 70 degrees at code 0 on the pi testbench,
+which moves the whole trim range above the 25 to 65 degree window. The kept delay therefore meets
+the bank's span and step rows but cannot yet place the nominal code. It still needs a fixed lead
+of about 70 degrees in the delay, or a smaller lag at code 0, and more gain to the tail gate.
+Other figures of that run are 10.17 GHz, 26.7 ns to start, -6.3 dBm at the output and 16.3 mW.
