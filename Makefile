@@ -5,7 +5,7 @@ CONFIG := signoff/oscillator.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all check test signoff osc tester core delay bias detector stability layout layout_png clean
+.PHONY: all check test signoff osc tester core delay bias detector stability calibrate layout layout_png clean
 
 all: check
 
@@ -25,6 +25,11 @@ signoff: layout
 # BENCHES AT ONE CORNER
 osc tester core delay bias detector:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# DETECTOR CALIBRATION IN THE MACRO, OUTSIDE CI
+# rewrites tester/calibration.py from the search record at typical
+calibrate: layout
+	signoff sim benches/sweeps.toml calibrate --corner typical --samples 0 --out build/calibrate
 
 # STABILITY SWEEP, OUTSIDE CI
 stability:

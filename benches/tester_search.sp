@@ -20,12 +20,12 @@ Vc3 c3_src 0 @CODE3@
 Xosc vdd 0 iref en inj_en test_en pd_q code0 code1 code2 code3 out pd_out oscillator
 
 .tran 4p @STOP@
-.save v(pd_out) v(xosc.ctap)
+.save v(pd_out) v(xosc.ctap) v(xosc.tail_gate)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata search.txt v(pd_out) v(xosc.ctap)
+wrdata search.txt v(pd_out) v(xosc.ctap) v(xosc.tail_gate)
 .endc
 .end

@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
 from tester.calibration import DETECTOR  # noqa: E402
-from tester.procedure import (Schedule, TesterError, check_settled, code_phases,  # noqa: E402
-                              fit_and_choose, step_levels)
+from tester.procedure import (CODES, Schedule, TesterError, check_settled,  # noqa: E402
+                              code_phases, fit_and_choose, step_levels)
 
 TESTER_VDD = 1.2
 TESTER_TEMP = 27.0
@@ -93,7 +93,8 @@ def settled_before_search(t, tap):
     return f2
 
 
-def search(env, folder):
+def search_record(env, folder):
+    """The search's pd_out, tap and tail gate at tester conditions, with its schedule."""
     schedule = Schedule(T_ENABLE, T_SEARCH, HOLD, LOOP_SETTLE, AVG_FRACTION, TESTER_VDD)
     sources = schedule.sources()
     deck = fill("tester_search.sp", {
@@ -107,11 +108,39 @@ def search(env, folder):
     })
     run = folder / "search"
     simulate(run, deck)
-    wave = measure.load_wrdata(run / "search.txt", ["v(pd_out)", "v(xosc.ctap)"])
+    wave = measure.load_wrdata(run / "search.txt",
+                               ["v(pd_out)", "v(xosc.ctap)", "v(xosc.tail_gate)"])
+    return wave, schedule
+
+
+def true_phases(wave, schedule, f2):
+    """Loop phase of every code measured directly from the tap and the tail gate, the mean over
+    the averaging windows of its I and Q steps, in code order."""
+    t = wave["time"]
+    found = {}
+    for step, (start, end) in zip(schedule.steps, schedule.windows()):
+        if step.inj_en == 0:
+            continue
+        lag = measure.phase_lag_deg(t, wave["v(xosc.ctap)"], wave["v(xosc.tail_gate)"], f2,
+                                    start, end)
+        found.setdefault(step.code, []).append(lag)
+    missing = [code for code in CODES if code not in found]
+    if missing:
+        raise BenchError(f"no window for code(s) {', '.join(map(str, missing))}")
+    phases = []
+    for code in CODES:
+        turns = [math.radians(lag) for lag in found[code]]
+        mean = math.degrees(math.atan2(sum(map(math.sin, turns)), sum(map(math.cos, turns))))
+        phases.append(mean % 360.0)
+    return phases
+
+
+def search(env, folder, cal=DETECTOR):
+    wave, schedule = search_record(env, folder)
     t = wave["time"]
     f2 = settled_before_search(t, wave["v(xosc.ctap)"])
     levels = step_levels(t, wave["v(pd_out)"], schedule)
-    codes, phases = code_phases(levels, schedule, DETECTOR)
+    codes, phases = code_phases(levels, schedule, cal)
     choice = fit_and_choose(codes, phases)
     return choice, f2
 
@@ -174,6 +203,9 @@ def main():
             opened = pool.submit(kick, env, folder, choice.code, False)
             closed, opened = closed.result(), opened.result()
         report("loop_phase_deg", closed["loop_phase_deg"])
+        # the procedure's estimate against the phase measured directly at the corner
+        miss = (closed["loop_phase_deg"] - choice.fitted + 180.0) % 360.0 - 180.0
+        report("trim_error_deg", miss)
         report("kick_settle_ns", closed["settle_ns"])
         report("kick_phase_shift_closed_deg", closed["phase_shift_deg"])
         report("kick_phase_shift_open_deg", opened["phase_shift_deg"])

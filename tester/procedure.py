@@ -16,12 +16,23 @@ class TesterError(Exception):
 class DetectorCal:
     sign: int                  # +1 or -1
     offset_deg: float = 0.0
+    code_offsets_deg: tuple = None   # one offset a code, from a calibration in the macro
 
     def __post_init__(self):
         if self.sign not in (1, -1):
             raise TesterError(f"detector sign must be +1 or -1, got {self.sign!r}")
         if not math.isfinite(self.offset_deg):
             raise TesterError(f"detector offset is not finite: {self.offset_deg!r}")
+        if self.code_offsets_deg is not None:
+            offsets = tuple(float(value) for value in self.code_offsets_deg)
+            if len(offsets) != len(CODES) or not all(math.isfinite(v) for v in offsets):
+                raise TesterError(f"a code offset table needs {len(CODES)} finite values")
+
+    def offsets(self):
+        """Offset of every code, in code order."""
+        if self.code_offsets_deg is None:
+            return np.full(len(CODES), float(self.offset_deg))
+        return np.array(self.code_offsets_deg, dtype=float)
 
 
 @dataclass(frozen=True)
@@ -300,7 +311,7 @@ def code_phases(levels, schedule, cal, min_vector=MIN_VECTOR):
             f"limit {min_vector * 1e3:.3g} mV)")
 
     detector = np.degrees(np.unwrap(np.arctan2(dq, di)))
-    phases = cal.sign * detector + cal.offset_deg
+    phases = cal.sign * detector + cal.offsets()
 
     # code 0 on the (-180, 180] branch, the others follow by unwrapping
     turns = math.ceil((phases[0] - 180.0) / 360.0)
@@ -311,9 +322,12 @@ def code_phases(levels, schedule, cal, min_vector=MIN_VECTOR):
 # FIT AND CHOICE
 
 TIE_DEG = 1e-9                 # fitted distances closer than this count as a tie
+MAX_RESIDUAL_DEG = 4.0         # detector and fit share of the trim budget
+MAX_MISS_DEG = 5.0             # half the largest step the bank may have
 
 
-def fit_and_choose(codes, phases, target=45.0, expected_sign=1):
+def fit_and_choose(codes, phases, target=45.0, expected_sign=1,
+                   max_residual=MAX_RESIDUAL_DEG, max_miss=MAX_MISS_DEG):
     """Straight-line fit of phase against code and the code nearest the target phase."""
     codes = np.asarray(codes, dtype=float)
     phases = np.asarray(phases, dtype=float)
@@ -339,9 +353,15 @@ def fit_and_choose(codes, phases, target=45.0, expected_sign=1):
             f"phase slope {slope:.3g} deg/code has the wrong sign (expected "
             f"{'+' if expected_sign > 0 else '-'}), check pd_q wiring and detector sign")
 
+    if residual > max_residual:
+        raise TesterError(f"fit residual {residual:.3g} deg exceeds {max_residual:g} deg")
+
     distance = np.abs(fitted - target)
     near = distance <= distance.min() + TIE_DEG
     index = int(np.flatnonzero(near)[np.argmin(codes[near])])
+    if distance[index] > max_miss:
+        raise TesterError(f"the nearest code's fitted phase {fitted[index]:.3g} deg misses "
+                          f"{target:g} deg by more than {max_miss:g} deg")
     return Choice(
         code=int(codes[index]),
         intercept=float(intercept),

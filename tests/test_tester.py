@@ -39,7 +39,7 @@ def tilt(db):
 
 
 def detector_phases(phases, cal):
-    return (np.asarray(phases) - cal.offset_deg) / cal.sign
+    return (np.asarray(phases) - cal.offsets()) / cal.sign
 
 
 def ideal_levels(schedule, detector_deg, signal, i0=I0, q0=Q0):
@@ -309,9 +309,61 @@ def test_nearest_code_and_ties(order, target, expected):
         codes = codes[::-1]
     elif order == "shuffled":
         codes = np.random.default_rng(3).permutation(codes)
-    choice = fit_and_choose(codes, 5 + 8.0 * codes, target=target)
+    choice = fit_and_choose(codes, 5 + 8.0 * codes, target=target, max_miss=math.inf)
     assert choice.code == expected
     assert choice.target == target
+
+
+@pytest.mark.parametrize("target", [-100.0, 500.0, 131.0])
+def test_target_outside_the_span_refused(target):
+    codes = np.array(CODES)
+    with pytest.raises(tester.TesterError, match="misses"):
+        fit_and_choose(codes, 5 + 8.0 * codes, target=target)
+
+
+def test_miss_within_half_a_step_accepted():
+    codes = np.array(CODES)
+    choice = fit_and_choose(codes, 5 + 9.0 * codes, target=45.0)
+    assert choice.code == 4
+    assert abs(choice.fitted - 45.0) <= 4.5 + 1e-9
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_large_residual_refused(sign):
+    codes = np.array(CODES, dtype=float)
+    phases = 5 + 8.0 * codes
+    phases[7] += sign * 6.0
+    with pytest.raises(tester.TesterError, match="residual"):
+        fit_and_choose(codes, phases)
+    choice = fit_and_choose(codes, phases, max_residual=10.0)
+    assert choice.residual > 4.0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_code_offset_table_read_in_code_order(reverse):
+    table = np.array([3.0 * code - 40.0 + (code % 3) for code in CODES])
+    if reverse:
+        table = table[::-1].copy()
+    cal = DetectorCal(sign=-1, code_offsets_deg=tuple(table))
+    schedule = make_schedule()
+    phases = loop_phases()
+    levels = ideal_levels(schedule, detector_phases(phases, cal), 0.1 * tilt(0.0))
+    codes, measured = code_phases(levels, schedule, cal)
+    assert np.allclose(measured, phases, atol=1e-9)
+    wrong = DetectorCal(sign=-1, code_offsets_deg=tuple(table[::-1]))
+    _, misread = code_phases(levels, schedule, wrong)
+    assert not np.allclose(misread, phases, atol=1.0)
+
+
+def test_code_offset_table_applied_per_code():
+    table = tuple(float(10 * code) for code in CODES)
+    cal = DetectorCal(sign=1, code_offsets_deg=table)
+    assert list(cal.offsets()) == list(table)
+    assert list(DetectorCal(sign=-1, offset_deg=3.0).offsets()) == [3.0] * 16
+    with pytest.raises(tester.TesterError):
+        DetectorCal(sign=1, code_offsets_deg=table[:15])
+    with pytest.raises(tester.TesterError):
+        DetectorCal(sign=1, code_offsets_deg=table[:15] + (float("nan"),))
 
 
 @pytest.mark.parametrize("codes", [[5, 6, 7], [7, 6, 5]])
@@ -474,3 +526,50 @@ def test_levels_refuse_late_start():
     late = t > schedule.windows[0][0] + 1e-9
     with pytest.raises(tester.TesterError, match="starts at"):
         step_levels(t[late], v[late], schedule)
+
+
+# CALIBRATION IN THE MACRO
+
+def load_calibrate():
+    import importlib
+    return importlib.import_module("tester.calibrate")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_code_offsets_map_detector_onto_loop_phase(sign):
+    calibrate = load_calibrate()
+    true = np.array([10.0 + 8.5 * code + 0.3 * (code % 4) for code in CODES])
+    detector = np.array([200.0 - 11.0 * code for code in CODES])
+    offsets = calibrate.code_offsets(detector, true, sign=sign)
+    assert np.allclose((sign * detector + offsets - true + 180.0) % 360.0 - 180.0, 0.0, atol=1e-9)
+    assert np.all(np.abs(np.diff(offsets)) < 30.0)
+    wrong = calibrate.code_offsets(detector, true, sign=-sign)
+    assert not np.allclose((sign * detector + wrong - true + 180.0) % 360.0 - 180.0, 0.0, atol=1.0)
+
+
+def test_code_offsets_unwrap_across_360():
+    calibrate = load_calibrate()
+    true = (340.0 + 9.0 * np.array(CODES)) % 360.0
+    detector = -np.array(CODES, dtype=float)
+    offsets = calibrate.code_offsets(detector, true, sign=-1)
+    assert np.all(np.abs(np.diff(offsets)) < 20.0)
+    assert np.allclose((-detector + offsets - true + 180.0) % 360.0 - 180.0, 0.0, atol=1e-9)
+
+
+def test_code_offsets_refuse_bad_input():
+    calibrate = load_calibrate()
+    with pytest.raises(tester.TesterError):
+        calibrate.code_offsets(np.zeros(16), np.zeros(15))
+    holed = np.zeros(16)
+    holed[4] = float("nan")
+    with pytest.raises(tester.TesterError):
+        calibrate.code_offsets(holed, np.zeros(16))
+
+
+def test_generated_module_reads_back():
+    calibrate = load_calibrate()
+    offsets = np.linspace(-30.0, 90.0, 16)
+    namespace = {}
+    exec(calibrate.module_text(offsets, "typical"), namespace)
+    assert np.allclose(namespace["DETECTOR"].offsets(), offsets, atol=0.005)
+    assert namespace["DETECTOR"].sign == calibrate.SIGN
