@@ -5,7 +5,7 @@ CONFIG := signoff/oscillator.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all check test signoff osc tester core delay bias detector stability calibrate layout layout_png clean
+.PHONY: all check test signoff osc tester core delay bias detector stability calibrate crossings layout layout_png clean
 
 all: check
 
@@ -30,6 +30,10 @@ osc tester core delay bias detector:
 # rewrites tester/calibration.py from the search record at typical
 calibrate: layout
 	signoff sim benches/sweeps.toml calibrate --corner typical --samples 0 --out build/calibrate
+
+# BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
+crossings: layout
+	$(PYTHON) benches/crossings.py
 
 # STABILITY SWEEP, OUTSIDE CI
 stability:
