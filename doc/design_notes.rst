@@ -124,3 +124,73 @@ only the core, so ngspice stopped at the first coil, and the bench now lists eve
 its cells. Its envelope check then asked for blocks up to the search time, but centred blocks end
 half a block earlier, so the check now ends at the last whole block and refuses a record that
 stops more than two 2f0 periods short of the search.
+
+Impulse sensitivity of the first cut
+------------------------------------
+The first cut's loop was measured directly with ``make isf`` at typical and code 5, on a worktree
+of commit 30aaf52 with the bench copied in (schematic, recorded in
+``runs/isf_typical_code5_firstcut.csv``, per kick in ``runs/isf/``). The bench settles the whole
+macro for 45 ns, then puts 12 kicks of 5 fC (a 20 ps triangle from ground) into one node, spaced
+40 f0 periods plus T0/12, so they land on successive twelfths of the cycle. Each kicked run is
+compared with a null run whose sources carry the same breakpoints at zero amplitude. The
+permanent shift of each kick is the phase of the tank's f0 against the null over the 10 periods
+before the next kick, less the same before this kick. The output's 2f0, halved, agrees with the
+tank within 1% for every node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kicked node
+     - Closed loop, rms (deg/fC)
+     - Open loop, rms (deg/fC)
+     - Closed against open
+     - Design Review, FC11
+   * - tank_p
+     - 0.02626
+     - 0.02728
+     - -0.33 dB
+     - -0.32 dB
+   * - tail gate
+     - 0.05612
+     - 0.04106
+     - +2.71 dB
+     - +2.5 dB
+   * - common node
+     - 0.004654
+     - 0.004457
+     - +0.38 dB
+     - +0.4 dB
+   * - input stage drain
+     - 0.002510
+     - 0.001058
+     - +7.50 dB
+     -
+   * - loop driver output
+     - 0.003549
+     - 0.003483
+     - +0.16 dB
+     -
+
+A DC step of 20 uA drawn from the common node, which adds to the tail current, moves 2f0 by
+-3.69 MHz/mA in closed loop and -2.30 MHz/mA in open loop, so closing the loop raises the pushing
+by 4.11 dB (FC11 gave +4.0 dB). Every closed-against-open figure of FC11 is reproduced within
+0.3 dB. The tail gate's sensitivity is almost all DC (mean -0.0557 deg/fC closed, -0.0405 open),
+as its pushing would suggest, while the tank's mean is under 1e-4 deg/fC.
+
+Two runs check the measurement. At 2.5 fC the rms sensitivity at tank_p is 1.0000 times that at
+5 fC in both loop states. A second null run with every breakpoint moved by 7 ps differs from the
+first by 0.20 mdeg rms, that is 4e-5 deg/fC against the 5 fC kick, 56 dB under the tank's
+sensitivity.
+
+The white-noise change at 1 MHz is estimated from the same runs. Each node's rms sensitivity is
+weighted by 4kT gamma gm with gamma = 1 of the transistors whose drain is on it, with gm the mean
+over 20 settled f0 periods before the first kick: both pair devices on tank_p (tank_n is taken
+equal by symmetry, 18.2 mS), the tail on the common node (22.6 mS), the input stage on its drain
+(8.3 mS) and the loop driver on its output (4.1 mS, off in open loop). The pair's source end, the
+resistors, the coil losses and the bias devices are left out, so the tail gate enters with no
+weight. The estimate puts the closed loop 0.31 dB quieter than the open loop, with the tank nodes
+carrying 95% of the sum. It is an estimate of the change only and holds nothing of the 1/f^3
+region, where the pushing rises by 4.1 dB.
+
+The bench costs 66 CPU-minutes at typical (20 runs of 198 to 243 CPU-s, 27 minutes wall with
+three runs side by side on a loaded machine).

@@ -102,6 +102,10 @@ make check          # the tests: pytest, then signoff run on every configuration
 Other targets run one bench at one corner (`make core delay bias detector tester CORNER=typical`)
 and the stability sweep (`make stability CORNER=typical`), which writes `runs/stability_*.csv`
 and a plot.
+`make isf CORNER=typical CODE=5` runs the impulse-sensitivity bench outside CI. It kicks the tank,
+the tail gate, the common node and the loop's internal nodes at 12 points of the f0 cycle in both
+loop states, measures the pushing by the tail's drain current, and writes `runs/isf_*.csv`. With
+`PATCH=runs/isf/NAME.patch` it runs on a patched copy of the tree in `build/isf_tree`.
 
 ## Layout of the repository
 
