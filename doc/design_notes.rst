@@ -192,5 +192,48 @@ weight. The estimate puts the closed loop 0.31 dB quieter than the open loop, wi
 carrying 95% of the sum. It is an estimate of the change only and holds nothing of the 1/f^3
 region, where the pushing rises by 4.1 dB.
 
-The bench costs 66 CPU-minutes at typical (20 runs of 198 to 243 CPU-s, 27 minutes wall with
-three runs side by side on a loaded machine).
+The bench costs 66 to 78 CPU-minutes at typical, in 20 runs of at most 296 CPU-s, and took 23
+to 27 minutes wall with three runs side by side on a loaded machine.
+
+The first attempt at the technique is the current tree as it is (schematic, typical), whose only
+change from the first cut brings the common node out as a core port. It was run at code 5, which
+is nearest 45 degrees of loop phase in the stability sweep (45.9 degrees), and at code 2, the
+tester's choice (28.2 degrees), recorded in ``runs/isf_typical_code5.csv`` and
+``runs/isf_typical_code2.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Closed against open
+     - Code 5
+     - Code 2
+   * - tank_p
+     - -0.33 dB
+     - -0.35 dB
+   * - tail gate
+     - +2.71 dB
+     - +4.37 dB
+   * - common node
+     - +0.38 dB
+     - -0.28 dB
+   * - input stage drain
+     - +7.50 dB
+     - +10.77 dB
+   * - loop driver output
+     - +0.16 dB
+     - -0.48 dB
+   * - pushing by the tail current
+     - +4.11 dB (-3.69 against -2.30 MHz/mA)
+     - +5.52 dB (-4.34 against -2.30 MHz/mA)
+   * - white noise at 1 MHz, estimate
+     - -0.31 dB
+     - -0.32 dB
+   * - linearity (2.5 against 5 fC), worst floor
+     - 1.0001, 4.2e-5 deg/fC
+     - 1.0001, 6.8e-5 deg/fC
+
+Code 5 gives the first cut's figures to every digit, as it should for the same circuit. At
+code 2 the tank's sensitivity moves by the same third of a dB as at code 5, while the tail gate
+and the pushing rise further. Neither code comes near the 3 dB that the technique needs, so the
+attempt fails, and the tank-node figures show that the loop changes the pair's own sensitivity
+very little at either code.

@@ -126,3 +126,12 @@ stands in ``signoff/pending``.
        20 ns.
      - ``osc`` bench (100 ns); ``tests/test_measure.py`` (record ending at 78% of final).
      - Fixed.
+   * - FC11
+     - Closing the first cut's loop moved the tank's sensitivity to small kicks by -0.3 dB and
+       raised the pushing by the tail current by 4 dB, so the technique did not act.
+     - blocker
+     - Tail-current shaping, with up to three recorded attempts compared with the best open loop.
+     - ``make isf`` (``benches/isf.py``, ``tests/test_isf.py``); ``runs/isf_*.csv``.
+     - Reproduced within 0.3 dB at typical and code 5 (-0.33, +2.71, +0.38 and +4.11 dB). The
+       first attempt, the current tree at codes 5 and 2, moves the tank's sensitivity by -0.33
+       and -0.35 dB. Open: no attempt reaches 3 dB.
