@@ -1,11 +1,12 @@
 # Galvex 10 GHz self-injected push-push oscillator
 
 CORNER ?= typical
+CODE ?= 5
 CONFIG := signoff/oscillator.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all check test signoff osc tester core delay bias detector stability calibrate crossings layout layout_png clean
+.PHONY: all check test signoff osc tester core delay bias detector stability calibrate crossings isf layout layout_png clean
 
 all: check
 
@@ -47,6 +48,24 @@ layout:
 
 layout_png: layout
 	$${PYTHON_EXE:-$(PYTHON)} layout/png.py
+
+# IMPULSE SENSITIVITY, OUTSIDE CI
+# An attempt at the circuit is a patch applied to a copy of the tree, never a switch in the product.
+ISF_TREE := build/isf_tree
+ISF_COMMIT := $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- ip benches measure || echo -modified)
+ISF_ENV = ISF_CODE=$(CODE) ISF_NODES=$(NODES) ISF_COMMIT=$(ISF_COMMIT) ISF_RUNS=$(CURDIR)/runs
+
+isf: layout
+ifdef PATCH
+	rm -rf $(ISF_TREE)
+	mkdir -p $(ISF_TREE)
+	rsync -a --exclude /build --exclude /.git ./ $(ISF_TREE)/
+	patch -d $(ISF_TREE) -p1 < $(abspath $(PATCH))
+	$(MAKE) -C $(ISF_TREE) layout
+	cd $(ISF_TREE) && $(ISF_ENV) ISF_PATCH=$(PATCH) signoff sim benches/sweeps.toml isf --corner $(CORNER) --samples 0 --out build/isf_$(CORNER)_$(CODE)
+else
+	$(ISF_ENV) signoff sim benches/sweeps.toml isf --corner $(CORNER) --samples 0 --out build/isf_$(CORNER)_$(CODE)
+endif
 
 clean:
 	rm -rf build

@@ -136,6 +136,11 @@ which a test checks. For device stress the closed-loop run writes every node to 
 netlist. `device_stress_v` is the largest |V_GS|, |V_GD| or |V_DS| over the last 20 ns, and
 `device_stress_startup_v` the same from enable on.
 
+`make isf CORNER=typical CODE=5` runs the impulse-sensitivity bench outside CI. It kicks the tank,
+the tail gate, the common node and the loop's internal nodes at 12 points of the f0 cycle in both
+loop states, measures the pushing by the tail's drain current, and writes `runs/isf_*.csv`. With
+`PATCH=runs/isf/NAME.patch` it runs on a patched copy of the tree in `build/isf_tree`.
+
 ## Layout of the repository
 
 | Folder | Contents |
