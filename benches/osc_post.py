@@ -125,6 +125,29 @@ def core_phase_deg(closed, opened):
     return float((lag + 180.0) % 360.0 - 180.0)
 
 
+def injection_ratios(closed, opened, tail_dc_a):
+    """Injected tail 2f0 current over the DC tail current, and its bound V_own / |Z| over the
+    same, each a (tap, tail current) pair of locked phasors in V and A. V_own is the tap's own
+    2f0 with the loop open, and Z the transimpedance from the tail current to the tap."""
+    (tap_closed, tail_closed), (tap_open, tail_open) = closed, opened
+    injected = tail_closed - tail_open
+    if abs(injected) == 0.0 or tail_dc_a <= 0.0:
+        raise measure.MeasureError("no injected tail current or no DC tail current")
+    transimpedance = abs((tap_closed - tap_open) / injected)
+    if transimpedance == 0.0:
+        raise measure.MeasureError("closing the loop left the tap unchanged")
+    return abs(injected) / tail_dc_a, abs(tap_open) / transimpedance / tail_dc_a
+
+
+def tail_phasors(wave, f2, t_start, t_stop):
+    """2f0 phasors of the tap and the tail current, referred to the square of the tank's phase."""
+    t = wave["time"]
+    tank = measure.dft(t, tank_voltage(wave), f2 / 2, t_start, t_stop)
+    turn = np.exp(-2j * np.angle(tank))
+    return (turn * measure.dft(t, wave["v(xosc.ctap)"], f2, t_start, t_stop),
+            turn * measure.dft(t, wave[TAIL_IDS], f2, t_start, t_stop))
+
+
 # DEVICE STRESS
 
 def deck_text(folder):
@@ -201,6 +224,17 @@ def figures(folder, vdd):
     yield "core_phase_deg", lambda: core_phase_deg(
         locked_phasors(closed, f2, t_start, t_stop),
         locked_phasors(opened, f2_open, o_start, o_stop))
+
+    ratios = {}
+
+    def injection(index):
+        if not ratios:
+            ratios["pair"] = injection_ratios(tail_phasors(closed, f2, t_start, t_stop),
+                                              tail_phasors(opened, f2_open, o_start, o_stop),
+                                              1e-3 * core_closed)
+        return ratios["pair"][index]
+    yield "injection_ratio", lambda: injection(0)
+    yield "injection_bound_ratio", lambda: injection(1)
 
 
 def settings():

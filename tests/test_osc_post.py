@@ -208,3 +208,22 @@ def test_stress_names_the_worst_device_and_pair():
     # the PMOS's gate-drain reaches 1.6 V, its drain-source 1.4 V and XM1's gate-drain 1.4 V
     assert name == "xosc.xmp V_GD"
     assert volts == pytest.approx(1.6, abs=1e-3)
+
+
+# INJECTION RATIO
+
+@pytest.mark.parametrize("angle", [0.0, 1.0, -2.5])
+def test_injection_ratio_known_answer(angle):
+    turn = np.exp(1j * angle)
+    tap_open, tail_open = 0.060 * turn, 0.50e-3 * turn
+    injected = 0.30e-3 * np.exp(1j * (angle + 0.7))
+    transimpedance = 200.0 * np.exp(1j * 2.9)
+    closed = (tap_open + transimpedance * injected, tail_open + injected)
+    ratio, bound = osc_post.injection_ratios(closed, (tap_open, tail_open), 5e-3)
+    assert ratio == pytest.approx(0.06, rel=1e-9)
+    assert bound == pytest.approx(0.060 / 200.0 / 5e-3, rel=1e-9)
+
+
+def test_injection_ratio_needs_a_loop():
+    with pytest.raises(measure.MeasureError):
+        osc_post.injection_ratios((0.06, 1e-3), (0.06, 1e-3), 5e-3)
