@@ -5,6 +5,7 @@
 .include @ROOT@/ip/oscillator.sp
 .include @ROOT@/benches/pins.sp
 .include @ROOT@/benches/startup.sp
+.include @ROOT@/benches/tail.sp
 
 * PIN LEVELS
 Ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
@@ -23,12 +24,12 @@ Ikick 0 xosc.tank_p pwl(0 0 @KICK@ 0 @KICK1@ 5m @KICK2@ 5m @KICK3@ 0)
 Xosc vdd 0 iref en inj_en test_en pd_q code0 code1 code2 code3 out pd_out oscillator
 
 .tran 2p @STOP@
-.save v(out) v(xosc.ctap) v(xosc.tail_gate)
+.save v(out) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) @n.xmtail.nsg13_lv_nmos[ids]
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata kick.txt v(out) v(xosc.ctap) v(xosc.tail_gate)
+wrdata kick.txt v(out) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) @n.xmtail.nsg13_lv_nmos[ids]
 .endc
 .end

@@ -8,10 +8,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
+from benches.osc_post import TAIL_IDS, injection_ratios  # noqa: E402
 from tester.calibration import DETECTOR  # noqa: E402
 from tester.procedure import (CODES, Schedule, TesterError, check_settled,  # noqa: E402
                               code_phases, fit_and_choose, step_levels)
@@ -157,7 +160,8 @@ def kick(env, folder, code, closed):
     })
     run = folder / ("kick_closed" if closed else "kick_open")
     simulate(run, deck)
-    wave = measure.load_wrdata(run / "kick.txt", ["v(out)", "v(xosc.ctap)", "v(xosc.tail_gate)"])
+    wave = measure.load_wrdata(run / "kick.txt", ["v(out)", "v(xosc.ctap)", "v(xosc.tail_gate)",
+                                                  "v(xosc.tank_p)", "v(xosc.tank_n)", TAIL_IDS])
     return kick_figures(wave, closed)
 
 
@@ -171,6 +175,14 @@ def kick_figures(wave, closed):
         "phase_shift_deg": measure.phase_shift_deg(t, out, f2, T_KICK, PRE_KICK, SETTLE_WINDOW,
                                                    periods=2),
     }
+    # the tap and tail current before the kick, for the injection ratio
+    window = (T_KICK - PRE_KICK, T_KICK)
+    tank = measure.dft(t, wave["v(xosc.tank_p)"] - wave["v(xosc.tank_n)"], f2 / 2, *window)
+    turn = np.exp(-2j * np.angle(tank))
+    figures["tap_phasor"] = turn * measure.dft(t, wave["v(xosc.ctap)"], f2, *window)
+    figures["tail_phasor"] = turn * measure.dft(t, wave[TAIL_IDS], f2, *window)
+    keep = (t >= window[0]) & (t <= window[1])
+    figures["tail_dc_a"] = float(np.trapezoid(wave[TAIL_IDS][keep], t[keep]) / (window[1] - window[0]))
     if closed:
         figures["loop_phase_deg"] = measure.phase_lag_deg(
             t, wave["v(xosc.ctap)"], wave["v(xosc.tail_gate)"], f2, T_KICK - PRE_KICK, T_KICK)
@@ -211,6 +223,11 @@ def main():
         report("kick_phase_shift_open_deg", opened["phase_shift_deg"])
         report("kick_settle_open_ns", opened["settle_ns"])
         report("tail_gate_2f0_mv", closed["tail_gate_2f0_mv"])
+        ratio, bound = injection_ratios((closed["tap_phasor"], closed["tail_phasor"]),
+                                        (opened["tap_phasor"], opened["tail_phasor"]),
+                                        closed["tail_dc_a"])
+        report("injection_ratio", ratio)
+        report("injection_bound_ratio", bound)
     except (BenchError, TesterError, measure.MeasureError, OSError) as error:
         print(f"tester bench: {error}", file=sys.stderr)
         return 1
