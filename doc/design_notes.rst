@@ -492,3 +492,61 @@ code 2 the tank's sensitivity moves by the same third of a dB as at code 5, whil
 and the pushing rise further. Neither code comes near the 3 dB that the technique needs, so the
 attempt fails, and the tank-node figures show that the loop changes the pair's own sensitivity
 very little at either code.
+
+Three attempts at the technique
+-------------------------------
+Each attempt was measured with the impulse-sensitivity bench at typical (schematic): 5 fC kicks
+at 12 points of the f0 cycle into tank_p, each against a matched null run, and the pushing by
+a 20 uA step into the common source node, in both loop states. Every closed loop is compared
+with the best open-loop circuit found, the first cut's resonant centre tap (0.02728 deg/fC at
+tank_p, -2.30 MHz/mA), and not only with its own open loop. The white-noise figure is the
+bench's estimate from 4kT gm of the devices on the kicked nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Code
+     - tank_p closed (deg/fC)
+     - Against the best open loop
+     - Against its own open loop
+     - Pushing closed (MHz/mA)
+     - Pushing against the best open loop
+   * - First cut as it is (``runs/isf_typical_code5_firstcut.csv``)
+     - 5
+     - 0.02626
+     - -0.33 dB
+     - -0.33 dB
+     - -3.69
+     - +4.1 dB
+   * - Common-node route (``runs/isf/firstcut_common_node.patch``)
+     - 5
+     - 0.03154
+     - +1.26 dB
+     - +3.44 dB
+     - -8.84
+     - +11.7 dB
+   * - Doubler route (``runs/isf/firstcut_doubler.patch``)
+     - 15
+     - 0.02732
+     - +0.01 dB
+     - -0.07 dB
+     - -8.78
+     - +11.6 dB
+
+- The common-node route holds the centre tap with 3 pF, takes the buffer from the common source
+  node and widens the loop driver six times. Its open loop pushes the frequency by
+  -17.4 MHz/mA, 17.6 dB over the resonant tap, and closing the loop cancels part of that, so
+  against its own open loop it looks 5.9 dB better in pushing while it is 11.7 dB worse than
+  the first cut. The tank's sensitivity rises by 1.3 dB and the white estimate by 1.6 dB.
+- The doubler route keeps the resonant tap and feeds the loop from a push-push pair on the
+  tank nodes, with the loop driver eight times wider. The tank's sensitivity does not move,
+  and the pushing rises by 11.6 dB.
+- No attempt reaches 3 dB against the best open loop. The first cut's topology, whose closed
+  loop is the quietest of the three at 1/f^2 (-0.31 dB in the white estimate), goes on, and the
+  loop is kept as quiet as the trim and the detector allow.
+
+The attempts ran on copies of commit 30aaf52 with the bench copied in, tank_p and the pushing
+only (the first cut's own run has every node). The code of each attempt is the one the review
+used, because the loop phase of a patched copy was not measured: the common-node route at
+code 5 and the doubler at code 15.
