@@ -82,21 +82,32 @@ while code < 16
 end
 
 * SUMMARY
-let step_max = 0
+* The lag passes through 360 degrees within the codes, so each step is wrapped to -180..180 and the span is their sum.
+let step_max = -360
 let step_min = 360
+let span = 0
+let gain_max = gain[0]
+let gain_min = gain[0]
 let k = 1
 while k < 16
   let step = phase[k] - phase[k - 1]
+  let step = step - 360 * floor((step + 180) / 360)
+  let span = span + step
   if step > step_max
     let step_max = step
   end
   if step < step_min
     let step_min = step
   end
+  if gain[k] > gain_max
+    let gain_max = gain[k]
+  end
+  if gain[k] < gain_min
+    let gain_min = gain[k]
+  end
   let k = k + 1
 end
-let span = phase[15] - phase[0]
-let tilt = db(gain[0] / gain[15])
+let tilt = db(gain_max / gain_min)
 echo "delay_span_deg = $&span"
 echo "delay_step_max_deg = $&step_max"
 echo "delay_step_min_deg = $&step_min"

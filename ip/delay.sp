@@ -1,14 +1,24 @@
-* Two-section C-L-C-L-C delay with switched banks
+* High-pass lead and two-section C-L-C-L-C delay with switched banks
 .subckt delay in out code0 code1 code2 code3 vdd vss
 
-* NEAR END
-Xbank1 in code0 code1 code2 code3 vdd vss bank
+* SOURCE
 * 260 ohm beside the driver's 100 ohm brings the source near the line's 70 ohm image impedance
 XR1 vdd in vss rppd w=1u l=0.9u
-XC1 in vss cap_cmim w=2u l=2u
+
+* LEAD
+* A C-L-C high-pass T at the same 72 ohm image impedance leads by about 100 degrees at 2f0,
+* so code 0 sits near 0 degrees of loop phase instead of 97. Its coil returns to vdd, the
+* line's DC level.
+XL1 in lead cap_cmim w=11.3u l=11.3u
+Xlead lead vdd coil l=1.0n f=10.2g rs=0.3
+XL2 lead near cap_cmim w=11.3u l=11.3u
+
+* NEAR END
+Xbank1 near code0 code1 code2 code3 vdd vss bank
+XC1 near vss cap_cmim w=2u l=2u
 
 * FIRST SECTION
-Xcoil1 in mid coil l=1.19n f=10.2g rs=0.3
+Xcoil1 near mid coil l=1.19n f=10.2g rs=0.3
 
 * MIDDLE
 * two banks, because the middle node carries the shunt capacitance of both sections
@@ -28,6 +38,7 @@ XR2 vdd far vss rppd w=5u l=1.03u
 XC3 far out cap_cmim w=15u l=15u
 
 * WIRE LOADS
+XW0 near vss cparasitic c=10f
 XW1 mid vss cparasitic c=10f
 XW2 far vss cparasitic c=10f
 .ends delay
