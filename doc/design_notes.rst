@@ -382,3 +382,168 @@ which moves the whole trim range above the 25 to 65 degree window. The kept dela
 the bank's span and step rows but cannot yet place the nominal code. It still needs a fixed lead
 of about 70 degrees in the delay, or a smaller lag at code 0, and more gain to the tail gate.
 Other figures of that run are 10.17 GHz, 26.7 ns to start, -6.3 dBm at the output and 16.3 mW.
+
+Placing the trim window and raising the injection
+-------------------------------------------------
+The two-section delay lags the tap by 97.3 degrees at code 0 on the delay testbench (typical,
+schematic, small signal), so its 16 codes ran from 97 to 231 degrees. Taken apart at code 0, the
+input stage leads its own inversion by 35.7 degrees and gains 5.2 dB, the loop driver lags its
+inversion by 1.5 degrees and loses 13.8 dB, the ladder lags 137.6 degrees and loses 9.1 dB, and the
+coupling MIM into the tail gate leads 6.1 degrees and loses 7.5 dB.
+
+A passive network cannot take away lag without also leading less at higher frequencies, so a
+fixed lead of about 100 degrees was placed in the delay. It is a C-L-C high-pass T between the
+driver's termination and the first bank, whose 72 ohm image impedance keeps the ladder's source
+as it was. Its coil returns to vdd, where the line sits. The T was sized with ideal capacitors on
+a copy of the delay testbench at typical, then built with MIMs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coil (nH)
+     - Series capacitors (fF)
+     - Code 0 (deg)
+     - Code 5 (deg)
+     - Code 6 (deg)
+     - Span (deg)
+     - Largest step (deg)
+     - Tilt (dB)
+   * - 1.13
+     - 192
+     - 1.1
+     - 43.4
+     - 51.3
+     - 132.4
+     - 9.74
+     - 1.29
+   * - 1.13
+     - 150
+     - 344.4
+     - 25.3
+     - 32.9
+     - 131.1
+     - 9.99
+     - 1.24
+   * - 1.13
+     - 220
+     - 8.8
+     - 51.5
+     - 59.4
+     - 132.7
+     - 9.66
+     - 1.31
+   * - 1.3
+     - 160
+     - 357.0
+     - 41.2
+     - 49.2
+     - 133.7
+     - 9.81
+     - 1.23
+   * - 1.0
+     - 240
+     - 8.0
+     - 48.9
+     - 56.7
+     - 131.7
+     - 9.70
+     - 1.38
+   * - 1.0
+     - 192
+     - 354.9
+     - 34.9
+     - 42.6
+     - 130.8
+     - 9.87
+     - 1.32
+
+Without the T the same testbench gave 133.3 degrees of span, a largest step of 9.76 degrees and a
+tilt of 1.18 dB, so the T costs about 2.5 degrees of span, 0.1 dB of tilt and 1.2 dB of gain. We
+kept 1.0 nH with two 11.3 um MIMs (about 192 fF), which puts 45 degrees between codes 5 and 6 at
+typical. The corners move the whole window with 2f0, about 30 degrees later at fast_cold and
+8 degrees earlier at slow_hot, because every part of the path lags more at a higher frequency.
+Placing code 0 near 0 degrees at typical leaves fast_cold two codes below 45 degrees.
+
+Note that the delay testbench's span and tilt were taken from code 15 against code 0. Its span is
+now the sum of the steps wrapped to -180 to 180 degrees, and its tilt is the largest over the
+smallest gain of the 16 codes, as on the pi testbench.
+
+The loop driver was then doubled to 20u/0.13u at about 1.2 mA, 12:1 to its replica on the same
+100 uA branch of the bias block. Its gain and the T's loss together raise the loop gain at 2f0 by
+about 5 dB. With the lead, the broken loop now crosses 0 modulo 360 degrees near 2f0 at the high
+codes, where the loop phase and the core's own lag add up to 360 degrees, so the worst crossing
+is set by the injection itself.
+
+The loop phase of the delay testbench with the wider driver (typical, schematic, small signal)
+runs from 6.7 degrees at code 0 to 137.4 degrees at code 15, with 38.2, 46.7 and 54.3 degrees at
+codes 4 to 6, because the wider driver's gate takes some of the input stage's lead. With the drawn
+banks extracted it reads 15.6 to 138.7 degrees at typical, 1.1 to 122.2 at slow_hot, 2.7 to 126.4
+at slow_cold and 37.5 to 158.5 at fast_cold. The whole macro reads earlier than this small-signal
+figure, because the tail gate's 2f0 is still only a few times its open-loop feedthrough.
+
+The whole-macro testbench was run at three corners on the kept design, with the core and banks
+extracted and the other blocks as schematics, at code 5 and without mismatch samples. The
+broken-loop figure is the worst gain where the loop phase crosses 0 modulo 360 degrees
+(``loop_gain``, core and banks extracted, 5 to 20 GHz over the 16 codes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_hot
+     - fast_cold
+   * - Loop phase at code 5 (deg)
+     - 37.1
+     - 12.1
+     - 62.5
+   * - Tail-gate 2f0, closed loop (mV)
+     - 7.24
+     - 6.51
+     - 4.61
+   * - Tail-gate 2f0, open loop (mV)
+     - 1.73
+     - 2.53
+     - 0.81
+   * - Worst crossing of the broken loop (dB)
+     - -16.1
+     - -22.1
+     - -12.3
+   * - Supply power (mW)
+     - 17.09
+     - 13.64
+     - 20.25
+   * - Start-up (ns)
+     - 18.8
+     - 25.2
+     - 15.7
+
+At typical, 45 degrees falls near code 6. At fast_cold code 0 reaches about 25 degrees, which is
+the tight end of the window, and at slow_hot 45 degrees falls near code 9. The injection rose from
+2.8 to 7.2 mV at typical, but it stays far below the 50 to 100 mV budget. The worst crossing now
+sits near 2f0, so a larger injection raises it decibel for decibel. The -6 dB limit allows about
+6 dB more at fast_cold, about twice today's tail-gate 2f0, and we kept 6 dB of that as margin.
+Each whole-macro run took 14 to 15 CPU-minutes here, against the 10 CPU-minute budget for one run.
+
+The drawn banks were checked with ``signoff run signoff/core.toml`` (the pi testbench's driver copy
+widened to match). DRC and LVS pass. Figures are at typical, slow_hot, slow_cold and fast_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+   * - Span (deg)
+     - 122.5 / 120.5 / 123.1 / 120.3
+   * - Largest step (deg)
+     - 9.13 / 8.78 / 9.11 / 9.21
+   * - Smallest step (deg)
+     - 6.88 / 6.92 / 6.93 / 6.74
+   * - Tilt (dB)
+     - 2.05 / 2.75 / 2.44 / 1.62
+
+The T brings the tilt at slow_hot under 3 dB (from 3.08 dB), because its own loss falls where the
+ladder's input impedance makes the banks lose most. It also takes 1.5 to 3.7 degrees off the span,
+which leaves only 0.3 degrees of margin at fast_cold and 0.5 degrees at slow_hot. The same run's
+tank row gave no value at fast_cold (the tap carries more 4f0 than 2f0), a testbench of the core
+that this change does not touch.
