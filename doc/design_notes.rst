@@ -391,8 +391,7 @@ input stage leads its own inversion by 35.7 degrees and gains 5.2 dB, the loop d
 inversion by 1.5 degrees and loses 13.8 dB, the ladder lags 137.6 degrees and loses 9.1 dB, and the
 coupling MIM into the tail gate leads 6.1 degrees and loses 7.5 dB.
 
-A passive network cannot take away lag without also leading less at higher frequencies, so a
-fixed lead of about 100 degrees was placed in the delay. It is a C-L-C high-pass T between the
+A fixed lead of about 100 degrees was placed in the delay. It is a C-L-C high-pass T between the
 driver's termination and the first bank, whose 72 ohm image impedance keeps the ladder's source
 as it was. Its coil returns to vdd, where the line sits. The T was sized with ideal capacitors on
 a copy of the delay testbench at typical, then built with MIMs.
@@ -542,8 +541,8 @@ widened to match). DRC and LVS pass. Figures are at typical, slow_hot, slow_cold
    * - Tilt (dB)
      - 2.05 / 2.75 / 2.44 / 1.62
 
-The T brings the tilt at slow_hot under 3 dB (from 3.08 dB), because its own loss falls where the
-ladder's input impedance makes the banks lose most. It also takes 1.5 to 3.7 degrees off the span,
+With the T in place the tilt at slow_hot falls under 3 dB (from 3.08 dB). We did not separate
+the cause. The T also takes 1.5 to 3.7 degrees off the span,
 which leaves only 0.3 degrees of margin at fast_cold and 0.5 degrees at slow_hot. The same run's
 tank row gave no value at fast_cold (the tap carries more 4f0 than 2f0), a testbench of the core
 that this change does not touch.
