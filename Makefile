@@ -51,6 +51,7 @@ layout_png: layout
 
 # IMPULSE SENSITIVITY, OUTSIDE CI
 # An attempt at the circuit is a patch applied to a copy of the tree, never a switch in the product.
+# It runs on the schematics, because the extracted banks make each 1 ps run three times slower.
 ISF_TREE := build/isf_tree
 ISF_COMMIT := $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- ip benches measure || echo -modified)
 ISF_ENV = ISF_CODE=$(CODE) ISF_NODES=$(NODES) ISF_COMMIT=$(ISF_COMMIT) ISF_RUNS=$(CURDIR)/runs
@@ -62,9 +63,9 @@ ifdef PATCH
 	rsync -a --exclude /build --exclude /.git ./ $(ISF_TREE)/
 	patch -d $(ISF_TREE) -p1 < $(abspath $(PATCH))
 	$(MAKE) -C $(ISF_TREE) layout
-	cd $(ISF_TREE) && $(ISF_ENV) ISF_PATCH=$(PATCH) signoff sim benches/sweeps.toml isf --corner $(CORNER) --samples 0 --out build/isf_$(CORNER)_$(CODE)
+	cd $(ISF_TREE) && $(ISF_ENV) ISF_PATCH=$(PATCH) signoff sim benches/sweeps.toml isf --corner $(CORNER) --samples 0 --schematic --out build/isf_$(CORNER)_$(CODE)
 else
-	$(ISF_ENV) signoff sim benches/sweeps.toml isf --corner $(CORNER) --samples 0 --out build/isf_$(CORNER)_$(CODE)
+	$(ISF_ENV) signoff sim benches/sweeps.toml isf --corner $(CORNER) --samples 0 --schematic --out build/isf_$(CORNER)_$(CODE)
 endif
 
 clean:

@@ -19,7 +19,7 @@ Vc3 c3_src 0 0
 Xosc vdd 0 iref en inj_en test_en pd_q code0 code1 code2 code3 out pd_out oscillator
 
 .param inj=1
-.tran 2p 100n
+.tran 4p 100n
 * every node for the device stress, which osc_post reads from stress.raw
 .save all @n.xmtail.nsg13_lv_nmos[ids] @n.xmtail.nsg13_lv_nmos[vdss]
 
@@ -34,7 +34,7 @@ write stress.raw all
 * open loop for the tail's mean current
 alterparam inj=0
 reset
-tran 2p 80n
+tran 4p 80n
 wrdata open.txt v(out) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) @n.xmtail.nsg13_lv_nmos[ids]
 .endc
 .end

@@ -23,7 +23,7 @@ Ikick 0 xosc.tank_p pwl(0 0 @KICK@ 0 @KICK1@ 5m @KICK2@ 5m @KICK3@ 0)
 
 Xosc vdd 0 iref en inj_en test_en pd_q code0 code1 code2 code3 out pd_out oscillator
 
-.tran 2p @STOP@
+.tran 4p @STOP@
 .save v(out) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) @n.xmtail.nsg13_lv_nmos[ids]
 
 .control
