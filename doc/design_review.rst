@@ -132,7 +132,8 @@ Review of the first cut
 
 The first cut was reviewed at all four corners (Design Review, Review of the first cut) and its
 revised plan once more (Review of the revised plan). This table holds the items of the benches,
-the measurement code and CI. The figures are from schematic runs at typical.
+the measurement code and CI, then the circuit items, and the shaping route (Design Review, The
+shaping route on transistors). Figures name their bench and say schematic or extracted.
 
 .. list-table::
    :header-rows: 1
@@ -144,6 +145,49 @@ the measurement code and CI. The figures are from schematic runs at typical.
      - Fix
      - Test or run
      - State
+   * - FC1
+     - The stacked reference diodes put the iref pin above a 1.08 V supply, and only an ideal
+       source kept the mirror alive.
+     - blocker
+     - One long reference diode, a cascoded 4:1 NMOS mirror, a PMOS distribution of 50 uA units
+       and replicas of the driven devices. Every bench feeds iref from a PMOS cascode on vdd.
+     - Rows ``iref_headroom_mv`` and ``bias_branch_error_pct`` of the ``bias`` bench at every
+       corner; ``tests/test_benches.py`` (no ideal source on iref).
+     - Headroom is 677 mV at slow_cold (schematic bias bench). The worst branch error stays
+       near 11 to 17% over the corners after three recorded attempts (design notes, "Bias
+       mirror rebuilt for 1.08 V"), so that row is open.
+   * - FC2
+     - The tail gate to tap path added 66 to 73 degrees of lag.
+     - blocker
+     - Kept as the row ``core_phase_deg`` (within 45 degrees). The technique's attempts did not
+       give a circuit that removes it.
+     - ``core`` bench; ``core_phase_deg`` of the ``osc`` bench.
+     - Open. The large-signal core phase is 80 degrees at typical with the longer tail.
+   * - FC3
+     - The 12.4 GHz loop mode was checked at typical only.
+     - major
+     - A broken-loop AC bench that keeps the loading on both sides of the break, 5 to 20 GHz,
+       all 16 codes.
+     - Row ``loop_gain_crossing_db`` (at most -6 dB) at every corner, ``tests/test_loop.py``;
+       ``injection_ratio`` and ``injection_bound_ratio`` of the ``osc`` and ``tester`` benches.
+     - Fixed. The worst crossing is -16.1 dB at typical and -12.3 dB at fast_cold (schematic).
+   * - FC4
+     - The detector was calibrated on its own bench, the fit accepted a large residual, and the
+       I/Q vector was too small at fast_cold.
+     - major
+     - A per-code calibration in the macro at tester conditions (``make calibrate`` writes
+       ``tester/calibration.py``). The procedure refuses a residual over 4 degrees or a miss of
+       45 degrees over 5 degrees. The loop driver is twice as wide.
+     - Row ``trim_error_deg`` (within 12 degrees) and ``loop_phase_deg`` at every corner;
+       ``tests/test_tester.py``.
+     - See the rows of the last sign-off run in the README.
+   * - FC6
+     - The tail was fed 55:1 from a minimum-length replica with no filter.
+     - major
+     - Tail 160u/0.26u at 10:1 from its replica, and a 300 kohm, 3 pF filter with a start-up
+       bypass.
+     - ``tail_noise`` bench: the tail current noise at 1 MHz with its contributors.
+     - Fixed. 435 pA/rtHz at typical, 390 from the filter resistor (schematic).
    * - FC5
      - A fundamental-dominated output read 139 dB of rejection, a kick that never left the 2%
        band read 0 ns of settling, NaN and inf were printed with exit 0, and five mutants of the
@@ -214,6 +258,61 @@ the measurement code and CI. The figures are from schematic runs at typical.
      - blocker
      - Tail-current shaping, with up to three recorded attempts compared with the best open loop.
      - ``make isf`` (``benches/isf.py``, ``tests/test_isf.py``); ``runs/isf_*.csv``.
-     - Reproduced within 0.3 dB at typical and code 5 (-0.33, +2.71, +0.38 and +4.11 dB). The
-       first attempt, the current tree at codes 5 and 2, moves the tank's sensitivity by -0.33
-       and -0.35 dB. Open: no attempt reaches 3 dB.
+     - Reproduced within 0.3 dB at typical and code 5 (-0.33, +2.71, +0.38 and +4.11 dB). Three
+       attempts recorded (design notes, "Three attempts at the technique"): the first cut, the
+       common-node route and the doubler route. None reaches 3 dB against the best open loop.
+       Open, in ``signoff/pending`` with the model rows.
+   * - RP1
+     - The injected current stays under V_own / |Z|, 4 to 7% of the tail at the centre tap.
+     - blocker
+     - Measured rather than assumed: the osc and tester benches print the injection ratio and
+       its bound, and the common-node route was built as an attempt.
+     - ``injection_ratio``, ``injection_bound_ratio``; ``make isf`` with
+       ``runs/isf/firstcut_common_node.patch``.
+     - The ratio is 0.056 against a bound of 0.31 at typical (osc bench, extracted core and
+       bank). Open with FC11.
+   * - RP2
+     - The cos law does not describe shaping, so the trim window must come from measured
+       improvement at four or more codes.
+     - major
+     - ``make isf`` at several codes on the design that goes on.
+     - ``runs/isf_typical_code*.csv``.
+     - Open: see the README for the codes run.
+   * - RP4
+     - An iref step reaches the tail through the new filter, so a pushing run would read low.
+     - major
+     - Pushing by a 20 uA step at the tail's drain, after the filter.
+     - ``make isf`` (``pushing_mhz_per_ma``).
+     - Fixed in the bench. The model that applies the filter's transfer is not built.
+   * - RP5
+     - Kicking four nodes in CI costs 35 CPU-minutes a corner.
+     - major
+     - The full kick set stays in ``make isf``, outside CI.
+     - ``make isf``; the README's CPU table.
+     - Fixed for this release, which runs no kicks in CI. The model's kicks are not built.
+   * - SR1
+     - The common-node route reaches r = 0.43 only with the wrong phase.
+     - blocker
+     - Built as attempt 2 on the first cut.
+     - ``runs/isf_typical_code5_firstcut_common_node.csv``.
+     - Confirmed: tank sensitivity +1.26 dB and pushing +11.7 dB against the first cut's open
+       loop. Not taken.
+   * - SR2
+     - The 3 pF tap raises the open-loop pushing, so its own open loop is a poor reference.
+     - blocker
+     - Every attempt is compared with the best open loop found.
+     - Design notes, "Three attempts at the technique".
+     - Confirmed: -17.4 MHz/mA open against -2.30 for the resonant tap.
+   * - SR3
+     - The loop's input stage becomes a large noise source where the oscillator is sensitive.
+     - major
+     - ``make isf`` kicks the input stage drain and the loop driver output and weights them.
+     - ``runs/isf_typical_code5_firstcut.csv`` and the run at the chosen code.
+     - Measured on the first cut: the input stage drain's sensitivity rises 7.5 dB when the loop
+       closes, while the white estimate falls 0.31 dB. Open with the model.
+   * - SR4
+     - A doubler feeding the loop reaches r = 0.30 and raises the pushing by 16.6 dB.
+     - blocker
+     - Built as attempt 3 on the first cut.
+     - ``runs/isf_typical_code15_firstcut_doubler.csv``.
+     - Confirmed: tank sensitivity +0.01 dB and pushing +11.6 dB. Not taken.
