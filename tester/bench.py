@@ -121,7 +121,7 @@ def true_phases(wave, schedule, f2):
     the averaging windows of its I and Q steps, in code order."""
     t = wave["time"]
     found = {}
-    for step, (start, end) in zip(schedule.steps, schedule.windows()):
+    for step, (start, end) in zip(schedule.steps, schedule.windows):
         if step.inj_en == 0:
             continue
         lag = measure.phase_lag_deg(t, wave["v(xosc.ctap)"], wave["v(xosc.tail_gate)"], f2,

@@ -573,3 +573,22 @@ def test_generated_module_reads_back():
     exec(calibrate.module_text(offsets, "typical"), namespace)
     assert np.allclose(namespace["DETECTOR"].offsets(), offsets, atol=0.005)
     assert namespace["DETECTOR"].sign == calibrate.SIGN
+
+
+# DIRECT LOOP PHASE OF EVERY CODE
+
+@pytest.mark.parametrize("lag", [30.0, 300.0])
+def test_true_phases_read_the_lag_of_every_code(lag):
+    from tester.bench import true_phases
+    schedule = make_schedule()
+    f2 = 10e9
+    t = np.arange(0.0, schedule.stop + 1e-9, 2e-12)
+    # each code lags by its own amount, so a code read from another's window is caught
+    lags = np.zeros_like(t)
+    for step, (start, end) in zip(schedule.steps, schedule.windows):
+        if step.inj_en:
+            lags[(t >= start - 1e-9) & (t <= end)] = lag + step.code
+    tap = 0.06 * np.cos(2 * np.pi * f2 * t)
+    gate = 0.01 * np.cos(2 * np.pi * f2 * t - np.radians(lags))
+    phases = true_phases({"time": t, "v(xosc.ctap)": tap, "v(xosc.tail_gate)": gate}, schedule, f2)
+    assert np.allclose(phases, [(lag + code) % 360.0 for code in CODES], atol=0.05)
