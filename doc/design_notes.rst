@@ -21,7 +21,7 @@ given a 1.5 nH coil with 400 ohm across it, resonant above 2f0, so the stage now
 lead that offsets part of the pi's own lag.
 
 Output power under the floor
------------------------------
+----------------------------
 The output driver first had a resistively damped choke and a 1.35 pF DC block, and delivered
 -25.7 dBm. The DC block is now a 150 fF series element that, with a 1.2 nH shunt choke, matches
 the 50 ohm load up to about 260 ohm at the drain. Together with the larger tap 2f0 described
@@ -708,3 +708,17 @@ the cause. The T also takes 1.5 to 3.7 degrees off the span,
 which leaves only 0.3 degrees of margin at fast_cold and 0.5 degrees at slow_hot. The same run's
 tank row gave no value at fast_cold (the tap carries more 4f0 than 2f0), a testbench of the core
 that this change does not touch.
+
+Detector signal under the procedure's floor
+-------------------------------------------
+The calibration run in the macro (``make calibrate``, typical, tester conditions, extracted core
+and bank) found the I/Q vector at 1.5 to 3.4 mV over the codes, against the 5 mV that the
+procedure needs for a phase, so no per-code table could be written and ``tester/calibration.py``
+still holds the detector bench's sign and offset. The cause is the injection: the longer tail
+(160u/0.26u) loads the tail gate with about 250 fF, and the tail gate now carries 7.2 mV of 2f0
+closed loop against 12 to 29 mV in the first cut, while the detector's conversion was sized for
+the first cut's levels. Doubling the loop driver raised the tail gate from 2.8 to 7.2 mV but
+the broken loop's worst crossing is already -12.3 dB at fast_cold, so the loop alone cannot give
+the factor of three that is missing. This is open. The next step is more conversion gain in the
+detector (its mixer gates sit in moderate inversion, where the RF modulates the channel far
+less than in weak inversion) rather than more loop gain.
