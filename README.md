@@ -10,10 +10,12 @@ Techniques" (Section II). A 4-bit switched MIM bank in the pi sets the loop phas
 an I/Q passive-mixer detector compares the tap with the tail gate and puts a DC level on
 `pd_out`, from which the tester procedure picks the code nearest 45 degrees.
 
-This is the first cut, designed at the typical corner. Every analog block is in transistors, the
-loop is closed, and the tester search chooses a code. Sign-off already runs all four corners, and
-what misses there stands in `signoff/pending` with the model, the control logic, the layout and
-the datasheet, which are not built yet.
+This release carries the rebuilt bias, the three recorded attempts at the technique, a broken-loop
+stability bench, a trim delay that spans 120 degrees, and the core and bank drawn with
+klayout.db, DRC-clean, LVS-matched and extracted. The whole macro is simulated with the drawn
+core and bank extracted and the other blocks as schematics. What misses stands in
+`signoff/pending`, with the model, the control logic, its flow and the datasheet, which are not
+built yet. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off.
 
 ```
             vdd
@@ -22,7 +24,7 @@ the datasheet, which are not built yet.
              |                    |
    +--L/2--ctap--L/2--+   ctap --> input stage
    |                  |                  |
- tank_p            tank_n                +--> loop driver --> pi delay (bank, L, bank) --+
+ tank_p            tank_n                +--> loop driver --> lead T --> two C-L-C trims --+
    |  cross-coupled   |                                                                  |
    +----- pair -------+        detector (test mode): ctap (I and Q) x tail_gate          |
             | common node MIM   --> follower --> pd_out                                  |
@@ -141,6 +143,22 @@ the tail gate, the common node and the loop's internal nodes at 12 points of the
 loop states, measures the pushing by the tail's drain current, and writes `runs/isf_*.csv`. With
 `PATCH=runs/isf/NAME.patch` it runs on a patched copy of the tree in `build/isf_tree`.
 
+The `loop_gain` bench breaks the 2f0 loop at the tail gate, loads the return with a second
+core, detector input and bias impedance as the tail gate sees them, and sweeps 5 to 20 GHz over
+the 16 codes. Its row holds the gain at every crossing of 0 modulo 360 degrees. The
+`tail_noise` bench prints the tail current noise at 1 MHz from `.noise` with its largest
+contributors, resistors included.
+
+The drawn cells have their own configuration, `signoff/core.toml` (kind analog): `make layout`
+runs `layout/draw.py`, which draws the core and the bank from the kit's PCells into
+`build/layout/`, and the `tank` and `pi` benches hold the drawn core's 2f0 and the trim's span,
+steps and tilt on the extracted netlists. `doc/core_layout.png` and `doc/bank_layout.png` come
+from `make layout_png`.
+
+Outside CI, `make calibrate` rewrites `tester/calibration.py` from a search in the macro at
+typical, and `make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges (`benches/crossings.toml`) and records them in `runs/crossings.*`.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -151,7 +169,8 @@ loop states, measures the pushing by the tail's drain current, and writes `runs/
 | `tester/` | tester procedure and its command bench |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | design notes and the design review table |
+| `layout/` | klayout.db script of the drawn core and bank, and its picture script |
+| `doc/` | design notes, the design review table and pictures of the drawn cells |
 | `runs/` | recorded sweeps |
 
 ## CPU time
