@@ -1,10 +1,15 @@
 # Recorded sweeps
 
-Files here are generated and committed with their generator. They are schematic results.
+Files here are generated and committed with their generator, whose command line is the first
+line of each CSV. They are schematic results unless a row says otherwise.
 
 | File | Generator | Run |
 |---|---|---|
 | `stability_typical.csv`, `stability_typical.png` | `benches/stability.py` (`make stability CORNER=typical`) | 2026-12-22, first cut before the bias block got its wire loads |
+| `isf_typical_code5_firstcut.csv`, `isf_typical_code2_firstcut.csv` | `benches/isf.py` (`make isf`) | the first cut's circuit, typical, codes 5 and 2, every node |
+| `isf_typical_code5_firstcut_common_node.csv` | `benches/isf.py` on a copy with `isf/firstcut_common_node.patch` | the common-node attempt, typical, code 5, tank_p and pushing |
+| `isf_typical_code15_firstcut_doubler.csv` | `benches/isf.py` on a copy with `isf/firstcut_doubler.patch` | the doubler attempt, typical, code 15, tank_p and pushing |
+| `isf/*_kicks.csv` | the same runs | the shift of every kick |
 
 Each row of a table is one closed-loop run of the whole macro: a code, or code 15 with a number
 of bench-side extension sections, and a 0.5 pC kick into one tank node at 100 ns. A point whose
