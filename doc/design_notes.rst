@@ -450,11 +450,10 @@ region, where the pushing rises by 4.1 dB.
 The bench costs 66 to 78 CPU-minutes at typical, in 20 runs of at most 296 CPU-s, and took 23
 to 27 minutes wall with three runs side by side on a loaded machine.
 
-The first attempt at the technique is the current tree as it is (schematic, typical), whose only
-change from the first cut brings the common node out as a core port. It was run at code 5, which
-is nearest 45 degrees of loop phase in the stability sweep (45.9 degrees), and at code 2, the
-tester's choice (28.2 degrees), recorded in ``runs/isf_typical_code5.csv`` and
-``runs/isf_typical_code2.csv``.
+The first cut's circuit was also run at code 2, the tester's choice then (28.2 degrees), recorded
+in ``runs/isf_typical_code2_firstcut.csv``: tank_p -0.35 dB and pushing +5.5 dB closed against
+open. A run at code 5 on the same circuit with only the common node brought out as a core port
+gave the figures of the first cut exactly and is not kept.
 
 Placing the trim window and raising the injection
 -------------------------------------------------
