@@ -6,7 +6,7 @@ CONFIG := signoff/oscillator.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all check test signoff osc tester core delay bias detector stability calibrate crossings isf layout layout_png clean
+.PHONY: all check test signoff osc tester core delay bias detector loop_gain tail_noise stability calibrate crossings isf layout layout_png clean
 
 all: check
 
@@ -24,7 +24,7 @@ signoff: layout
 	signoff run $$config || status=1; done; exit $$status
 
 # BENCHES AT ONE CORNER
-osc tester core delay bias detector:
+osc tester core delay bias detector loop_gain tail_noise:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # DETECTOR CALIBRATION IN THE MACRO, OUTSIDE CI

@@ -180,7 +180,10 @@ shaping route on transistors). Figures name their bench and say schematic or ext
        45 degrees over 5 degrees. The loop driver is twice as wide.
      - Row ``trim_error_deg`` (within 12 degrees) and ``loop_phase_deg`` at every corner;
        ``tests/test_tester.py``.
-     - See the rows of the last sign-off run in the README.
+     - Open. The calibration run found the I/Q vector at 1.5 to 3.4 mV against the 5 mV floor,
+       because the longer tail leaves 4.5 to 10.6 mV on the tail gate, so no code is chosen and
+       the tester rows have no value (design notes, "Detector signal under the procedure's
+       floor").
    * - FC6
      - The tail was fed 55:1 from a minimum-length replica with no filter.
      - major
@@ -212,8 +215,8 @@ shaping route on transistors). Figures name their bench and say schematic or ext
        from enable on.
      - Row ``device_stress_v`` at fast_cold, at most 1.65 V (SG13G2 Process Specification,
        Sections 2.1 and 2.2); ``tests/test_osc_post.py`` and ``tests/test_stress.py``.
-     - The bench is fixed. The settled figure is 1.56 V at typical and 1.83 V at fast_cold, the
-       V_DS of the output driver, so the row misses and is pending. Open.
+     - Fixed. The settled figure is 1.60 V at fast_cold in SR3 (the output driver's V_DS), with
+       the start-up peak printed apart (1.92 V).
    * - FC8
      - The start-up kick landed before the bias settled, and block benches worked at a fixed
        10.2 GHz.
@@ -234,7 +237,8 @@ shaping route on transistors). Figures name their bench and say schematic or ext
      - Dry runs of ``.ci/run`` on a clean copy with stub ``signoff`` and ``ngspice``, the system
        Python first on PATH and an empty HOME: passing, failing sign-off, failing test, no
        tests (exit 5), missing ngspice.
-     - Fixed. Not yet run on a fresh machine with the real sign-off.
+     - Fixed. SR3 ran it on a clean clone with the real sign-off, the system Python first on
+       PATH and an empty HOME.
    * - FC10
      - The same preamble stood in five decks and the stability sweep, and ``benches/kit.py``
        repeated the corner mapping.
@@ -251,7 +255,7 @@ shaping route on transistors). Figures name their bench and say schematic or ext
        ``tail_gate`` and ``common``, gives V_DSAT and the mean tail current.
      - ``tail_headroom_mv`` and ``tail_rectification_pct``; ``tests/test_benches.py`` (the copy
        matches the core's tail).
-     - Fixed for the schematic. Not yet run on the extracted core.
+     - Fixed. SR3 ran it on the extracted core (58 mV of headroom at slow_hot).
    * - FC11
      - Closing the first cut's loop moved the tank's sensitivity to small kicks by -0.3 dB and
        raised the pushing by the tail current by 4 dB, so the technique did not act.

@@ -35,43 +35,54 @@ built yet. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off
 
 ## Results
 
-Figures from the sign-off run SR2 of 2026-12-22, the last CI check of this release
-(`signoff run signoff/oscillator.toml`, ngspice on the schematic with estimated wire loads, no
-layout). Limits are the specification's. A figure
-that misses its limit stands in `signoff/pending`.
+Figures from sign-off run SR3 of 2026-12-23, the clean-clone CI check of this release (`.ci/run`,
+ngspice with the drawn core and bank extracted and the other blocks as schematics, which the
+sign-off report calls the schematic). Limits are the specification's, and every figure that
+misses stands in `signoff/pending`. After SR3 only the tester bench's time limit (30 to 90
+minutes), the pending list and these documents changed.
 
 | Row | Where | Figure | Limit |
 |---|---|---|---|
-| 2f0 | typical | 10.15 GHz | 9.5 to 10.5 GHz |
-| 2f0 | four corners | 9.70 to 10.66 GHz | 9.0 to 11.0 GHz |
-| Start-up to 90% | four corners | 12.6 to 43.8 ns (slow_hot) | at most 50 ns |
-| Fundamental rejection | typical, 8 mismatch samples | 69.0 dB worst | at least 20 dB |
-| Supply power | typical | 14.0 mW | at most 18 mW |
-| Output power | four corners | -16.1 (slow_hot) to -3.9 dBm | floor -20 dBm, stretch -15 dBm |
-| Loop phase at the chosen code | typical, slow_cold | 28.9, 29.9 deg | 25 to 65 deg |
-| Loop phase at the chosen code | slow_hot | 22.6 deg, missed | 25 to 65 deg |
-| Loop phase at the chosen code | fast_cold | no value, detector signal too small | 25 to 65 deg |
-| Kick settle | typical, slow_hot, slow_cold | 1.0 to 3.0 ns | at most 20 ns |
+| 2f0 | typical | 10.07 GHz | 9.5 to 10.5 GHz |
+| 2f0 | four corners | 9.63 to 10.57 GHz | 9.0 to 11.0 GHz |
+| Start-up to 90% | four corners | 18.3 to 34.0 ns (slow_hot) | at most 50 ns |
+| Fundamental rejection | typical, 8 mismatch samples | 51.1 dB worst | at least 20 dB |
+| Supply power | typical | 17.1 mW | at most 18 mW |
+| Output power | four corners | -9.0 (slow_hot) to -4.0 dBm | floor -20 dBm, stretch -15 dBm |
+| Loop phase at the chosen code | four corners | no value: the detector's I/Q vector is under the procedure's floor | 25 to 65 deg |
+| Kick settle, trim error | four corners | no value, as above | at most 20 ns, within 12 deg |
 | Phase noise, improvement, model 2f0 | | model not built | |
+| Drawn core 2f0 (`signoff/core.toml`) | four corners, extracted | 9.64 to 10.59 GHz | 9.0 to 11.0 GHz |
+| Trim span with the drawn banks | four corners, extracted | 120.3 (fast_cold) to 123.1 deg | at least 120 deg |
+
+`signoff run signoff/core.toml` ends in `SIGNOFF PASS` (DRC, LVS, extraction, both rows and the
+planted layout fault), and `signoff run signoff/oscillator.toml` does not.
 
 The same run gives these figures of the plan's budgets, which the configuration holds as rows of
 its own.
 
 | Budget | Figure (four corners) | Budget |
 |---|---|---|
-| Tail-gate 2f0 at the nominal code | 5.5 (slow_hot) to 22.2 mV | 50 to 100 mV |
-| Tail current, closed against open loop | 0.02 to 0.09% | within 10% |
-| Tail headroom, V_DS minus V_DSAT | 54 mV at slow_cold | at least 0 |
-| Tail gate to tap excess phase, small signal | 66 to 70 deg | within 45 deg |
-| Largest step of the bank | 7.8 deg | at most 10 deg |
-| Span of the bank | 78 to 91 deg | at least 120 deg |
-| Gain tilt over the codes | 7.3 to 11.3 dB | within 3 dB |
-| Bias start-up to 99% | 17.6 to 27.2 ns | at most 25 ns |
-| Detector settling after a pd_q step | 2.8 to 3.7 ns | at most 5 ns |
-| Detector phase error | 1.5 (typical) to 6.6 deg | at most 4 deg |
+| Tail-gate 2f0 at code 5 | 4.5 (fast_cold) to 10.6 mV | 50 to 100 mV |
+| Tail current, closed against open loop | 0.01 to 0.08% | within 10% |
+| Tail headroom, V_DS minus V_DSAT | 58 mV at slow_hot | at least 0 |
+| Tail gate to tap excess phase, small signal | 77.6 to 82.1 deg | within 45 deg |
+| Largest step of the trim | 8.9 to 9.3 deg | at most 10 deg |
+| Span of the trim (schematic banks) | 121.0 to 123.7 deg | at least 120 deg |
+| Gain tilt over the codes | 1.7 to 2.8 dB | within 3 dB |
+| Broken-loop gain at the 0 degree crossings | -22.1 to -12.3 dB (fast_cold) | at most -6 dB |
+| iref headroom | 677 mV at slow_cold | at least 250 mV |
+| Worst bias branch against design | -15.4 (slow_cold) to +11.4% | within 10% |
+| Bias start-up to 99% | 23.9 to 30.1 ns | at most 25 ns |
+| Detector settling after a pd_q step | 2.7 to 3.7 ns | at most 5 ns |
+| Detector phase error | 1.6 to 6.4 deg | at most 4 deg |
+| Device stress, settled | 1.60 V at fast_cold | at most 1.65 V |
 
-In that run device stress was a peak over a few nodes from enable on (1.63 V at typical, 2.00 V
-at fast_cold). It is now the row `device_stress_v` at fast_cold, described under Benches.
+At typical the osc bench also prints a loop phase of 39.8 deg at code 5 and an injected tail 2f0
+current of 5.5% of the DC tail current against a bound V_own / |Z| of 30%. The tail_noise bench
+(`signoff sim signoff/oscillator.toml tail_noise`, schematic, typical, not part of CI because no
+row uses it) gives 435 pA/rtHz of tail current noise at 1 MHz, 390 of it from the tail filter's
+resistor.
 
 ## Ports
 
@@ -103,7 +114,7 @@ make check          # the tests: pytest, then signoff run on every configuration
 
 The post scripts that signoff starts use the first `python3` on PATH, so the virtual
 environment must come first. Other targets run one bench at one corner
-(`make core delay bias detector tester CORNER=typical`) and the stability sweep
+(`make core delay bias detector loop_gain tail_noise tester CORNER=typical`) and the stability sweep
 (`make stability CORNER=typical`), which runs through `signoff sim benches/sweeps.toml` and
 writes `runs/stability_*.csv` and a plot. Note that `signoff sim` of the osc bench at typical
 also runs its eight mismatch samples, eight ngspice processes at once, unless `--samples 0` is
@@ -175,22 +186,23 @@ specification's ranges (`benches/crossings.toml`) and records them in `runs/cros
 
 ## CPU time
 
-CPU time of each bench at typical, measured with time(1) on one run of each typical deck of the
-sign-off run SR1, which came just before 20 fF of wire load was added to the bias block, on a
-loaded 8-core machine (schematic).
+CPU and wall time of each bench at typical. The osc figure was measured with time(1) on one run
+by `signoff sim` on a lightly loaded machine, the others are the wall times of SR3 on a loaded
+8-core machine, with the drawn core and bank extracted.
 
-| Bench | CPU time | What runs |
+| Bench | Time | What runs |
 |---|---|---|
-| osc | 171 s | 100 ns closed loop with every node saved, and 80 ns open loop, whole macro |
-| tester | 660 s (520 s wall) | 346 ns search at tester conditions, then two 160 ns kick runs side by side |
-| detector | 65 s | eight RF phases, offsets and a pd_q step |
-| bias | 21 s | 40 ns start-up, whole macro, loop open |
-| delay | 3 s | AC at 2f0 over the 16 codes |
-| core | 0.3 s | AC at 2f0 |
+| osc | 13.1 CPU-min | 100 ns closed loop with every node saved, then 80 ns open loop, whole macro |
+| tester | over 30 min wall | 346 ns search at tester conditions (about 32 CPU-min), then two 160 ns kick runs side by side |
+| bias | 2.3 min wall | 40 ns start-up, whole macro, loop open |
+| detector | 2.7 min wall | eight RF phases, offsets and a pd_q step |
+| loop_gain | 34 s wall | AC 5 to 20 GHz over the 16 codes, loop broken at the tail gate |
+| delay | 30 s wall | AC at 2f0 over the 16 codes |
+| core | 1 s | AC at 2f0 |
 
-The osc figure is from one later run at typical, after the noise start-up and the stress record
-were added, on a heavily loaded machine. The previous deck took 132 s on the same machine when it
-was quieter. The noise source adds about 12% more time points and saving every node about 7%.
-
-The whole CI check with SR2 took 13.7 minutes on 8 cores and 83 CPU-minutes, with the osc bench
-run at four corners and eight mismatch samples and the planted fault run at four corners.
+The extracted banks split every switch into its 2 um fingers, so the four banks bring about 420
+transistors into the macro, and each whole-macro time point costs three times what it did with
+the schematic banks. SR3 took 78 minutes of wall time on 8 cores, against the 30 minutes that CI
+aims at, and the tester's search runs past the 10 CPU-minutes that a single run aims at. Its
+bench is allowed 90 minutes. `make isf` runs on the schematics for this reason, and one run at
+one code costs about 60 to 80 CPU-minutes there.
