@@ -721,3 +721,11 @@ the broken loop's worst crossing is already -12.3 dB at fast_cold, so the loop a
 the factor of three that is missing. This is open. The next step is more conversion gain in the
 detector (its mixer gates sit in moderate inversion, where the RF modulates the channel far
 less than in weak inversion) rather than more loop gain.
+
+Planted tank slip no longer reached the simulation
+--------------------------------------------------
+Sign-off run SR3 found that the planted fault of the tank capacitor was not caught: the patch
+still widened the MIM in ``ip/core.sp``, but the whole-macro rows now simulate the extracted
+core, whose tank MIM comes from ``layout/draw.py``. The slip is now planted in the layout script
+and the fault redraws the GDS before its run. With it, the core bench reads 2f0 at 8.60 GHz at
+typical (extracted), under the 9 GHz of the f2_ghz row.

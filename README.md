@@ -38,8 +38,10 @@ built yet. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off
 Figures from sign-off run SR3 of 2026-12-23, the clean-clone CI check of this release (`.ci/run`,
 ngspice with the drawn core and bank extracted and the other blocks as schematics, which the
 sign-off report calls the schematic). Limits are the specification's, and every figure that
-misses stands in `signoff/pending`. After SR3 only the tester bench's time limit (30 to 90
-minutes), the pending list and these documents changed.
+misses stands in `signoff/pending`. After SR3 the tester bench's time limit (30 to 90
+minutes), the planted tank fault (moved into the layout script, see the design notes), the
+pending list and these documents changed, and the fault was checked again on its own
+(`signoff run signoff/oscillator.toml --only faults`).
 
 | Row | Where | Figure | Limit |
 |---|---|---|---|
