@@ -204,7 +204,7 @@ by `signoff sim` on a lightly loaded machine, the others are the wall times of S
 
 The extracted banks split every switch into its 2 um fingers, so the four banks bring about 420
 transistors into the macro, and each whole-macro time point costs three times what it did with
-the schematic banks. SR3 took 78 minutes of wall time on 8 cores, against the 30 minutes that CI
+the schematic banks. SR3 took 68 minutes of wall time on 8 cores, against the 30 minutes that CI
 aims at, and the tester's search runs past the 10 CPU-minutes that a single run aims at. Its
 bench is allowed 90 minutes. `make isf` runs on the schematics for this reason, and one run at
 one code costs about 60 to 80 CPU-minutes there.
