@@ -107,13 +107,17 @@ def tail_current_ma(t, ids, t_start, t_stop):
     return 1e3 * np.trapezoid(ids[keep], t[keep]) / (t[keep][-1] - t[keep][0])
 
 
-def locked_phasors(wave, f2, t_start, t_stop):
-    """2f0 phasors of the tap and the tail gate, referred to the square of the tank's f0 phase."""
+def locked(wave, names, f2, t_start, t_stop):
+    """2f0 phasors of the named records, referred to the square of the tank's f0 phase."""
     t = wave["time"]
     tank = measure.dft(t, tank_voltage(wave), f2 / 2, t_start, t_stop)
     turn = np.exp(-2j * np.angle(tank))
-    return (turn * measure.dft(t, wave["v(xosc.ctap)"], f2, t_start, t_stop),
-            turn * measure.dft(t, wave["v(xosc.tail_gate)"], f2, t_start, t_stop))
+    return tuple(turn * measure.dft(t, wave[name], f2, t_start, t_stop) for name in names)
+
+
+def locked_phasors(wave, f2, t_start, t_stop):
+    """2f0 phasors of the tap and the tail gate, locked to the tank."""
+    return locked(wave, ("v(xosc.ctap)", "v(xosc.tail_gate)"), f2, t_start, t_stop)
 
 
 def core_phase_deg(closed, opened):
@@ -140,12 +144,8 @@ def injection_ratios(closed, opened, tail_dc_a):
 
 
 def tail_phasors(wave, f2, t_start, t_stop):
-    """2f0 phasors of the tap and the tail current, referred to the square of the tank's phase."""
-    t = wave["time"]
-    tank = measure.dft(t, tank_voltage(wave), f2 / 2, t_start, t_stop)
-    turn = np.exp(-2j * np.angle(tank))
-    return (turn * measure.dft(t, wave["v(xosc.ctap)"], f2, t_start, t_stop),
-            turn * measure.dft(t, wave[TAIL_IDS], f2, t_start, t_stop))
+    """2f0 phasors of the tap and the tail current, locked to the tank."""
+    return locked(wave, ("v(xosc.ctap)", TAIL_IDS), f2, t_start, t_stop)
 
 
 # DEVICE STRESS

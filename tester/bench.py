@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
-from benches.osc_post import TAIL_IDS, injection_ratios  # noqa: E402
+from benches.osc_post import TAIL_IDS, injection_ratios, tail_phasors  # noqa: E402
 from tester.calibration import DETECTOR  # noqa: E402
 from tester.procedure import (CODES, Schedule, TesterError, check_settled,  # noqa: E402
                               code_phases, fit_and_choose, step_levels)
@@ -177,10 +177,7 @@ def kick_figures(wave, closed):
     }
     # the tap and tail current before the kick, for the injection ratio
     window = (T_KICK - PRE_KICK, T_KICK)
-    tank = measure.dft(t, wave["v(xosc.tank_p)"] - wave["v(xosc.tank_n)"], f2 / 2, *window)
-    turn = np.exp(-2j * np.angle(tank))
-    figures["tap_phasor"] = turn * measure.dft(t, wave["v(xosc.ctap)"], f2, *window)
-    figures["tail_phasor"] = turn * measure.dft(t, wave[TAIL_IDS], f2, *window)
+    figures["tap_phasor"], figures["tail_phasor"] = tail_phasors(wave, f2, *window)
     keep = (t >= window[0]) & (t <= window[1])
     figures["tail_dc_a"] = float(np.trapezoid(wave[TAIL_IDS][keep], t[keep]) / (window[1] - window[0]))
     if closed:

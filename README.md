@@ -147,7 +147,7 @@ runs more than 0.5% away from it or when any figure is not finite. Tail headroom
 mean current come from `benches/tail.sp`, a copy of the core's tail driven by the labelled nets
 `tail_gate` and `common`, so they hold on an extracted core. Its size must follow the core's tail,
 which a test checks. For device stress the closed-loop run writes every node to `stress.raw`
-(about 320 MB), and the post script finds every thin-oxide device of the macro in the run's
+(about 1 GB with the drawn cells extracted), and the post script finds every thin-oxide device of the macro in the run's
 netlist. `device_stress_v` is the largest |V_GS|, |V_GD| or |V_DS| over the last 20 ns, and
 `device_stress_startup_v` the same from enable on.
 
