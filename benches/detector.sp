@@ -14,15 +14,24 @@ Vc3 c3_src 0 0
 * the mirror feeds bias_pd as in the macro, and the buffer loads lo as it loads the tap
 Xbias iref en tail_gate bias_in bias_out bias_loop bias_pd vdd 0 bias
 Xbuffer lo out loop bias_in bias_out bias_loop inj_en vdd 0 buffer
+
+* TANK FOR THE CORNER'S OWN 2F0
+* the core on the bias's tail gate, its tank held at vdd by the coils; a differential current
+* finds f0 where the tank's susceptance changes sign
+Xcoil_p vdd tank_p coil l=0.5n f=5.1g rs=0.3
+Xcoil_n vdd tank_n coil l=0.5n f=5.1g rs=0.3
+Xcore tank_p tank_n tail_gate common 0 core
+Itank tank_n tank_p dc 0 ac 0
 Vdet vdd vdd_det 0
 
 * 2F0 AT THE CENTRE TAP AND THE TAIL GATE
 * The RF is a behavioural sine so that its phase can step at 10 ns (dph). It starts at its
 * mean value, so the operating point leaves no extra charge on the coupling capacitor.
-.param ph=0 dph=0 arf=75m en=1 qstep=1
-Vlo lo_src 0 dc 1.19 ac 0 sin(1.19 60m 10.2g 0 0 0)
+* 6 mV is the tail gate's 2f0 in the macro (4 to 11 mV over the corners in sign-off).
+.param ph=0 dph=0 arf=6m en=1 qstep=1 f2=10.2g
+Vlo lo_src 0 dc 1.19 ac 0 sin(1.19 60m {f2} 0 0 0)
 Rlo lo_src lo 200
-Brf rf_src 0 v=0.75 + arf*sin(2*pi*10.2g*time - pi/180*(ph + dph*(time > 10n)))*(time > 0)
+Brf rf_src 0 v=0.75 + arf*sin(2*pi*f2*time - pi/180*(ph + dph*(time > 10n)))*(time > 0)
 Vrfac rf_src rf_mid dc 0 ac 0
 Rrf rf_mid rf 150
 
@@ -33,6 +42,26 @@ Vq q_src 0 pwl(0 0 10n 0 10.1n {qstep*vdd})
 Xdet lo rf test_en pd_q bias_pd pd_out vdd_det 0 detector
 
 .control
+* CORNER'S OWN 2F0
+alter @itank[acmag] = 1
+ac lin 201 4g 6.5g
+let susceptance = imag(1 / (v(tank_p) - v(tank_n)))
+let f0 = -1
+meas ac f0 when susceptance=0 cross=1
+if f0 < 0
+  echo "ERROR: the tank's susceptance does not change sign from 4 to 6.5 GHz"
+  quit 1
+end
+set f0_text = "$&f0"
+setplot const
+let f2_found = 2 * $f0_text
+let det_f2_ghz = f2_found / 1e9
+echo "det_f2_ghz = $&det_f2_ghz"
+alterparam f2 = $&f2_found
+alter @itank[acmag] = 0
+* levels are averaged over the last 20 periods of 2f0 before each step
+let tavg1 = 10n - 20 / f2_found
+let tavg2 = 20n - 20 / f2_found
 set levels_ok = 1
 set settle_ok = 1
 set phase_ok = 1
@@ -62,8 +91,8 @@ while k < 8
   tran 2p 20n 0 2p
   let vi = -999
   let vq = -999
-  meas tran vi avg v(pd_out) from=8.0392n to=10n
-  meas tran vq avg v(pd_out) from=18.0392n to=20n
+  meas tran vi avg v(pd_out) from=$&tavg1 to=10n
+  meas tran vq avg v(pd_out) from=$&tavg2 to=20n
   if vi = -999
     set levels_ok = 0
   end
@@ -91,8 +120,8 @@ reset
 tran 2p 20n 0 2p
 let vi = -999
 let vq = -999
-meas tran vi avg v(pd_out) from=8.0392n to=10n
-meas tran vq avg v(pd_out) from=18.0392n to=20n
+meas tran vi avg v(pd_out) from=$&tavg1 to=10n
+meas tran vq avg v(pd_out) from=$&tavg2 to=20n
 if vi = -999
   set levels_ok = 0
 end
@@ -104,13 +133,13 @@ let const.qoff = vq
 
 * RF PHASE STEP
 * 180 degrees at 10 ns with pd_q held low, the largest level change a code change can make
-alterparam arf = 75m
+alterparam arf = 6m
 alterparam dph = 180
 alterparam qstep = 0
 reset
 tran 2p 20n 0 2p
 let vfin = -999
-meas tran vfin avg v(pd_out) from=18.0392n to=20n
+meas tran vfin avg v(pd_out) from=$&tavg2 to=20n
 if vfin = -999
   set phase_ok = 0
 end
@@ -132,11 +161,11 @@ reset
 op
 let const.ion = i(vdet)
 alter @vlo[acmag] = 1
-ac lin 1 10.2g 10.2g
+ac lin 1 $&f2_found $&f2_found
 let const.ylo_on = (v(lo_src) - v(lo))/200/v(lo)
 alter @vlo[acmag] = 0
 alter @vrfac[acmag] = 1
-ac lin 1 10.2g 10.2g
+ac lin 1 $&f2_found $&f2_found
 let const.yrf_on = (v(rf_mid) - v(rf))/150/v(rf)
 alter @vrfac[acmag] = 0
 
@@ -145,11 +174,11 @@ reset
 op
 let const.ioff_dc = i(vdet)
 alter @vlo[acmag] = 1
-ac lin 1 10.2g 10.2g
+ac lin 1 $&f2_found $&f2_found
 let const.ylo_off = (v(lo_src) - v(lo))/200/v(lo)
 alter @vlo[acmag] = 0
 alter @vrfac[acmag] = 1
-ac lin 1 10.2g 10.2g
+ac lin 1 $&f2_found $&f2_found
 let const.yrf_off = (v(rf_mid) - v(rf))/150/v(rf)
 
 * PHASE MAPPING
@@ -176,7 +205,7 @@ else
 end
 let swing = vecmin(sqrt(di^2 + dq^2))*1e3
 let tworst = vecmax(tsettle)
-let w = 2*pi*10.2g*1e-15
+let w = 2*pi*f2_found*1e-15
 let clo_on = mag(ylo_on)/w
 let clo_shift = mag(ylo_on - ylo_off)/w
 let crf_on = mag(yrf_on)/w

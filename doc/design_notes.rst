@@ -729,3 +729,48 @@ still widened the MIM in ``ip/core.sp``, but the whole-macro rows now simulate t
 core, whose tank MIM comes from ``layout/draw.py``. The slip is now planted in the layout script
 and the fault redraws the GDS before its run. With it, the core bench reads 2f0 at 8.60 GHz at
 typical (extracted), under the 9 GHz of the f2_ghz row.
+
+Detector rebuilt for the macro's own levels
+-------------------------------------------
+The tail gate carries only 4 to 11 mV of 2f0 in the macro, against the 75 mV at which the
+detector testbench fed it, so the detector bench now feeds 6 mV. At that level the old detector
+gave 1.16 mV of I/Q vector at typical. We found three causes:
+
+- The mixer gates sat at bias_pd (0.56 V), in moderate to strong inversion, where the RF
+  modulates the channel conductance about five times less than at the edge of weak inversion.
+- The LO reaches the mixer drains at only 20 mV through the 45 fF coupling and the RC-CR, and a
+  larger coupling capacitor would detune the centre tap.
+- The chain after the mixers had a gain of about 4.
+
+The rebuilt detector biases the mixer gates from a 3 uA diode of the mixers' own length, adds a
+dummy mixer beside each mixer (same LO, gate on a copy of the RF network with its input
+grounded), and amplifies the difference through PMOS followers, the selector and three
+resistor-loaded stages. A Gilbert-cell mixer was tried first and dropped, because the
+specification asks for a passive MOS-switch mixer and because at 20 mV of LO its switching pair
+hardly switches (0.25 mV of output for 6 mV of RF).
+
+The gain after the mixers is bounded by mismatch, not by speed. With a gain near 25 from the
+mixer outputs, 8 fixed-seed samples at typical spread pd_out from 0.07 to 0.61 V with the loop
+open, because the followers' and the first stage's offsets reach the third stage amplified.
+Larger followers and longer current sources halved the spread of the follower outputs but
+not that of the pin, and moving the selector ahead of the followers made a pd_q step share
+charge with the 20 kohm mixer outputs, which took over 8 ns to settle. The chain was then cut
+to a gain of about 12, with the third stage's load lowered to keep pd_out near 0.5 V.
+
+Detector bench at 6 mV of RF (``signoff sim signoff/oscillator.toml detector``, schematic):
+
+=========== ============ ============ ============= ===================================
+corner      swing (mV)   settle (ns)  phase (deg)   pd_out, loop open (V)
+=========== ============ ============ ============= ===================================
+typical     9.3 (1.16)   2.8          0.6 (0.3)     0.49
+slow_cold   14.5         4.0          4.1 (6.4)     0.32, 0.27 to 0.41 over 8 samples
+fast_cold   9.1          3.4          4.2 (5.8)     0.61
+=========== ============ ============ ============= ===================================
+
+The phase column is the detector's phase error. Figures in brackets are the old detector's at
+the same level (swing) or at its old 75 mV (phase error). Over the 8 samples at slow_cold the swing runs from 7.3 to 16.9 mV, the phase
+error from 2.5 to 10.1 degrees and the settling from 4.1 to 5.9 ns, so the detector's phase
+error under mismatch is larger than its nominal figure. The nominal phase error still misses
+the 4 degree row at the cold corners, where the RC-CR split no longer sits at 2f0 and the I and Q
+amplitudes differ. The test-mode current rose from 3.1 to 4.5 mA at typical, and the detector
+still draws no current in normal mode (0.02 uA).

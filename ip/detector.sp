@@ -2,11 +2,10 @@
 .subckt detector lo rf test_en pd_q bias_pd pd_out vdd vss
 
 * LOGIC
-* minimum inverter, it only drives switch gates
 XM1 en_b test_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XM2 en_b test_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* q and q_b drive the 8u selector gates; 2u/4u keeps their edges within a few tens of ps
-* of each other, so the charge of the four selector devices largely cancels at a pd_q step
+* q and q_b drive the selector gates; 2u/4u keeps their edges within a few tens of ps
+* of each other, so the charge of the selector devices largely cancels at a pd_q step
 XM3 q_b pd_q vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XM4 q_b pd_q vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XM5 q q_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -20,29 +19,42 @@ XR2 a ni vss rppd w=0.5u l=1.70u b=0
 XC2 ni vss cap_cmim w=3.17u l=3.17u
 XC3 a nq cap_cmim w=3.17u l=3.17u
 XR3 nq vss vss rppd w=0.5u l=1.70u b=0
-* equal 5k shunts on both outputs keep the 90 degree split exact and give the I side
-* a fast DC path, so the mixer outputs recover quickly after a phase step
+* equal 5k shunts keep the mixer drains at 0 V and the 90 degree split exact
 XR7 ni vss vss rppd w=0.5u l=9.49u b=0
 XR8 nq vss vss rppd w=0.5u l=9.49u b=0
 
 * RF COUPLING
-* CR high-pass from the same resistor and capacitor types as the RC-CR at twice its time
-* constant: its phase tracks the RC-CR over process and 9 to 11 GHz, and it passes 80%
-XC4 rf g cap_cmim w=4.51u l=4.51u
+* CR high-pass from the same resistor and capacitor types as the RC-CR, passing about 95%
+XC4 rf g cap_cmim w=6.4u l=6.4u
 XR4 g gb vss rppd w=0.5u l=1.70u b=0
-* the 1k returns to a local 0.5 pF ground, which the 10k ties to bias_pd without DC current;
-* 5 ns against that ground lets the mixer gates follow bias_pd within the start-up wait
+* the dummy mixers' gate sees the same network with its input grounded
+XC9 gd vss cap_cmim w=6.4u l=6.4u
+XR6 gd gb vss rppd w=0.5u l=1.70u b=0
+* 0.5 pF local ground, tied to the bias diode by 10k
 XC7 gb vss cap_cmim w=18.2u l=18.2u
-XR9 gb bias_pd vss rppd w=0.5u l=19.1u b=0
+XR9 gb gbd vss rppd w=0.5u l=19.1u b=0
+
+* MIXER GATE BIAS
+* 3 uA in a 2u/0.13u diode holds the mixer gates at the edge of weak inversion, where the
+* channel conductance changes fastest with the RF, and tracks their threshold over the corners.
+* In normal mode the gates fall to 0 V, which moves the tail gate's load by 0.6 fF.
+XM63 gbd pbias vdd vdd sg13_lv_pmos w=1u l=2u ng=1
+XM64 gbd gbd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XM65 gbd en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * MIXERS
-* Gates sit at bias_pd and sources at 0 V in both modes, so the inputs see the same load
-* whether test_en is high or low. 0.3u keeps the RF feedthrough into the RC-CR small.
-XM10 ni g fi vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM11 nq g fq vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* 8 fF with the 25k channel gives 0.3 ns and about 1 mV of 2f0 ripple
+* 2u keeps the channel near 20k at the bias, so fi settles within a few ns of a code step.
+* The dummies see the same LO without the RF, so the LO's own mixing and the follower
+* levels cancel in the difference that the amplifier reads.
+XM10 ni g fi vss sg13_lv_nmos w=2u l=0.13u ng=1
+XM11 nq g fq vss sg13_lv_nmos w=2u l=0.13u ng=1
+XM16 ni gd fid vss sg13_lv_nmos w=2u l=0.13u ng=1
+XM17 nq gd fqd vss sg13_lv_nmos w=2u l=0.13u ng=1
+* 8 fF with the channel filters the 2f0 ripple
 XC5 fi vss cap_cmim w=2.26u l=2.26u
 XC6 fq vss cap_cmim w=2.26u l=2.26u
+XC12 fid vss cap_cmim w=2.26u l=2.26u
+XC13 fqd vss cap_cmim w=2.26u l=2.26u
 
 * BIAS
 * ngate follows bias_pd in test mode and is grounded otherwise
@@ -53,61 +65,71 @@ XM22 pbias ngate vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 XM20 pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 XM23 pbias test_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * local 200 uA diode for the output sink: its low impedance absorbs the pd_out steps that
-* the sink couples back through its gate-drain capacitance, which bias_pd alone would not
+* the sink couples back through its gate-drain capacitance
 XM56 nsink pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 XM57 nsink nsink vss vss sg13_lv_nmos w=8u l=0.5u ng=4
 XM58 nsink en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * LEVEL SHIFT
-* PMOS followers lift the mixer outputs from 0 V to about 0.78 V for the NMOS pair.
-* Bulk tied to source (own n-well) for a gain of 0.92; 200 uA drives the pair and selector.
-XM50 li pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-XM51 vss fi li li sg13_lv_pmos w=4u l=0.13u ng=4
-XM52 lq pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-XM53 vss fq lq lq sg13_lv_pmos w=4u l=0.13u ng=4
-* reference follower at 0 V input, same current density at a quarter of the size
-XM54 lr pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-XM55 vss vss lr lr sg13_lv_pmos w=1u l=0.13u ng=1
+* PMOS followers lift the mixer outputs from 0 V to about 0.7 V for the NMOS stages, bulk
+* tied to source. 100 uA each from long sources and 16u/0.5u followers, because their
+* mismatch is amplified by the whole chain.
+XM50 li pbias vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+XM51 vss fi li li sg13_lv_pmos w=16u l=0.5u ng=4
+XM52 lq pbias vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+XM53 vss fq lq lq sg13_lv_pmos w=16u l=0.5u ng=4
+XM54 lid pbias vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+XM55 vss fid lid lid sg13_lv_pmos w=16u l=0.5u ng=4
+XM59 lqd pbias vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+XM66 vss fqd lqd lqd sg13_lv_pmos w=16u l=0.5u ng=4
 
 * SELECTOR
-* equal NMOS and PMOS widths so that their switching charges cancel; 8u gives about 1k
-* at 0.78 V against the 0.3 pF pair input
-XM12 li q_b sel vss sg13_lv_nmos w=8u l=0.13u ng=2
-XM13 li q sel vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XM14 lq q sel vss sg13_lv_nmos w=8u l=0.13u ng=2
-XM15 lq q_b sel vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* after the followers, so that a pd_q step never shares charge with the high-impedance fi nodes
+XM70 li q_b sp vss sg13_lv_nmos w=4u l=0.13u ng=1
+XM71 li q sp vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XM72 lq q sp vss sg13_lv_nmos w=4u l=0.13u ng=1
+XM73 lq q_b sp vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XM74 lid q_b sn vss sg13_lv_nmos w=4u l=0.13u ng=1
+XM75 lid q sn vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XM76 lqd q sn vss sg13_lv_nmos w=4u l=0.13u ng=1
+XM77 lqd q_b sn vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
-* AMPLIFIER
-* 450 uA tail, nine times the bias device
+* FIRST STAGE
+* Three resistor-loaded stages give about 12 from fi to pd_out. More gain would carry the
+* followers' mismatch past the third stage's linear range and the pin's 0.2 V floor at
+* slow_cold (8 fixed-seed samples there put pd_out at 0.27 to 0.41 V with the loop open).
+* 200 uA, 3k loads, gain about 4
+XM80 t1 ngate vss vss sg13_lv_nmos w=8u l=0.5u ng=4
+XM81 o1n sp t1 vss sg13_lv_nmos w=40u l=0.26u ng=4
+XM82 o1p sn t1 vss sg13_lv_nmos w=40u l=0.26u ng=4
+XM83 l1 en_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XR15 l1 o1n vss rppd w=1u l=11.4u b=0
+XR16 l1 o1p vss rppd w=1u l=11.4u b=0
+
+* SECOND STAGE
+* 1.5k loads, gain about 2
+XM84 t2 ngate vss vss sg13_lv_nmos w=8u l=0.5u ng=4
+XM85 o2n o1p t2 vss sg13_lv_nmos w=20u l=0.13u ng=4
+XM86 o2p o1n t2 vss sg13_lv_nmos w=20u l=0.13u ng=4
+XR17 l1 o2n vss rppd w=1u l=5.7u b=0
+XR18 l1 o2p vss rppd w=1u l=5.7u b=0
+
+* THIRD STAGE
+* 450 uA into 0.9k keeps pd_out near 0.5 V at typical and above 0.3 V at slow_cold,
+* leaving room for the offset under mismatch
 XM30 tail ngate vss vss sg13_lv_nmos w=18u l=0.5u ng=9
-* 150u at 225 uA is near weak inversion for the highest gm per current; a symmetric pair
-* keeps the transfer odd, so it adds no even-order term to the I and Q levels
-XM31 dc sel tail vss sg13_lv_nmos w=150u l=0.13u ng=30
-XM32 vdd lr tail vss sg13_lv_nmos w=150u l=0.13u ng=30
-* cascode at vdd removes the Miller load from the selector node
-XM35 da vdd dc vss sg13_lv_nmos w=150u l=0.13u ng=30
-* 1.6k load (with the switch) for a pair gain near 4; a larger drop would push pd_out under
-* 0.2 V at the slow cold corner
+XM31 dc o2n tail vss sg13_lv_nmos w=40u l=0.13u ng=8
+XM32 vdd o2p tail vss sg13_lv_nmos w=40u l=0.13u ng=8
+* cascode at vdd removes the Miller load from o2n
+XM35 da vdd dc vss sg13_lv_nmos w=40u l=0.13u ng=8
 XM33 ltop en_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
-XR5 ltop da vss rppd w=1u l=5.95u b=0
+XR5 ltop da vss rppd w=1u l=3.4u b=0
 XM34 da en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * FOLLOWER
-* 200u at 2 mA gives about 30 mS at the 20 pF pin
-XM40 vdd da pd_out vss sg13_lv_nmos w=200u l=0.13u ng=40
-* 2 mA sink, ten times the local diode
-XM42 pd_out nsink vss vss sg13_lv_nmos w=80u l=0.5u ng=16
+* 3 mA gives about 40 mS at the 20 pF pin
+XM40 vdd da pd_out vss sg13_lv_nmos w=300u l=0.13u ng=40
+* 3 mA sink, fifteen times the local diode
+XM42 pd_out nsink vss vss sg13_lv_nmos w=120u l=0.5u ng=24
 XM43 pd_out en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-
-* WIRE LOADS
-XW1 lo vss cparasitic c=2f
-XW2 rf vss cparasitic c=2f
-XW3 a vss cparasitic c=3f
-XW4 ni vss cparasitic c=2f
-XW5 nq vss cparasitic c=2f
-XW6 g vss cparasitic c=2f
-XW7 fi vss cparasitic c=1f
-XW8 fq vss cparasitic c=1f
-XW9 sel vss cparasitic c=5f
-XW10 da vss cparasitic c=5f
 .ends detector

@@ -8,8 +8,11 @@ from .procedure import (
     TesterError,
     check_settled,
     code_phases,
+    code_vectors,
     fit_and_choose,
+    merge_vectors,
     step_levels,
+    vector_phases,
 )
 
 __all__ = [
@@ -22,6 +25,9 @@ __all__ = [
     "TesterError",
     "check_settled",
     "code_phases",
+    "code_vectors",
     "fit_and_choose",
+    "merge_vectors",
     "step_levels",
+    "vector_phases",
 ]

@@ -17,7 +17,8 @@ import measure  # noqa: E402
 from benches.osc_post import TAIL_IDS, injection_ratios, tail_phasors  # noqa: E402
 from tester.calibration import DETECTOR  # noqa: E402
 from tester.procedure import (CODES, Schedule, TesterError, check_settled,  # noqa: E402
-                              code_phases, fit_and_choose, step_levels)
+                              code_vectors, fit_and_choose, merge_vectors, step_levels,
+                              vector_phases)
 
 TESTER_VDD = 1.2
 TESTER_TEMP = 27.0
@@ -31,9 +32,13 @@ AVG_FRACTION = 0.4
 SETTLE_CHECK_WINDOW = 10e-9
 SETTLE_CHECK_TOL = 0.02
 
-T_KICK = 100e-9
+# The search is split into sessions of four codes, each a power-up of its own with its own
+# offset steps, so that the sessions run side by side, one ngspice thread each.
+SESSIONS = ((0, 1, 2, 3), (4, 5, 6, 7), (8, 9, 10, 11), (12, 13, 14, 15))
+
+T_KICK = 70e-9
 KICK_WIDTH = 100e-12
-KICK_STOP = 160e-9
+KICK_STOP = 130e-9
 SETTLE_WINDOW = 20e-9
 PRE_KICK = 20e-9
 
@@ -96,12 +101,15 @@ def settled_before_search(t, tap):
     return f2
 
 
-def search_record(env, folder):
-    """The search's pd_out, tap and tail gate at tester conditions, with its schedule."""
-    schedule = Schedule(T_ENABLE, T_SEARCH, HOLD, LOOP_SETTLE, AVG_FRACTION, TESTER_VDD)
+def search_record(env, folder, codes=CODES, name="search", header=None):
+    """One search session's pd_out, tap and tail gate at tester conditions, with its schedule."""
+    if header is None:
+        header = tester_header(env["SIGNOFF_HEADER"], folder)
+    schedule = Schedule(T_ENABLE, T_SEARCH, HOLD, LOOP_SETTLE, AVG_FRACTION, TESTER_VDD,
+                        codes=codes)
     sources = schedule.sources()
     deck = fill("tester_search.sp", {
-        "HEADER": tester_header(env["SIGNOFF_HEADER"], folder),
+        "HEADER": header,
         "NETLIST": env["SIGNOFF_NETLIST"],
         "ROOT": ROOT,
         "EN": sources["en"], "INJ_EN": sources["inj_en"], "TEST_EN": sources["test_en"],
@@ -109,16 +117,28 @@ def search_record(env, folder):
         "CODE2": sources["code2"], "CODE3": sources["code3"],
         "STOP": f"{schedule.stop:.6g}",
     })
-    run = folder / "search"
+    run = folder / name
     simulate(run, deck)
     wave = measure.load_wrdata(run / "search.txt",
                                ["v(pd_out)", "v(xosc.ctap)", "v(xosc.tail_gate)"])
     return wave, schedule
 
 
+def session_records(env, folder):
+    """Every search session side by side, each as (wave, schedule, f2), in session order."""
+    header = tester_header(env["SIGNOFF_HEADER"], folder)
+
+    def one(index):
+        wave, schedule = search_record(env, folder, SESSIONS[index], f"search_{index}", header)
+        return wave, schedule, settled_before_search(wave["time"], wave["v(xosc.ctap)"])
+
+    with ThreadPoolExecutor(max_workers=len(SESSIONS)) as pool:
+        return list(pool.map(one, range(len(SESSIONS))))
+
+
 def true_phases(wave, schedule, f2):
-    """Loop phase of every code measured directly from the tap and the tail gate, the mean over
-    the averaging windows of its I and Q steps, in code order."""
+    """Loop phase of every code of a session measured directly from the tap and the tail gate,
+    the mean over the averaging windows of its I and Q steps, as a dict by code."""
     t = wave["time"]
     found = {}
     for step, (start, end) in zip(schedule.steps, schedule.windows):
@@ -127,25 +147,39 @@ def true_phases(wave, schedule, f2):
         lag = measure.phase_lag_deg(t, wave["v(xosc.ctap)"], wave["v(xosc.tail_gate)"], f2,
                                     start, end)
         found.setdefault(step.code, []).append(lag)
-    missing = [code for code in CODES if code not in found]
+    missing = [code for code in schedule.codes if code not in found]
     if missing:
         raise BenchError(f"no window for code(s) {', '.join(map(str, missing))}")
-    phases = []
-    for code in CODES:
+    phases = {}
+    for code in schedule.codes:
         turns = [math.radians(lag) for lag in found[code]]
         mean = math.degrees(math.atan2(sum(map(math.sin, turns)), sum(map(math.cos, turns))))
-        phases.append(mean % 360.0)
+        phases[code] = mean % 360.0
     return phases
 
 
+def all_true_phases(records):
+    """Direct loop phase of the 16 codes, in code order, from every session."""
+    found = {}
+    for wave, schedule, f2 in records:
+        found.update(true_phases(wave, schedule, f2))
+    missing = [code for code in CODES if code not in found]
+    if missing:
+        raise BenchError(f"no session reads code(s) {', '.join(map(str, missing))}")
+    return [found[code] for code in CODES]
+
+
+def session_vectors(records):
+    """The I/Q vector of every code, each session against its own offsets."""
+    return merge_vectors([code_vectors(step_levels(wave["time"], wave["v(pd_out)"], schedule),
+                                       schedule) for wave, schedule, _ in records])
+
+
 def search(env, folder, cal=DETECTOR):
-    wave, schedule = search_record(env, folder)
-    t = wave["time"]
-    f2 = settled_before_search(t, wave["v(xosc.ctap)"])
-    levels = step_levels(t, wave["v(pd_out)"], schedule)
-    codes, phases = code_phases(levels, schedule, cal)
+    records = session_records(env, folder)
+    codes, phases = vector_phases(session_vectors(records), cal)
     choice = fit_and_choose(codes, phases)
-    return choice, f2
+    return choice, records[0][2]
 
 
 def kick(env, folder, code, closed):

@@ -9,9 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
-from tester.bench import (BenchError, environment, search_record,  # noqa: E402
-                          settled_before_search, true_phases)
-from tester.procedure import DetectorCal, TesterError, code_phases, step_levels  # noqa: E402
+from tester.bench import (BenchError, all_true_phases, environment,  # noqa: E402
+                          session_records, session_vectors)
+from tester.procedure import DetectorCal, TesterError, vector_phases  # noqa: E402
 
 SIGN = -1
 TARGET = ROOT / "tester" / "calibration.py"
@@ -44,12 +44,9 @@ def main():
     try:
         env = environment(extra=("SIGNOFF_CORNER",))
         folder = Path(env["SIGNOFF_DIR"])
-        wave, schedule = search_record(env, folder)
-        t = wave["time"]
-        f2 = settled_before_search(t, wave["v(xosc.ctap)"])
-        levels = step_levels(t, wave["v(pd_out)"], schedule)
-        _, detector = code_phases(levels, schedule, DetectorCal(sign=1, offset_deg=0.0))
-        true = true_phases(wave, schedule, f2)
+        records = session_records(env, folder)
+        _, detector = vector_phases(session_vectors(records), DetectorCal(sign=1, offset_deg=0.0))
+        true = all_true_phases(records)
         offsets = code_offsets(detector, true)
         TARGET.write_text(module_text(offsets, env["SIGNOFF_CORNER"]))
         spread = offsets - np.mean(offsets)

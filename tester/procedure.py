@@ -60,7 +60,8 @@ class Choice:
 class Schedule:
     """Pin sequence of the loop-phase search and the averaging window of every step."""
 
-    def __init__(self, t_enable, t_search, hold, loop_settle, avg_fraction, vdd, edge=100e-12):
+    def __init__(self, t_enable, t_search, hold, loop_settle, avg_fraction, vdd, edge=100e-12,
+                 codes=CODES):
         self.t_enable = float(t_enable)
         self.t_search = float(t_search)
         self.hold = float(hold)
@@ -87,6 +88,11 @@ class Schedule:
             raise TesterError(
                 f"averaging window of a {self.hold:g} s step would include the {self.edge:g} s edge")
 
+        self.codes = tuple(codes)
+        if not self.codes or any(c not in CODES for c in self.codes) or \
+                list(self.codes) != sorted(set(self.codes)):
+            raise TesterError(f"codes must be distinct and ascending within 0 to 15, got {codes!r}")
+
         self.segments = self._build_segments()
         self.steps = [s for s in self.segments if s.label != "loop settle"]
         self.stop = self.segments[-1].end
@@ -107,9 +113,9 @@ class Schedule:
 
         # code sweep, loop closed
         sweep = gap + self.loop_settle
-        for code in CODES:
+        for index, code in enumerate(self.codes):
             for pd_q, name in ((0, "I"), (1, "Q")):
-                start = sweep + (2 * code + pd_q) * hold
+                start = sweep + (2 * index + pd_q) * hold
                 segments.append(Step(start, start + hold, code, pd_q, 1, f"code {code} {name}"))
         return segments
 
@@ -266,11 +272,8 @@ def step_levels(t, v, schedule):
 MIN_VECTOR = 5e-3              # V
 
 
-def code_phases(levels, schedule, cal, min_vector=MIN_VECTOR):
-    """Loop phase (deg) of every code, from the step levels in schedule order.
-
-    Returns (codes, phases) as arrays, codes ascending.
-    """
+def code_vectors(levels, schedule):
+    """(I - I0, Q - Q0) of every code of one session, from its step levels in schedule order."""
     levels = list(levels)
     steps = schedule.steps
     if len(levels) > len(steps):
@@ -294,13 +297,37 @@ def code_phases(levels, schedule, cal, min_vector=MIN_VECTOR):
             reading[(step.code, step.pd_q)] = float(value)
     if set(offset) != {0, 1}:
         raise TesterError("schedule lacks an I or Q offset step")
-    absent = [f"code {c}" for c in CODES if (c, 0) not in reading or (c, 1) not in reading]
+    absent = [f"code {c}" for c in schedule.codes if (c, 0) not in reading or (c, 1) not in reading]
+    if absent:
+        raise TesterError(f"no I/Q pair for {', '.join(absent)}")
+    return {c: (reading[(c, 0)] - offset[0], reading[(c, 1)] - offset[1]) for c in schedule.codes}
+
+
+def merge_vectors(sessions):
+    """One vector a code from several sessions, each code read exactly once."""
+    merged = {}
+    for vectors in sessions:
+        twice = sorted(set(merged) & set(vectors))
+        if twice:
+            raise TesterError(f"code(s) {', '.join(map(str, twice))} read in two sessions")
+        merged.update(vectors)
+    return merged
+
+
+def vector_phases(vectors, cal, min_vector=MIN_VECTOR):
+    """Loop phase (deg) of every code from its I/Q vector.
+
+    Returns (codes, phases) as arrays, codes ascending.
+    """
+    absent = [f"code {c}" for c in CODES if c not in vectors]
     if absent:
         raise TesterError(f"no I/Q pair for {', '.join(absent)}")
 
     codes = np.array(CODES)
-    di = np.array([reading[(c, 0)] - offset[0] for c in CODES])
-    dq = np.array([reading[(c, 1)] - offset[1] for c in CODES])
+    di = np.array([float(vectors[c][0]) for c in CODES])
+    dq = np.array([float(vectors[c][1]) for c in CODES])
+    if not (np.all(np.isfinite(di)) and np.all(np.isfinite(dq))):
+        raise TesterError("an I/Q vector is not finite")
     magnitude = np.hypot(di, dq)
     small = np.flatnonzero(magnitude < min_vector)
     if small.size:
@@ -317,6 +344,11 @@ def code_phases(levels, schedule, cal, min_vector=MIN_VECTOR):
     turns = math.ceil((phases[0] - 180.0) / 360.0)
     phases = phases - 360.0 * turns
     return codes, phases
+
+
+def code_phases(levels, schedule, cal, min_vector=MIN_VECTOR):
+    """Loop phase (deg) of every code from one session that reads all 16 codes."""
+    return vector_phases(code_vectors(levels, schedule), cal, min_vector)
 
 
 # FIT AND CHOICE

@@ -591,4 +591,88 @@ def test_true_phases_read_the_lag_of_every_code(lag):
     tap = 0.06 * np.cos(2 * np.pi * f2 * t)
     gate = 0.01 * np.cos(2 * np.pi * f2 * t - np.radians(lags))
     phases = true_phases({"time": t, "v(xosc.ctap)": tap, "v(xosc.tail_gate)": gate}, schedule, f2)
-    assert np.allclose(phases, [(lag + code) % 360.0 for code in CODES], atol=0.05)
+    assert sorted(phases) == list(CODES)
+    assert np.allclose([phases[code] for code in CODES], [(lag + code) % 360.0 for code in CODES],
+                       atol=0.05)
+
+
+# SEARCH IN SESSIONS
+
+SESSIONS = ((0, 1, 2, 3), (4, 5, 6, 7), (8, 9, 10, 11), (12, 13, 14, 15))
+
+
+def session_schedule(codes):
+    return Schedule(T_ENABLE, T_ENABLE + 80e-9, HOLD, 10e-9, 0.4, VDD, EDGE, codes=codes)
+
+
+def test_session_holds_its_own_codes_from_the_same_start():
+    whole = make_schedule()
+    part = session_schedule((8, 9, 10, 11))
+    assert [s.code for s in part.steps if s.inj_en] == [8, 8, 9, 9, 10, 10, 11, 11]
+    # the first code of a session sits where code 0 sits in the whole search
+    first = [s for s in part.steps if s.inj_en][0]
+    zero = [s for s in whole.steps if s.inj_en][0]
+    assert first.start == zero.start and first.pd_q == 0
+    assert part.stop == pytest.approx(whole.stop - 12 * 2 * HOLD)
+
+
+@pytest.mark.parametrize("codes", [(), (3, 2), (1, 1), (15, 16), (-1, 0)])
+def test_session_refuses_bad_codes(codes):
+    with pytest.raises(tester.TesterError):
+        session_schedule(codes)
+
+
+def session_levels(detector, signal, offsets):
+    """Levels of every session, each with its own I and Q offsets."""
+    out = []
+    for codes, (i0, q0) in zip(SESSIONS, offsets):
+        schedule = session_schedule(codes)
+        out.append((ideal_levels(schedule, detector, signal, i0, q0), schedule))
+    return out
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sessions_give_the_phases_of_one_search(reverse):
+    cal = DetectorCal(sign=-1, offset_deg=20.0)
+    true = loop_phases()
+    detector = detector_phases(true, cal)
+    signal = 0.012 * tilt(-2.0)
+    # offsets that differ from session to session must cancel in each
+    offsets = [(0.50, 0.45), (0.47, 0.52), (0.61, 0.40), (0.44, 0.49)]
+    sessions = session_levels(detector, signal, offsets)
+    if reverse:
+        sessions = sessions[::-1]
+    vectors = tester.merge_vectors([tester.code_vectors(levels, schedule)
+                                    for levels, schedule in sessions])
+    codes, phases = tester.vector_phases(vectors, cal)
+    assert list(codes) == list(CODES)
+    assert np.allclose(phases, true, atol=1e-6)
+
+
+def test_a_code_read_twice_is_refused():
+    cal = DetectorCal(sign=1)
+    detector = detector_phases(loop_phases(), cal)
+    signal = 0.01 * np.ones(16)
+    first = session_schedule((0, 1, 2, 3))
+    again = session_schedule((3, 4, 5, 6))
+    vectors = [tester.code_vectors(ideal_levels(s, detector, signal), s) for s in (first, again)]
+    with pytest.raises(tester.TesterError, match="two sessions"):
+        tester.merge_vectors(vectors)
+
+
+def test_a_missing_session_is_refused():
+    cal = DetectorCal(sign=1)
+    detector = detector_phases(loop_phases(), cal)
+    signal = 0.01 * np.ones(16)
+    vectors = tester.merge_vectors([
+        tester.code_vectors(ideal_levels(session_schedule(codes), detector, signal),
+                            session_schedule(codes)) for codes in SESSIONS[:3]])
+    with pytest.raises(tester.TesterError, match="code 12"):
+        tester.vector_phases(vectors, cal)
+
+
+def test_a_garbled_vector_is_refused():
+    vectors = {code: (0.01, 0.0) for code in CODES}
+    vectors[7] = (float("nan"), 0.0)
+    with pytest.raises(tester.TesterError):
+        tester.vector_phases(vectors, DetectorCal(sign=1))
