@@ -37,8 +37,11 @@ crossings: layout
 	$(PYTHON) benches/crossings.py
 
 # STABILITY SWEEP, OUTSIDE CI
-stability:
-	signoff sim benches/sweeps.toml stability --corner $(CORNER)
+# It runs on the schematics for the same reason as make isf, and its table says so.
+JOBS ?= 2
+
+stability: layout
+	signoff sim benches/sweeps.toml stability --corner $(CORNER) --samples 0 --schematic --out build/stability_$(CORNER) -D jobs="$(JOBS)"
 
 # LAYOUT
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
