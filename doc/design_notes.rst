@@ -109,13 +109,26 @@ figure there. This is open.
 
 Stability sweep shows no unstable region
 ----------------------------------------
-The sweep at typical (``make stability``, recorded in ``runs/stability_typical.csv``) covers the
-16 codes (14 to 106 degrees) and the extension section on through 155 to 345 and back to 67
-degrees. Every point settles after a 0.5 pC kick within 1.2 ns, with an envelope ripple under
-0.02%. The loop gain is 7 to 16 dB below unity, so the loop never turns unstable, and the region
-near 180 degrees shows only as a lower output amplitude (the least is near 275 to 310 degrees,
-which is 180 degrees less the core phase). The permanent 2f0 phase shift left by the kick moves
-from -15 to +21 degrees with the loop phase. The sweep at slow_hot and fast_cold is not run yet.
+The sweep (``make stability``, schematic, tree c722dda) was run at typical, slow_hot and
+fast_cold, all 24 points at each corner. The 16 codes span 349 to 142 degrees at typical,
+332 to 119 at slow_hot and 10 to 159 at fast_cold, about 150 degrees at each corner. The eight
+extension sections at code 15 carry the loop phase on through a further 286 to 328 degrees, so
+the sweep closes the circle at every corner. Every point settles after the 0.5 pC kick, within
+2.1 ns at typical, 0.65 ns at slow_hot and 3.3 ns at fast_cold. No extension point is unstable,
+so the sweep gives no margin in degrees beyond code 15. Its widest gap between measured phases is
+75 degrees (slow_hot, 119 to 194 degrees), and an unstable band narrower than that could lie
+between two points.
+
+The loop stays stable because only 1.9 to 7.6 mV of 2f0 reaches the tail gate. A stronger
+injection must be swept again. Note that the envelope ripple before the kick is 0.67 to 0.95% at
+fast_cold, close to the 1% spread that the settling check allows over its last 20 ns.
+
+Stability table without its generator
+-------------------------------------
+The stability sweep wrote its table with no first line naming its command, and its plot was
+titled "schematic" whatever netlist had been simulated. The table now opens with the command,
+the netlist view read from the bench's netlist, and the commit. ``make stability`` runs on the
+schematics with ``--samples 0``, its own output folder and ``JOBS`` ngspice runs at once.
 
 Tester bench bring-up
 ---------------------

@@ -5,7 +5,7 @@ line of each CSV. They are schematic results unless a row says otherwise.
 
 | File | Generator | Run |
 |---|---|---|
-| `stability_typical.csv`, `stability_typical.png` | `benches/stability.py` (`make stability CORNER=typical`) | 2026-12-22, first cut before the bias block got its wire loads |
+| `stability_typical.csv`, `stability_slow_hot.csv`, `stability_fast_cold.csv` and their `.png` | `benches/stability.py` (`make stability CORNER=<corner> JOBS=3`) | schematic, tree `c722dda`, all 24 points at each corner |
 | `isf_typical_code5_firstcut.csv`, `isf_typical_code2_firstcut.csv` | `benches/isf.py` (`make isf`) | the first cut's circuit, typical, codes 5 and 2, every node |
 | `isf_typical_code5_firstcut_common_node.csv` | `benches/isf.py` on a copy with `isf/firstcut_common_node.patch` | the common-node attempt, typical, code 5, tank_p and pushing |
 | `isf_typical_code15_firstcut_doubler.csv` | `benches/isf.py` on a copy with `isf/firstcut_doubler.patch` | the doubler attempt, typical, code 15, tank_p and pushing |
