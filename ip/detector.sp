@@ -35,12 +35,14 @@ XC7 gb vss cap_cmim w=18.2u l=18.2u
 XR9 gb gbd vss rppd w=0.5u l=19.1u b=0
 
 * MIXER GATE BIAS
-* 3 uA in a 2u/0.13u diode holds the mixer gates at the edge of weak inversion, where the
+* 12 uA in an 8u/0.13u diode holds the mixer gates at the edge of weak inversion, where the
 * channel conductance changes fastest with the RF, and tracks their threshold over the corners.
-* In normal mode the gates fall to 0 V, which moves the tail gate's load by 0.6 fF.
-XM63 gbd pbias vdd vdd sg13_lv_pmos w=1u l=2u ng=1
-XM64 gbd gbd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XM65 gbd en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* It runs in both modes, so the inputs see the same load whichever the mode, and the mixer
+* outputs sit at 0 V when test mode starts rather than floating.
+XM67 pm bias_pd vss vss sg13_lv_nmos w=2u l=2u ng=1
+XM68 pm pm vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+XM63 gbd pm vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+XM64 gbd gbd vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * MIXERS
 * 2u keeps the channel near 20k at the bias, so fi settles within a few ns of a code step.
@@ -72,15 +74,16 @@ XM58 nsink en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * LEVEL SHIFT
 * PMOS followers lift the mixer outputs from 0 V to about 0.7 V for the NMOS stages, bulk
-* tied to source. 100 uA each from long sources and 16u/0.5u followers, because their
-* mismatch is amplified by the whole chain.
-XM50 li pbias vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+* tied to source. They run in both modes at 50 uA from the gate bias's mirror, because a
+* follower that starts with test mode kicks its gate, the 20 kohm mixer output, by 0.2 V.
+* Long sources and 16u/0.5u followers keep their mismatch, which the whole chain amplifies, low.
+XM50 li pm vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 XM51 vss fi li li sg13_lv_pmos w=16u l=0.5u ng=4
-XM52 lq pbias vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+XM52 lq pm vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 XM53 vss fq lq lq sg13_lv_pmos w=16u l=0.5u ng=4
-XM54 lid pbias vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+XM54 lid pm vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 XM55 vss fid lid lid sg13_lv_pmos w=16u l=0.5u ng=4
-XM59 lqd pbias vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+XM59 lqd pm vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 XM66 vss fqd lqd lqd sg13_lv_pmos w=16u l=0.5u ng=4
 
 * SELECTOR
