@@ -34,6 +34,7 @@ DRAINS = {
     "loop": ["xosc.xbuffer.xm3"],
 }
 STATES = {"closed": 1, "open": 0}
+LOOP_NODES = ["v(xosc.ctap)", "v(xosc.tail_gate)"]
 # ISF_NODES=tank_p keeps the kicks of an attempt at the circuit to the tank, with the pushing
 SELECTED = [name.strip() for name in os.environ.get("ISF_NODES", "").split(",") if name.strip()]
 if SELECTED:
@@ -65,6 +66,7 @@ PUSH_BLOCK = 20             # 2f0 periods a block
 
 OFFSET = 1e6
 GM_PERIODS = 20
+LOOP_WINDOW = 20e-9
 WORKERS = 3
 
 
@@ -162,6 +164,8 @@ def shifts(plan, kicked, null):
 def run_state(pool, env, folder, code, state, f0):
     plan = Plan(f0)
     probes = [gm_probe(device) for devices in DRAINS.values() for device in devices]
+    if state == "closed":
+        probes += LOOP_NODES
     jobs = {"null": (sources(plan.kicks), probes),
             "null_shifted": (sources(plan.kicks, shift=NULL_SHIFT), ()),
             "push": (sources(plan.kicks, push=True), ()),
@@ -173,6 +177,15 @@ def run_state(pool, env, folder, code, state, f0):
         deck_text, save = deck(env, code, state, text, plan.stop, extra)
         futures[name] = pool.submit(simulate, folder / f"{state}_{name}", deck_text, save)
     return plan, futures
+
+
+def loop_phase_deg(wave, plan):
+    """Lag of the tail gate's 2f0 behind the tap's at the end of the null run, read as the
+    tester bench reads it, with 2f0 from the output."""
+    t = wave["time"]
+    start = plan.end - LOOP_WINDOW
+    f2 = measure.frequency(t, wave["v(out)"], start, plan.end)
+    return measure.phase_lag_deg(t, *(wave[name] for name in LOOP_NODES), f2, start, plan.end)
 
 
 def results(env, plan, waves):
@@ -251,7 +264,8 @@ def main():
                 for name, future in futures[state].items():
                     waves[state][name], cpu[f"{state}_{name}"] = future.result()
 
-        figures, rows = {}, []
+        figures = {"loop_phase_deg": loop_phase_deg(waves["closed"]["null"], plans["closed"])}
+        rows = []
         for state in STATES:
             state_figures, state_rows = results(env, plans[state], waves[state])
             figures[f"f0_{state}_ghz"] = f0[state] / 1e9

@@ -226,3 +226,50 @@ def test_pushing_step_and_shifted_null():
     assert values[-1] == pytest.approx(isf.PUSH_CURRENT)
     shifted = parse_sources(isf.sources(kicks, shift=isf.NULL_SHIFT))["Ik_tank_p"][0]
     assert np.array(shifted[1:]) - np.array(times[1:]) == pytest.approx(isf.NULL_SHIFT, abs=1e-15)
+
+
+# LOOP PHASE
+
+class Recorder:
+    def __init__(self):
+        self.jobs = {}
+
+    def submit(self, function, folder, text, names):
+        self.jobs[folder.name] = (text, names)
+
+
+ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice"}
+
+
+def test_closed_null_saves_the_loop_nodes(tmp_path):
+    isf = bench()
+    pool = Recorder()
+    for state in isf.STATES:
+        isf.run_state(pool, ENV, tmp_path, 5, state, F0)
+    text, names = pool.jobs["closed_null"]
+    save = next(line for line in text.splitlines() if line.startswith(".save"))
+    for name in isf.LOOP_NODES:
+        assert name in names and name in save
+    assert not set(isf.LOOP_NODES) & set(pool.jobs["open_null"][1])
+
+
+@pytest.mark.parametrize("lag", [39.8, 5.0, 300.0])
+def test_loop_phase_is_the_lag_of_the_tail_gate(lag):
+    isf = bench()
+    plan = isf.Plan(F0)
+    time = jittered_time(plan.stop, PERIOD / 100, 31)
+    turn = 2 * np.pi * 2 * F0 * time + 0.7
+    wave = {"time": time, "v(out)": 0.3 * np.cos(turn),
+            "v(xosc.ctap)": 0.05 * np.cos(turn) + 0.6,
+            "v(xosc.tail_gate)": 0.007 * np.cos(turn - math.radians(lag)) + 0.45}
+    assert isf.loop_phase_deg(wave, plan) == pytest.approx(lag, abs=0.05)
+
+
+def test_loop_phase_fails_on_a_short_record():
+    isf = bench()
+    plan = isf.Plan(F0)
+    time = jittered_time(plan.end - 2 * isf.LOOP_WINDOW, PERIOD / 100, 32)
+    wave = {"time": time, **{name: np.cos(2 * np.pi * 2 * F0 * time)
+                             for name in ["v(out)", *isf.LOOP_NODES]}}
+    with pytest.raises(MeasureError):
+        isf.loop_phase_deg(wave, plan)
