@@ -6,7 +6,7 @@ CONFIG := signoff/oscillator.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all check test signoff osc tester core delay bias detector loop_gain tail_noise stability calibrate crossings isf layout layout_png clean
+.PHONY: all check test signoff osc tester core delay bias detector loop_gain tail_noise stability calibrate calibrate_records crossings isf layout layout_png clean
 
 all: check
 
@@ -31,6 +31,10 @@ osc tester core delay bias detector loop_gain tail_noise:
 # rewrites tester/calibration.py from the search record at typical
 calibrate: layout
 	signoff sim benches/sweeps.toml calibrate --corner typical --samples 0 --out build/calibrate
+
+# the same table again from the records of the last make calibrate, without simulating
+calibrate_records:
+	$(PYTHON) tester/calibrate.py --records build/calibrate/spec/calibrate/typical --corner typical
 
 # BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
 crossings: layout

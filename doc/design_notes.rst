@@ -770,20 +770,128 @@ not that of the pin, and moving the selector ahead of the followers made a pd_q 
 charge with the 20 kohm mixer outputs, which took over 8 ns to settle. The chain was then cut
 to a gain of about 12, with the third stage's load lowered to keep pd_out near 0.5 V.
 
-Detector bench at 6 mV of RF (``signoff sim signoff/oscillator.toml detector``, schematic):
+Detector bench at 6 mV of RF, at the corner's own 2f0, which the bench finds from the core's
+AC susceptance (``signoff sim signoff/oscillator.toml detector --corner <corner> --samples 0``,
+schematic, tree e8449b6, with the gate bias and followers running in both modes):
 
-=========== ============ ============ ============= ===================================
-corner      swing (mV)   settle (ns)  phase (deg)   pd_out, loop open (V)
-=========== ============ ============ ============= ===================================
-typical     9.3 (1.16)   2.8          0.6 (0.3)     0.49
-slow_cold   14.5         4.0          4.1 (6.4)     0.32, 0.27 to 0.41 over 8 samples
-fast_cold   9.1          3.4          4.2 (5.8)     0.61
-=========== ============ ============ ============= ===================================
+=========== ========== ============ ============ ============= ===================================
+corner      2f0 (GHz)  swing (mV)   settle (ns)  phase (deg)   pd_out, loop open (V)
+=========== ========== ============ ============ ============= ===================================
+typical     10.09      9.54 (1.16)  2.75         0.35 (0.3)    0.49
+slow_cold   9.66       15.19        4.90         2.76 (6.4)    0.32
+slow_hot    9.66       8.25         3.77         2.91          0.36
+fast_cold   10.59      9.20         3.56         3.23 (5.8)    0.61
+=========== ========== ============ ============ ============= ===================================
 
 The phase column is the detector's phase error. Figures in brackets are the old detector's at
-the same level (swing) or at its old 75 mV (phase error). Over the 8 samples at slow_cold the swing runs from 7.3 to 16.9 mV, the phase
-error from 2.5 to 10.1 degrees and the settling from 4.1 to 5.9 ns, so the detector's phase
-error under mismatch is larger than its nominal figure. The nominal phase error still misses
-the 4 degree row at the cold corners, where the RC-CR split no longer sits at 2f0 and the I and Q
-amplitudes differ. The test-mode current rose from 3.1 to 4.5 mA at typical, and the detector
-still draws no current in normal mode (0.02 uA).
+the same level (swing) or at its old 75 mV and a fixed 10.2 GHz (phase error). At a fixed
+10.2 GHz the rebuilt detector missed the 4 degree row at the cold corners (4.1 and 4.2 degrees),
+because the RC-CR split no longer sat at 2f0 and the I and Q amplitudes differed; at the
+corner's own 2f0 it meets it at all four. An earlier build of the rebuilt detector (the gate
+bias in test mode only) was run with 8 fixed-seed mismatch samples at slow_cold and 10.2 GHz:
+the swing ran from 7.3 to 16.9 mV, the phase error from 2.5 to 10.1 degrees, the settling from
+4.1 to 5.9 ns and pd_out from 0.27 to 0.41 V, so the detector's phase error under mismatch is
+larger than its nominal figure. That mismatch run was not repeated on the final build. The
+settling at slow_cold (4.90 ns) has 0.1 ns of margin to its 5 ns row. The test-mode current is
+3.7 to 5.2 mA over the corners (4.43 mA at typical).
+
+Detector start-up in the macro
+------------------------------
+The first calibration run of the rebuilt detector (``make calibrate``, typical, extracted core
+and bank) read vectors from 2.6 to 70 mV that jumped from code to code, while the tail gate's
+2f0 and its lag moved smoothly. A rerun of one session with the detector's nodes saved showed
+the mixer outputs at 0.58 V at the start of the search and still falling by 20 mV/ns, with the
+mixer gate bias 40 mV short of its level 95 ns after enable. The gate bias came from a 3 uA
+diode that only ran in test mode and had to charge the 0.5 pF local ground, and the PMOS
+followers, which also started with test mode, kicked their gates (the 20 kohm mixer outputs) by
+0.2 V as their sources rose. The detector testbench never saw this, because it starts in test
+mode from its operating point. The gate bias now runs in both modes at 12 uA from a mirror of
+bias_pd, and the followers run in both modes at 50 uA each, which adds about 0.27 mW in normal
+mode. Started from test_en low, pd_out now settles within 0.1 mV 12 ns after test_en rises
+(schematic, typical, the detector testbench with test_en stepped at 1 ns).
+
+Impulse-sensitivity curve of the design that goes on
+----------------------------------------------------
+``make isf CORNER=typical CODE=<code> NODES=tank_p`` was run at codes 5 to 9 on the design that
+goes on (schematic, tree c22d647, before the detector's gate bias ran in both modes), with
+5 fC kicks at 12 points of the f0 cycle into tank_p and the pushing by a 20 uA step into the
+common source node, in both loop states. The loop phase is read from the closed loop's null
+run, as the tester bench reads it (``runs/isf_typical_code5.csv`` to ``..._code9.csv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Loop phase (deg)
+     - tank_p closed (deg/fC)
+     - tank_p against open loop (dB)
+     - Pushing closed / open (MHz/mA)
+     - Pushing against open loop (dB)
+     - White estimate at 1 MHz (dB)
+   * - 5
+     - 28.1
+     - 0.02186
+     - -0.29
+     - -1.50 / 0.20
+     - +17.5
+     - -0.32
+   * - 6
+     - 36.4
+     - 0.02183
+     - -0.30
+     - -1.26 / 0.21
+     - +15.6
+     - -0.33
+   * - 7
+     - 46.0
+     - 0.02190
+     - -0.27
+     - -0.89 / 0.22
+     - +12.3
+     - -0.31
+   * - 8
+     - 56.2
+     - 0.02198
+     - -0.23
+     - -0.43 / 0.22
+     - +5.7
+     - -0.27
+   * - 9
+     - 66.8
+     - 0.02208
+     - -0.19
+     - +0.08 / 0.23
+     - -9.1
+     - -0.23
+
+This design's own open loop is now the best open-loop circuit found: its tank sensitivity
+(0.02260 deg/fC) is 1.6 dB under the first cut's resonant tap and its pushing (0.20 to
+0.23 MHz/mA) 20 dB under it, because the tail filter and the longer tail isolate the tank from
+the tail's drain. Against it the closed loop moves the tank's sensitivity by -0.19 to -0.30 dB
+over the trim window, and raises the pushing by 5.7 to 17.5 dB at 28 to 56 degrees. Only past
+60 degrees does the injected 2f0 cancel the tail's own pushing (-9.1 dB at 66.8 degrees), which
+is outside the 30 to 60 degree window of the loop phase. At the code nearest 45 degrees (code 7)
+the technique gains 0.27 dB at 1/f^2 and loses 12.3 dB in pushing, so the 3 dB of
+``injection_improvement_db`` is not reached on transistors, and the row stands with these figures.
+Each code took 3330 to 3680 CPU-seconds in 16 runs, the longest run 375 CPU-seconds.
+
+Detector zero moves when the loop closes
+----------------------------------------
+With the detector's start-up fixed, ``make calibrate`` (typical, extracted core and bank, tree
+e8449b6 with tester/calibration.py as then committed) read smooth vectors of 48 to 64 mV from
+code to code, far above the 5 mV floor, but their angle moved only 22 degrees while the loop
+phase measured directly moved 151 degrees. Each vector is the closed loop's pd_out against the
+loop-open offset steps, and the 16 vectors lie on a circle of 10.5 mV radius (9.2 to 11.4 mV)
+about (-57.3, -3.9) mV: closing the loop moves the detector's zero by 57 mV, five times the
+tail gate's own signal, and by nearly the same amount at every code. We did not separate the cause;
+the loop driver's state changes the tap's load, and with it the LO's self-mixing in the mixers,
+which the dummy mixers cancel only as far as the tail gate and its copy network look alike.
+
+The procedure now reads the phase about the centre of the circle through the 16 vectors
+(``fit_centre``, an algebraic least-squares circle), and refuses the fit when the vectors
+scatter from it by more than a quarter of its radius or cover less than 90 degrees of it. About
+that centre the detector's angle spans 193 degrees for the 151 degrees of the loop, and the
+per-code offsets of the calibration spread over 43.6 degrees, against 168 degrees about the
+loop-open zero (``make calibrate_records``, which takes the table again from the same records).
+The loop-open steps stay in the schedule: each session's vectors are still read against its own
+loop-open level, which lines the four sessions up before the circle is fitted.

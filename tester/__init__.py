@@ -13,6 +13,7 @@ from .procedure import (
     merge_vectors,
     step_levels,
     vector_phases,
+    fit_centre,
 )
 
 __all__ = [
@@ -30,4 +31,5 @@ __all__ = [
     "merge_vectors",
     "step_levels",
     "vector_phases",
+    "fit_centre",
 ]

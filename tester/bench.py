@@ -101,12 +101,16 @@ def settled_before_search(t, tap):
     return f2
 
 
+def session_schedule(codes=CODES):
+    """The search schedule of one session at tester conditions."""
+    return Schedule(T_ENABLE, T_SEARCH, HOLD, LOOP_SETTLE, AVG_FRACTION, TESTER_VDD, codes=codes)
+
+
 def search_record(env, folder, codes=CODES, name="search", header=None):
     """One search session's pd_out, tap and tail gate at tester conditions, with its schedule."""
     if header is None:
         header = tester_header(env["SIGNOFF_HEADER"], folder)
-    schedule = Schedule(T_ENABLE, T_SEARCH, HOLD, LOOP_SETTLE, AVG_FRACTION, TESTER_VDD,
-                        codes=codes)
+    schedule = session_schedule(codes)
     sources = schedule.sources()
     deck = fill("tester_search.sp", {
         "HEADER": header,

@@ -17,6 +17,9 @@ class DetectorCal:
     sign: int                  # +1 or -1
     offset_deg: float = 0.0
     code_offsets_deg: tuple = None   # one offset a code, from a calibration in the macro
+    # True: the vectors' centre is fitted as the centre of the circle through them, rather than
+    # taken from the loop-open offset steps (see fit_centre)
+    fit_centre: bool = False
 
     def __post_init__(self):
         if self.sign not in (1, -1):
@@ -27,6 +30,8 @@ class DetectorCal:
             offsets = tuple(float(value) for value in self.code_offsets_deg)
             if len(offsets) != len(CODES) or not all(math.isfinite(v) for v in offsets):
                 raise TesterError(f"a code offset table needs {len(CODES)} finite values")
+        if not isinstance(self.fit_centre, bool):
+            raise TesterError(f"fit_centre must be True or False, got {self.fit_centre!r}")
 
     def offsets(self):
         """Offset of every code, in code order."""
@@ -314,6 +319,51 @@ def merge_vectors(sessions):
     return merged
 
 
+MAX_RADIAL_SCATTER = 0.25       # rms distance from the fitted circle, as a fraction of its radius
+MIN_ARC_DEG = 90.0              # arc that the codes must cover for the centre to be found
+
+
+def fit_centre(di, dq, max_scatter=MAX_RADIAL_SCATTER, min_arc=MIN_ARC_DEG):
+    """Centre, radius and rms radial scatter of the circle through the I/Q vectors
+    (algebraic least squares: x^2 + y^2 = 2 a x + 2 b y + c, centre (a, b)).
+
+    In the macro the loop-open offset steps differ from the closed loop by more than the tail
+    gate's 2f0: the loop driver's state moves the detector's own DC level. That error is the
+    same at every code, so the vectors lie on a circle about it, and the circle's centre is the
+    zero from which the loop phase is read. The fit is refused when the vectors scatter from the
+    circle by more than max_scatter of its radius, or cover less than min_arc degrees of it.
+    """
+    di = np.asarray(di, dtype=float)
+    dq = np.asarray(dq, dtype=float)
+    if di.ndim != 1 or di.shape != dq.shape:
+        raise TesterError(f"I and Q differ in shape: {di.shape} vs {dq.shape}")
+    if di.size < 3:
+        raise TesterError(f"a circle needs at least 3 vectors, got {di.size}")
+    if not (np.all(np.isfinite(di)) and np.all(np.isfinite(dq))):
+        raise TesterError("an I/Q vector is not finite")
+
+    design = np.column_stack([2 * di, 2 * dq, np.ones_like(di)])
+    rank = np.linalg.matrix_rank(design, tol=1e-9 * max(np.max(np.abs(design)), 1e-30))
+    if rank < 3:
+        raise TesterError("the I/Q vectors lie on a line, so no circle and no centre fit them")
+    (centre_i, centre_q, c), *_ = np.linalg.lstsq(design, di ** 2 + dq ** 2, rcond=None)
+    radius_sq = c + centre_i ** 2 + centre_q ** 2
+    if not radius_sq > 0:
+        raise TesterError("the circle through the I/Q vectors has no real radius")
+    radius = math.sqrt(radius_sq)
+    distance = np.hypot(di - centre_i, dq - centre_q)
+    scatter = float(np.sqrt(np.mean((distance - radius) ** 2)))
+    if scatter > max_scatter * radius:
+        raise TesterError(f"the I/Q vectors scatter {scatter * 1e3:.3g} mV from their circle of "
+                          f"{radius * 1e3:.3g} mV, over {max_scatter:g} of its radius")
+    angles = np.degrees(np.unwrap(np.arctan2(dq - centre_q, di - centre_i)))
+    arc = float(np.ptp(angles))
+    if arc < min_arc:
+        raise TesterError(f"the I/Q vectors cover {arc:.3g} deg of their circle, "
+                          f"under the {min_arc:g} deg that locate its centre")
+    return float(centre_i), float(centre_q), radius, scatter
+
+
 def vector_phases(vectors, cal, min_vector=MIN_VECTOR):
     """Loop phase (deg) of every code from its I/Q vector.
 
@@ -328,6 +378,9 @@ def vector_phases(vectors, cal, min_vector=MIN_VECTOR):
     dq = np.array([float(vectors[c][1]) for c in CODES])
     if not (np.all(np.isfinite(di)) and np.all(np.isfinite(dq))):
         raise TesterError("an I/Q vector is not finite")
+    if cal.fit_centre:
+        centre_i, centre_q, _, _ = fit_centre(di, dq)
+        di, dq = di - centre_i, dq - centre_q
     magnitude = np.hypot(di, dq)
     small = np.flatnonzero(magnitude < min_vector)
     if small.size:

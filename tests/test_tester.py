@@ -676,3 +676,84 @@ def test_a_garbled_vector_is_refused():
     vectors[7] = (float("nan"), 0.0)
     with pytest.raises(tester.TesterError):
         tester.vector_phases(vectors, DetectorCal(sign=1))
+
+
+# CENTRE OF THE I/Q CIRCLE
+
+def circle_vectors(centre, radius, phases, sign=1):
+    """I/Q vector of every code on a circle about centre, at the detector phases sign * phases."""
+    angles = np.radians(sign * np.asarray(phases, dtype=float))
+    radius = np.broadcast_to(np.asarray(radius, dtype=float), angles.shape)
+    return {code: (centre[0] + radius[code] * math.cos(angles[code]),
+                   centre[1] + radius[code] * math.sin(angles[code])) for code in CODES}
+
+
+def as_arrays(vectors):
+    return (np.array([vectors[c][0] for c in CODES]), np.array([vectors[c][1] for c in CODES]))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("centre", [(-0.057, -0.004), (0.004, 0.057)])
+def test_fit_centre_finds_a_known_circle(sign, centre):
+    vectors = circle_vectors(centre, 0.0105, loop_phases(), sign)
+    centre_i, centre_q, radius, scatter = tester.fit_centre(*as_arrays(vectors))
+    assert centre_i == pytest.approx(centre[0], abs=1e-9)
+    assert centre_q == pytest.approx(centre[1], abs=1e-9)
+    assert radius == pytest.approx(0.0105, rel=1e-6)     # not twice or half of it
+    assert scatter < 1e-9
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_phases_read_about_the_fitted_centre(sign):
+    """A common error of 57 mV, five times the signal, which loop-open offsets would not remove."""
+    cal = DetectorCal(sign=sign, offset_deg=20.0, fit_centre=True)
+    true = loop_phases()
+    vectors = circle_vectors((-0.057, -0.004), 0.0105, detector_phases(true, cal))
+    codes, phases = tester.vector_phases(vectors, cal)
+    assert np.allclose(phases, true, atol=1e-6)
+    assert fit_and_choose(codes, phases).code == 5
+
+    # the same vectors read from their loop-open zero give a phase that hardly moves
+    _, skewed = tester.vector_phases(vectors, DetectorCal(sign=sign, offset_deg=20.0))
+    assert np.ptp(skewed) < 0.5 * np.ptp(true)
+
+
+def test_floor_applies_to_the_radius_about_the_centre():
+    vectors = circle_vectors((-0.057, -0.004), 0.002, loop_phases())
+    with pytest.raises(tester.TesterError, match="too small"):
+        tester.vector_phases(vectors, DetectorCal(sign=1, fit_centre=True))
+
+
+def test_fit_centre_refuses_a_short_arc():
+    vectors = circle_vectors((0.0, 0.0), 0.01, 2.0 * np.array(CODES, dtype=float))   # 30 deg
+    with pytest.raises(tester.TesterError, match="cover 30 deg"):
+        tester.fit_centre(*as_arrays(vectors))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_fit_centre_refuses_scattered_vectors(reverse):
+    radius = np.where(np.array(CODES) % 2 == 0, 0.004, 0.016)
+    if reverse:
+        radius = radius[::-1]
+    vectors = circle_vectors((0.0, 0.0), radius, loop_phases())
+    with pytest.raises(tester.TesterError, match="scatter"):
+        tester.fit_centre(*as_arrays(vectors))
+
+
+def test_fit_centre_refuses_bad_input():
+    line = np.linspace(-0.01, 0.01, 16)
+    with pytest.raises(tester.TesterError, match="line"):
+        tester.fit_centre(line, 2 * line + 0.003)
+    with pytest.raises(tester.TesterError, match="at least 3"):
+        tester.fit_centre([0.01, 0.0], [0.0, 0.01])
+    with pytest.raises(tester.TesterError, match="shape"):
+        tester.fit_centre(np.zeros(16), np.zeros(15))
+    di, dq = as_arrays(circle_vectors((0.0, 0.0), 0.01, loop_phases()))
+    dq[4] = float("nan")
+    with pytest.raises(tester.TesterError, match="not finite"):
+        tester.fit_centre(di, dq)
+
+
+def test_detector_cal_refuses_a_garbled_centre_flag():
+    with pytest.raises(tester.TesterError, match="fit_centre"):
+        DetectorCal(sign=1, fit_centre="yes")

@@ -9,6 +9,7 @@ line of each CSV. They are schematic results unless a row says otherwise.
 | `isf_typical_code5_firstcut.csv`, `isf_typical_code2_firstcut.csv` | `benches/isf.py` (`make isf`) | the first cut's circuit, typical, codes 5 and 2, every node |
 | `isf_typical_code5_firstcut_common_node.csv` | `benches/isf.py` on a copy with `isf/firstcut_common_node.patch` | the common-node attempt, typical, code 5, tank_p and pushing |
 | `isf_typical_code15_firstcut_doubler.csv` | `benches/isf.py` on a copy with `isf/firstcut_doubler.patch` | the doubler attempt, typical, code 15, tank_p and pushing |
+| `isf_typical_code5.csv` to `isf_typical_code9.csv` | `benches/isf.py` (`make isf CORNER=typical CODE=<code> NODES=tank_p`) | the design that goes on, typical, codes 5 to 9 (loop phase 28.1 to 66.8 deg), tank_p and pushing, schematic, tree `c22d647` |
 | `isf/*_kicks.csv` | the same runs | the shift of every kick |
 
 Each row of a table is one closed-loop run of the whole macro: a code, or code 15 with a number
