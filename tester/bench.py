@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 from benches.osc_post import TAIL_IDS, injection_ratios, tail_phasors  # noqa: E402
 from tester.calibration import DETECTOR  # noqa: E402
-from tester.procedure import (CODES, Schedule, TesterError, check_settled,  # noqa: E402
+from tester.procedure import (CODES, FIT_WINDOW_DEG, Schedule, TesterError, check_settled,  # noqa: E402
                               code_vectors, fit_and_choose, merge_vectors, step_levels,
                               vector_phases)
 
@@ -90,9 +90,12 @@ def simulate(folder, deck_text):
         raise BenchError(f"ngspice failed in {folder}, see {folder / 'run.log'}")
 
 
-def settled_before_search(t, tap):
-    """2f0 at the tap, once its envelope has settled before the search starts."""
-    f2 = measure.frequency(t, tap, T_SEARCH - SETTLE_CHECK_WINDOW, T_SEARCH)
+def settled_before_search(t, tap, tail_gate):
+    """2f0, once the tap's envelope has settled before the search starts.
+
+    2f0 is counted on the tail gate, behind the pi's low-pass: at fast_cold the tap carries
+    4f0 at over half its 2f0, and its crossings read about 16 GHz."""
+    f2 = measure.frequency(t, tail_gate, T_SEARCH - SETTLE_CHECK_WINDOW, T_SEARCH)
     t_env, amplitude = measure.envelope(t, tap, f2, T_ENABLE, T_SEARCH, periods=2)
     # envelope blocks are centred, so the last one ends half a block before the search
     if T_SEARCH - t_env[-1] > 2 / f2:
@@ -134,7 +137,8 @@ def session_records(env, folder):
 
     def one(index):
         wave, schedule = search_record(env, folder, SESSIONS[index], f"search_{index}", header)
-        return wave, schedule, settled_before_search(wave["time"], wave["v(xosc.ctap)"])
+        return wave, schedule, settled_before_search(wave["time"], wave["v(xosc.ctap)"],
+                                                           wave["v(xosc.tail_gate)"])
 
     with ThreadPoolExecutor(max_workers=len(SESSIONS)) as pool:
         return list(pool.map(one, range(len(SESSIONS))))
@@ -182,7 +186,7 @@ def session_vectors(records):
 def search(env, folder, cal=DETECTOR):
     records = session_records(env, folder)
     codes, phases = vector_phases(session_vectors(records), cal)
-    choice = fit_and_choose(codes, phases)
+    choice = fit_and_choose(codes, phases, window_deg=FIT_WINDOW_DEG)
     return choice, records[0][2]
 
 

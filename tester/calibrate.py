@@ -53,7 +53,8 @@ def stored_records(folder):
             raise BenchError(f"no search record {path}")
         wave = measure.load_wrdata(path, ["v(pd_out)", "v(xosc.ctap)", "v(xosc.tail_gate)"])
         records.append((wave, session_schedule(codes),
-                        settled_before_search(wave["time"], wave["v(xosc.ctap)"])))
+                        settled_before_search(wave["time"], wave["v(xosc.ctap)"],
+                                              wave["v(xosc.tail_gate)"])))
     return records
 
 

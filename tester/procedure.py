@@ -409,11 +409,30 @@ def code_phases(levels, schedule, cal, min_vector=MIN_VECTOR):
 TIE_DEG = 1e-9                 # fitted distances closer than this count as a tie
 MAX_RESIDUAL_DEG = 4.0         # detector and fit share of the trim budget
 MAX_MISS_DEG = 5.0             # half the largest step the bank may have
+FIT_WINDOW_DEG = 40.0          # codes within this of the target enter the tester's line fit
+MIN_WINDOW_CODES = 4           # the fewest codes a local fit takes
+
+
+def fit_window(codes, phases, target, window_deg, min_codes=MIN_WINDOW_CODES):
+    """The codes whose phase lies within window_deg of the target, and their phases."""
+    codes = np.asarray(codes, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    if not (math.isfinite(window_deg) and window_deg > 0):
+        raise TesterError(f"the fit window must be positive and finite, got {window_deg!r}")
+    inside = np.abs(phases - target) <= window_deg
+    if np.count_nonzero(inside) < min_codes:
+        raise TesterError(f"only {np.count_nonzero(inside)} code(s) within {window_deg:g} deg of "
+                          f"{target:g} deg, fewer than the {min_codes} a local fit needs")
+    return codes[inside], phases[inside]
 
 
 def fit_and_choose(codes, phases, target=45.0, expected_sign=1,
-                   max_residual=MAX_RESIDUAL_DEG, max_miss=MAX_MISS_DEG):
-    """Straight-line fit of phase against code and the code nearest the target phase."""
+                   max_residual=MAX_RESIDUAL_DEG, max_miss=MAX_MISS_DEG, window_deg=None):
+    """Straight-line fit of phase against code and the code nearest the target phase.
+
+    With window_deg the line is fitted only to the codes whose phase lies within window_deg of
+    the target, since the bank's steps grow from about 7 to 13 degrees over the 16 codes and a
+    line through all of them misses its ends by about 8 degrees."""
     codes = np.asarray(codes, dtype=float)
     phases = np.asarray(phases, dtype=float)
     if codes.ndim != 1 or codes.shape != phases.shape:
@@ -426,6 +445,8 @@ def fit_and_choose(codes, phases, target=45.0, expected_sign=1,
         raise TesterError("codes must be distinct integers")
     if expected_sign not in (1, -1):
         raise TesterError(f"expected_sign must be +1 or -1, got {expected_sign!r}")
+    if window_deg is not None:
+        codes, phases = fit_window(codes, phases, target, window_deg)
 
     design = np.column_stack([np.ones_like(codes), codes])
     (intercept, slope), *_ = np.linalg.lstsq(design, phases, rcond=None)

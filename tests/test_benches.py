@@ -129,10 +129,20 @@ def test_tester_environment_names_what_is_missing(monkeypatch, unset):
 F2 = 10.2e9
 
 
-def tap_record(tau):
+def tap_record(tau, fourth=0.0):
+    """Time, tap and tail gate; the tap carries 4f0 at the fraction fourth of its 2f0."""
     t = np.arange(0.0, bench.T_SEARCH + 1e-9, 2e-12)
     grown = np.where(t > bench.T_ENABLE, 1 - np.exp(-(t - bench.T_ENABLE) / tau), 0.0)
-    return t, 1.1 + 0.08 * grown * np.cos(2 * math.pi * F2 * t)
+    tap = 1.1 + 0.08 * grown * (np.cos(2 * math.pi * F2 * t)
+                                + fourth * np.cos(2 * math.pi * 2 * F2 * t + 1.0))
+    tail_gate = 0.55 + 0.005 * grown * np.cos(2 * math.pi * F2 * t - 0.8)
+    return t, tap, tail_gate
+
+
+def test_tester_counts_2f0_past_the_taps_4f0():
+    """At fast_cold the tap carries 4f0 at 0.6 of its 2f0 and more above it; a 4f0 as large as
+    the 2f0 doubles the tap's crossings (20.4 GHz), so 2f0 must be counted elsewhere."""
+    assert bench.settled_before_search(*tap_record(3e-9, fourth=1.0)) == pytest.approx(F2, rel=1e-4)
 
 
 def test_tester_settled_check_removed():

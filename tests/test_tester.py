@@ -757,3 +757,58 @@ def test_fit_centre_refuses_bad_input():
 def test_detector_cal_refuses_a_garbled_centre_flag():
     with pytest.raises(tester.TesterError, match="fit_centre"):
         DetectorCal(sign=1, fit_centre="yes")
+
+
+# LOCAL FIT
+
+def bank_law():
+    """Loop phase of a bank whose steps grow from 7 to 13 degrees over the codes."""
+    steps = np.linspace(7.0, 13.0, 15)
+    return np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def test_local_fit_takes_a_curved_law_that_a_whole_line_refuses():
+    codes = np.array(CODES)
+    phases = bank_law()
+    with pytest.raises(tester.TesterError, match="residual"):
+        fit_and_choose(codes, phases)
+    choice = fit_and_choose(codes, phases, window_deg=tester.procedure.FIT_WINDOW_DEG)
+    assert choice.residual == pytest.approx(2.0, abs=0.05)
+    # the line's choice lands within the largest step of the law's own nearest code
+    assert abs(phases[choice.code] - 45.0) <= 6.0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("code, caught", [(5, True), (14, False)])
+def test_local_fit_judges_only_the_codes_in_its_window(reverse, code, caught):
+    codes = np.array(CODES, dtype=float)
+    phases = 5 + 8.0 * codes
+    phases[code] += 7.0
+    if reverse:
+        codes, phases = codes[::-1], phases[::-1]
+    if caught:
+        with pytest.raises(tester.TesterError, match="residual"):
+            fit_and_choose(codes, phases, window_deg=40.0)
+    else:
+        assert fit_and_choose(codes, phases, window_deg=40.0).code == 5
+
+
+def test_local_fit_window_holds_the_codes_within_it():
+    codes = np.array(CODES)
+    phases = 5 + 8.0 * codes                  # 5 to 125 deg
+    kept, kept_phases = tester.procedure.fit_window(codes, phases, 45.0, 40.0)
+    assert list(kept) == [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10]
+    assert np.all(np.abs(kept_phases - 45.0) <= 40.0)
+
+
+@pytest.mark.parametrize("window", [0.0, -10.0, float("nan"), float("inf")])
+def test_local_fit_refuses_a_bad_window(window):
+    codes = np.array(CODES)
+    with pytest.raises(tester.TesterError, match="window"):
+        fit_and_choose(codes, 5 + 8.0 * codes, window_deg=window)
+
+
+def test_local_fit_refuses_too_few_codes():
+    codes = np.array(CODES)
+    with pytest.raises(tester.TesterError, match="only 3 code"):
+        fit_and_choose(codes, 5 + 8.0 * codes, target=-15.0, window_deg=40.0)
