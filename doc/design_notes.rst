@@ -895,3 +895,27 @@ per-code offsets of the calibration spread over 43.6 degrees, against 168 degree
 loop-open zero (``make calibrate_records``, which takes the table again from the same records).
 The loop-open steps stay in the schedule: each session's vectors are still read against its own
 loop-open level, which lines the four sessions up before the circle is fitted.
+
+At slow_hot (``make isf CORNER=slow_hot CODE=9 NODES=tank_p``, schematic, tree e8449b6,
+``runs/isf_slow_hot_code9.csv``) the loop phase at code 9 reads 34.8 degrees on the schematic.
+Closing the loop moves the tank's sensitivity by -0.26 dB (0.02303 against 0.02372 deg/fC) and
+raises the pushing by 3.7 dB (-0.77 against -0.50 MHz/mA); the white estimate moves by -0.28 dB.
+That run shared the machine with other runs and took 9466 CPU-seconds, its longest run 1022.
+
+Detector signal at fast_cold under the floor
+--------------------------------------------
+The tester bench at fast_cold (``signoff sim signoff/oscillator.toml tester --corner fast_cold
+--samples 0``, tree e415771, extracted core and bank) first stopped before the search: the tap
+carries 4f0 (33 mV) nearly as large as its 2f0 (37 mV) there, and its crossings read 15.9 GHz.
+2f0 is now counted on the tail gate, behind the pi's low-pass (10.57 GHz). Read from the same
+records, the 16 vectors lie on a circle of 3.6 mV about (1.6, -1.5) mV, under the procedure's
+5 mV floor, so the row has no value at fast_cold. Against typical, the tap's 2f0 (the
+detector's LO) is 3 dB lower (37 against 52 mV) and the tail gate's 2f0 4 dB lower (4.2 against
+6.7 mV), and the vector scales with their product. The attempts so far at the vector were the
+doubled loop driver (the tail gate from 2.8 to 7.2 mV at typical, bounded by the broken loop's
+-6 dB) and the detector rebuilt for the macro's levels (weak-inversion mixers and a gain of 12,
+bounded by the offset spread under mismatch). The floor stays at 5 mV. Read with a 1 mV floor
+for diagnosis only, the same records give code 3 at fast_cold, whose loop phase measured
+directly is 41.0 degrees, 7.1 degrees under the procedure's estimate; at typical the search
+gives code 6 at 46.8 degrees, 1.5 degrees under its estimate. The next step is more LO at the
+mixers, which reach only about 20 mV of it through their 45 fF coupling.

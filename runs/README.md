@@ -10,6 +10,7 @@ line of each CSV. They are schematic results unless a row says otherwise.
 | `isf_typical_code5_firstcut_common_node.csv` | `benches/isf.py` on a copy with `isf/firstcut_common_node.patch` | the common-node attempt, typical, code 5, tank_p and pushing |
 | `isf_typical_code15_firstcut_doubler.csv` | `benches/isf.py` on a copy with `isf/firstcut_doubler.patch` | the doubler attempt, typical, code 15, tank_p and pushing |
 | `isf_typical_code5.csv` to `isf_typical_code9.csv` | `benches/isf.py` (`make isf CORNER=typical CODE=<code> NODES=tank_p`) | the design that goes on, typical, codes 5 to 9 (loop phase 28.1 to 66.8 deg), tank_p and pushing, schematic, tree `c22d647` |
+| `isf_slow_hot_code9.csv` | `benches/isf.py` (`make isf CORNER=slow_hot CODE=9 NODES=tank_p`) | the design that goes on, slow_hot, code 9 (loop phase 34.8 deg), tank_p and pushing, schematic, tree `e8449b6` |
 | `isf/*_kicks.csv` | the same runs | the shift of every kick |
 
 Each row of a table is one closed-loop run of the whole macro: a code, or code 15 with a number
