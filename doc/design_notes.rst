@@ -918,4 +918,6 @@ bounded by the offset spread under mismatch). The floor stays at 5 mV. Read with
 for diagnosis only, the same records give code 3 at fast_cold, whose loop phase measured
 directly is 41.0 degrees, 7.1 degrees under the procedure's estimate; at typical the search
 gives code 6 at 46.8 degrees, 1.5 degrees under its estimate. The next step is more LO at the
-mixers, which reach only about 20 mV of it through their 45 fF coupling.
+mixers. By the network's values (an estimate, not simulated) the 45 fF coupling passes about
+0.9 of the tap's 2f0 into the RC-CR and each arm of the split passes 1/sqrt(2) of that, so a
+larger coupling capacitor gains little, and more LO needs gain ahead of the split.
