@@ -176,14 +176,19 @@ shaping route on transistors). Figures name their bench and say schematic or ext
        I/Q vector was too small at fast_cold.
      - major
      - A per-code calibration in the macro at tester conditions (``make calibrate`` writes
-       ``tester/calibration.py``). The procedure refuses a residual over 4 degrees or a miss of
-       45 degrees over 5 degrees. The loop driver is twice as wide.
+       ``tester/calibration.py``). The procedure reads the phase about the centre of the circle
+       through the 16 vectors and refuses it when they scatter from the circle by over a
+       quarter of its radius or cover under 90 degrees of it; it fits the line to the codes
+       within 40 degrees of the target and refuses a residual over 4 degrees or a miss of 45
+       degrees over 5 degrees. The loop driver is twice as wide, and the detector was rebuilt
+       for the macro's levels.
      - Row ``trim_error_deg`` (within 12 degrees) and ``loop_phase_deg`` at every corner;
        ``tests/test_tester.py``.
-     - Open. The calibration run found the I/Q vector at 1.5 to 3.4 mV against the 5 mV floor,
-       because the longer tail leaves 4.5 to 10.6 mV on the tail gate, so no code is chosen and
-       the tester rows have no value (design notes, "Detector signal under the procedure's
-       floor").
+     - Open at fast_cold. At typical the calibration run reads vectors on a circle of 10.5 mV
+       and the search gives code 6 at 46.8 degrees measured directly, 1.5 degrees from its
+       estimate. At fast_cold the circle is 3.6 mV, under the 5 mV floor, so the tester rows
+       have no value there (design notes, "Detector zero moves when the loop closes" and
+       "Detector signal at fast_cold under the floor").
    * - FC6
      - The tail was fed 55:1 from a minimum-length replica with no filter.
      - major
@@ -222,11 +227,12 @@ shaping route on transistors). Figures name their bench and say schematic or ext
        10.2 GHz.
      - major
      - ``benches/startup.sp`` puts a seeded noise current at the tank's own thermal level
-       (7.3 pA/rtHz) across the tank over the whole run of every whole-macro deck. The ``core``
-       and ``delay`` benches find f0 where the tank's susceptance changes sign and work at
-       twice it.
-     - ``startup_ns`` at every corner; ``core_f2_ghz`` and ``delay_f2_ghz``.
-     - Fixed. Start-up is 19.6 ns at typical, and the blocks find 10.16 GHz there.
+       (7.3 pA/rtHz) across the tank over the whole run of every whole-macro deck. The ``core``,
+       ``delay`` and ``detector`` benches find f0 where the tank's susceptance changes sign and
+       work at twice it.
+     - ``startup_ns`` at every corner; ``core_f2_ghz``, ``delay_f2_ghz`` and ``det_f2_ghz``.
+     - Fixed. Start-up is 19.6 ns at typical, and the blocks find 10.16 GHz there; the
+       detector bench finds 9.66 to 10.59 GHz over the corners (schematic, tree e8449b6).
    * - FC9
      - The system Python refused pip, so CI stopped before the tests, and a test failure stopped
        the sign-off.
@@ -281,7 +287,10 @@ shaping route on transistors). Figures name their bench and say schematic or ext
      - major
      - ``make isf`` at several codes on the design that goes on.
      - ``runs/isf_typical_code*.csv``.
-     - Open: see the README for the codes run.
+     - Measured at typical at codes 5 to 9 (loop phase 28.1 to 66.8 degrees, schematic): the
+       tank's sensitivity moves by -0.19 to -0.30 dB and the pushing rises by 5.7 to 17.5 dB
+       up to 56 degrees and falls by 9.1 dB at 66.8 degrees (design notes,
+       "Impulse-sensitivity curve of the design that goes on").
    * - RP4
      - An iref step reaches the tail through the new filter, so a pushing run would read low.
      - major
