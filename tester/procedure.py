@@ -328,9 +328,10 @@ def fit_centre(di, dq, max_scatter=MAX_RADIAL_SCATTER, min_arc=MIN_ARC_DEG):
     (algebraic least squares: x^2 + y^2 = 2 a x + 2 b y + c, centre (a, b)).
 
     In the macro the loop-open offset steps differ from the closed loop by more than the tail
-    gate's 2f0: the loop driver's state moves the detector's own DC level. That error is the
-    same at every code, so the vectors lie on a circle about it, and the circle's centre is the
-    zero from which the loop phase is read. The fit is refused when the vectors scatter from the
+    gate's 2f0: closing the loop moves the detector's own DC level (by 57 mV at typical). That
+    error is nearly the same at every code, so the vectors lie on a circle about it, and the
+    circle's centre is the zero from which the loop phase is read; the per-code calibration
+    takes up what is left. The fit is refused when the vectors scatter from the
     circle by more than max_scatter of its radius, or cover less than min_arc degrees of it.
     """
     di = np.asarray(di, dtype=float)
