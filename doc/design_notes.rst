@@ -921,3 +921,40 @@ gives code 6 at 46.8 degrees, 1.5 degrees under its estimate. The next step is m
 mixers. By the network's values (an estimate, not simulated) the 45 fF coupling passes about
 0.9 of the tap's 2f0 into the RC-CR and each arm of the split passes 1/sqrt(2) of that, so a
 larger coupling capacitor gains little, and more LO needs gain ahead of the split.
+
+At fast_cold (``make isf CORNER=fast_cold CODE=3 NODES=tank_p``, schematic, tree 43694b8,
+``runs/isf_fast_cold_code3.csv``) code 3 reads 34.1 degrees on the schematic. Closing the loop
+moves the tank's sensitivity by -0.32 dB (0.02187 against 0.02268 deg/fC) and raises the
+pushing by 11.6 dB (-4.36 against -1.15 MHz/mA); the white estimate moves by -0.33 dB. The run
+took 6600 CPU-seconds, its longest run 750, beside other runs.
+
+Tester search at slow_hot
+-------------------------
+The tester bench at slow_hot (``signoff sim signoff/oscillator.toml tester --corner slow_hot
+--samples 0``, tree 43694b8, extracted core and bank) read vectors on a circle of 28.3 mV about
+(-47.1, -30.2) mV, well above the floor, but with the per-code table taken at typical the
+estimates miss the loop phase measured directly by -8.1 to +9.8 degrees over the codes, and
+the local line fit's residual (5.69 degrees) is refused against its 4 degree limit. So the
+table made at typical does not carry to slow_hot: the detector's own phase changes with the
+corner by more than the trim budget allows. This is open with ``loop_phase_deg``; a table
+per process corner is not possible at a tester, which knows only the part in front of it, so
+the fix belongs in the detector's phase accuracy over the corners.
+
+Crossings
+---------
+``make crossings`` (tree 43694b8, core and bank extracted, ``runs/crossings.csv``) ran each
+block's shortest bench at four crossings of the ranges, and every run gave its figures. Two
+rows miss that the corners meet, and both are listed as open:
+
+- The trim span is 117.1 degrees at ss with bcs passives at 1.08 V, against 120 degrees (delay
+  bench); the other crossings give 121.2 to 127.7 degrees.
+- The worst bias branch error is -45.2% at ss with bcs passives at 1.08 V and +16.3% at ff with
+  wcs passives at 1.32 V, against 10% (bias bench, loop open); slow_cold_high and fast_hot_low
+  give 6.5% and -4.9%. The branches that follow the supply through their own drain voltage
+  (design notes, "Bias mirror rebuilt for 1.08 V") meet resistors at the far end of their
+  spread here. Not mended yet.
+
+``core_phase_deg`` misses at every crossing (78.6 to 82.5 degrees), as at the corners. The
+detector's phase error (0.30 to 3.10 degrees) and settling (2.6 to 4.4 ns), the bias start-up
+(17.5 to 19.5 ns), the iref headroom (692 to 1012 mV) and the broken loop's worst crossing
+(-12.7 to -20.9 dB) meet their rows at every crossing.

@@ -11,6 +11,8 @@ line of each CSV. They are schematic results unless a row says otherwise.
 | `isf_typical_code15_firstcut_doubler.csv` | `benches/isf.py` on a copy with `isf/firstcut_doubler.patch` | the doubler attempt, typical, code 15, tank_p and pushing |
 | `isf_typical_code5.csv` to `isf_typical_code9.csv` | `benches/isf.py` (`make isf CORNER=typical CODE=<code> NODES=tank_p`) | the design that goes on, typical, codes 5 to 9 (loop phase 28.1 to 66.8 deg), tank_p and pushing, schematic, tree `c22d647` |
 | `isf_slow_hot_code9.csv` | `benches/isf.py` (`make isf CORNER=slow_hot CODE=9 NODES=tank_p`) | the design that goes on, slow_hot, code 9 (loop phase 34.8 deg), tank_p and pushing, schematic, tree `e8449b6` |
+| `isf_fast_cold_code3.csv` | `benches/isf.py` (`make isf CORNER=fast_cold CODE=3 NODES=tank_p`) | the design that goes on, fast_cold, code 3 (loop phase 34.1 deg), tank_p and pushing, schematic, tree `43694b8` |
+| `crossings.csv`, `crossings.md` | `benches/crossings.py` (`make crossings`) | the core, delay, bias, detector and loop_gain benches at ss/-20 C/1.32 V, ff/85 C/1.08 V, ss with bcs passives at 1.08 V and ff with wcs passives at 1.32 V, tree `43694b8`, core and bank extracted, every run gave its figures |
 | `isf/*_kicks.csv` | the same runs | the shift of every kick |
 
 Each row of a table is one closed-loop run of the whole macro: a code, or code 15 with a number
