@@ -950,9 +950,8 @@ rows miss that the corners meet, and both are listed as open:
   bench); the other crossings give 121.2 to 127.7 degrees.
 - The worst bias branch error is -45.2% at ss with bcs passives at 1.08 V and +16.3% at ff with
   wcs passives at 1.32 V, against 10% (bias bench, loop open); slow_cold_high and fast_hot_low
-  give 6.5% and -4.9%. The branches that follow the supply through their own drain voltage
-  (design notes, "Bias mirror rebuilt for 1.08 V") meet resistors at the far end of their
-  spread here. Not mended yet.
+  give 6.5% and -4.9%. Both misses come with the passives at their far ends; which branch and
+  which passive cause them has not been separated yet. Not mended yet.
 
 ``core_phase_deg`` misses at every crossing (78.6 to 82.5 degrees), as at the corners. The
 detector's phase error (0.30 to 3.10 degrees) and settling (2.6 to 4.4 ns), the bias start-up
