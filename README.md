@@ -154,7 +154,10 @@ netlist. `device_stress_v` is the largest |V_GS|, |V_GD| or |V_DS| over the last
 `make isf CORNER=typical CODE=5` runs the impulse-sensitivity bench outside CI. It kicks the tank,
 the tail gate, the common node and the loop's internal nodes at 12 points of the f0 cycle in both
 loop states, measures the pushing by the tail's drain current, and writes `runs/isf_*.csv`. With
-`PATCH=runs/isf/NAME.patch` it runs on a patched copy of the tree in `build/isf_tree`.
+`PATCH=runs/isf/NAME.patch` it runs on a patched copy of the tree in `build/isf_tree`, and with
+`NODES=tank_p` it kicks the tank only. `runs/README.md` lists the runs recorded: the three
+attempts at the technique, the design's curve at typical over codes 5 to 9 (loop phase 28.1 to
+66.8 deg), and one code at slow_hot and at fast_cold.
 
 The `loop_gain` bench breaks the 2f0 loop at the tail gate, loads the return with a second
 core, detector input and bias impedance as the tail gate sees them, and sweeps 5 to 20 GHz over
@@ -169,7 +172,8 @@ steps and tilt on the extracted netlists. `doc/core_layout.png` and `doc/bank_la
 from `make layout_png`.
 
 Outside CI, `make calibrate` rewrites `tester/calibration.py` from a search in the macro at
-typical, and `make crossings` runs each block's shortest bench at the crossings of the
+typical (`make calibrate_records` takes the table again from the records of its last run,
+without simulating), and `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges (`benches/crossings.toml`) and records them in `runs/crossings.*`.
 
 ## Layout of the repository
@@ -195,7 +199,7 @@ by `signoff sim` on a lightly loaded machine, the others are the wall times of S
 | Bench | Time | What runs |
 |---|---|---|
 | osc | 13.1 CPU-min | 100 ns closed loop with every node saved, then 80 ns open loop, whole macro |
-| tester | over 30 min wall | 346 ns search at tester conditions (about 32 CPU-min), then two 160 ns kick runs side by side |
+| tester | search 24 to 30 min wall | four 150 ns search sessions of four codes side by side (30 min wall at typical in `make calibrate`, 24 min at slow_hot, each with other runs on the machine), then two 130 ns kick runs side by side, whose time was not measured apart |
 | bias | 2.3 min wall | 40 ns start-up, whole macro, loop open |
 | detector | 2.7 min wall | eight RF phases, offsets and a pd_q step |
 | loop_gain | 34 s wall | AC 5 to 20 GHz over the 16 codes, loop broken at the tail gate |
