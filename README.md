@@ -43,6 +43,15 @@ minutes), the planted tank fault (moved into the layout script, see the design n
 pending list and these documents changed, and the fault was checked again on its own
 (`signoff run signoff/oscillator.toml --only faults`).
 
+Since SR3 the detector runs its mixer bias and followers in both modes and its bench works at
+the corner's own 2f0, and the tester procedure reads the phase about the fitted centre of the
+I/Q circle with a local line fit. The detector bench now gives a phase error of 0.35 to 3.23 deg
+and a settling of 2.75 to 4.90 ns over the four corners (schematic, tree e8449b6), and the
+search in the macro at typical picks code 6 at 46.8 deg measured directly (`make calibrate`,
+extracted core and bank). At fast_cold the I/Q vector is under the procedure's floor, and at
+slow_hot its estimates are refused (design notes). No whole sign-off run of this release has
+finished yet, so the table below is still SR3's.
+
 | Row | Where | Figure | Limit |
 |---|---|---|---|
 | 2f0 | typical | 10.07 GHz | 9.5 to 10.5 GHz |
