@@ -16,9 +16,9 @@ sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 from benches.osc_post import TAIL_IDS, injection_ratios, tail_phasors  # noqa: E402
 from tester.calibration import DETECTOR  # noqa: E402
-from tester.procedure import (CODES, FIT_WINDOW_DEG, Schedule, TesterError, check_settled,  # noqa: E402
-                              code_vectors, fit_and_choose, merge_vectors, step_levels,
-                              vector_phases)
+from tester.procedure import (CODES, FIT_WINDOW_DEG, Schedule,  # noqa: E402
+                              TesterError, check_settled, code_vectors, fit_and_choose,
+                              merge_vectors, step_levels, vector_phases)
 
 TESTER_VDD = 1.2
 TESTER_TEMP = 27.0
@@ -126,9 +126,18 @@ def search_record(env, folder, codes=CODES, name="search", header=None):
     })
     run = folder / name
     simulate(run, deck)
-    wave = measure.load_wrdata(run / "search.txt",
-                               ["v(pd_out)", "v(xosc.ctap)", "v(xosc.tail_gate)"])
-    return wave, schedule
+    return read_search(run / "search.txt"), schedule
+
+
+def read_search(path):
+    """pd_out, tap and tail gate of one search session's record."""
+    return measure.load_wrdata(path, ["v(pd_out)", "v(xosc.ctap)", "v(xosc.tail_gate)"])
+
+
+def session_record(wave, schedule):
+    """(wave, schedule, 2f0) of one session, once its start-up has settled."""
+    return wave, schedule, settled_before_search(wave["time"], wave["v(xosc.ctap)"],
+                                                 wave["v(xosc.tail_gate)"])
 
 
 def session_records(env, folder):
@@ -136,9 +145,8 @@ def session_records(env, folder):
     header = tester_header(env["SIGNOFF_HEADER"], folder)
 
     def one(index):
-        wave, schedule = search_record(env, folder, SESSIONS[index], f"search_{index}", header)
-        return wave, schedule, settled_before_search(wave["time"], wave["v(xosc.ctap)"],
-                                                           wave["v(xosc.tail_gate)"])
+        return session_record(*search_record(env, folder, SESSIONS[index], f"search_{index}",
+                                             header))
 
     with ThreadPoolExecutor(max_workers=len(SESSIONS)) as pool:
         return list(pool.map(one, range(len(SESSIONS))))

@@ -10,7 +10,8 @@ sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
 from tester.bench import (SESSIONS, BenchError, all_true_phases, environment,  # noqa: E402
-                          session_records, session_vectors, settled_before_search, session_schedule)
+                          read_search, session_record, session_records, session_schedule,
+                          session_vectors)
 from tester.procedure import DetectorCal, TesterError, vector_phases  # noqa: E402
 
 SIGN = -1
@@ -51,10 +52,7 @@ def stored_records(folder):
         path = folder / f"search_{index}" / "search.txt"
         if not path.is_file():
             raise BenchError(f"no search record {path}")
-        wave = measure.load_wrdata(path, ["v(pd_out)", "v(xosc.ctap)", "v(xosc.tail_gate)"])
-        records.append((wave, session_schedule(codes),
-                        settled_before_search(wave["time"], wave["v(xosc.ctap)"],
-                                              wave["v(xosc.tail_gate)"])))
+        records.append(session_record(read_search(path), session_schedule(codes)))
     return records
 
 
