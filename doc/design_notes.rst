@@ -957,3 +957,66 @@ rows miss that the corners meet, and both are listed as open:
 detector's phase error (0.30 to 3.10 degrees) and settling (2.6 to 4.4 ns), the bias start-up
 (17.5 to 19.5 ns), the iref headroom (692 to 1012 mV) and the broken loop's worst crossing
 (-12.7 to -20.9 dB) meet their rows at every crossing.
+
+Simulation time of the extracted macro
+--------------------------------------
+The last whole sign-off run did not finish inside CI's two hours. Its tester bench ran four
+150 ns search sessions and two 130 ns kick runs at each corner, on Magic's extraction, which
+writes every finger of a transistor as a transistor of its own: 66 instances in the core and
+106 in each of the four banks, against 4 and 16 in the schematic.
+
+Measured on 60 ns of the tester's search deck at typical (tester conditions, code 0, one
+ngspice thread, time(1) on this machine):
+
+- Magic's netlist as it is: 330 CPU-seconds.
+- The same fingers written as one instance of one finger with ``m`` set to their count and the
+  fingers' mean junction areas and perimeters (``layout/merge_fingers.py``, ``make drawn``):
+  90 CPU-seconds. Over 50 to 60 ns it reads 2f0 10.07461 against 10.07467 GHz, loop phase
+  358.949 against 358.937 degrees, the tap's 2f0 51.976 against 51.974 mV and pd_out 525.470
+  against 525.454 mV. The core bench at typical gives 80.5691 degrees of core phase on both.
+  The kit's model multiplies currents and charges by ``m`` and draws its threshold mismatch
+  with a sigma over the square root of ``m`` times the area, so the merged instance also keeps
+  the mismatch of the fingers; only the 4 nm width draw is shared among them.
+- The fingers written instead as one device of the total width with ``ng`` fingers: 100
+  CPU-seconds, but 2f0 10.152 GHz (+0.77%) and a loop phase 6.5 degrees later, and the core
+  bench's core phase 77.06 against 80.57 degrees. Two 2 um fingers in one ``ng=2`` device show
+  about 15% less drain susceptance at 10 GHz than the same two fingers apart, so this form
+  models the drawn device differently from Magic's, and it is not used.
+- Magic's netlist with ``reltol=1e-3`` in place of 1e-4 halves the time, but on the ``ng`` form
+  it moved 2f0 by -0.3% and the loop phase by 5 degrees against the same netlist at 1e-4, so
+  the project's tolerance stays.
+
+The whole-macro configuration and the sweeps therefore simulate the merged netlist, named as
+each drawn cell's own extraction, which signoff holds to the schematic and to Magic's
+capacitance. signoff/core.toml keeps Magic's netlist as it is.
+
+The search now runs as one session of the 16 codes after one power-up (342 ns), as a tester
+runs it, instead of four sessions of four codes side by side (600 ns). The tester bench's
+planted tank fault ran the 180 ns whole-macro bench at every corner; it now sits in
+signoff/core.toml, caught by the drawn core's own 2f0 (8.59 GHz at typical with the fault,
+``signoff sim signoff/core.toml tank`` on a patched copy; 9.03 GHz at fast_cold, so that
+corner alone would not catch it). The whole-macro configuration plants a reversed code bus
+on the delay's banks instead, caught by the delay bench's smallest step (-112.5 degrees at
+typical on a patched copy).
+
+Tester search in one session at the corners
+-------------------------------------------
+With the search in one session and the merged netlist (``signoff sim signoff/oscillator.toml
+tester --corner C --samples 0`` at each corner, tree of this release before its commit,
+extracted core and bank):
+
+- typical: the vectors lie on a circle of 10.59 mV about (-57.1, -4.0) mV, as in the four
+  sessions of ``make calibrate`` (10.5 mV about (-57.3, -3.9) mV), so the table made there
+  stands. The search picks code 6 with a fitted 47.0 degrees; in normal mode the loop phase
+  measured directly is 47.2 degrees, a trim error of 0.17 degrees, and a kick settles in
+  1.48 ns.
+- slow_hot and slow_cold search at the same tester conditions (1.2 V, 27 C, ss devices, wcs
+  passives), so they run the same search: a circle of 29.2 mV, estimates that miss the loop
+  phase measured directly by -7.4 to +9.0 degrees over the codes (-2.9 to +1.6 degrees over
+  codes 5 to 8, near 45 degrees), and a local fit whose residual of 5.48 degrees the procedure
+  refuses against its 4 degree limit. This is the slow_hot finding above, now at slow_cold too.
+- fast_cold: a circle of 3.46 mV, under the 5 mV floor, as before.
+
+These three corners stay open with ``loop_phase_deg``, ``kick_settle_ns`` and
+``trim_error_deg``. A narrower fit window would let the slow corners pass by fitting fewer
+codes; that is an easing of the procedure's own check and is not made.

@@ -86,7 +86,11 @@ stands in ``signoff/pending``.
      - major
      - One command bench holds search and model; 8 ns steps; runs after the search side by side.
      - CPU time of each bench, recorded in the README.
-     - Fixed in structure. CPU times at typical are in the README.
+     - Fixed in structure. The whole run of the drawn release still passed CI's two hours, with
+       the search in four sessions and every finger of the extracted cells an instance of its
+       own; the search is now one session and the fingers are merged into one instance each,
+       at the same figures (design notes, Simulation time of the extracted macro). CPU times are
+       in the README.
    * - DR9
      - The search read code 0 during start-up, moving the choice by 8 degrees.
      - major

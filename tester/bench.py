@@ -32,9 +32,10 @@ AVG_FRACTION = 0.4
 SETTLE_CHECK_WINDOW = 10e-9
 SETTLE_CHECK_TOL = 0.02
 
-# The search is split into sessions of four codes, each a power-up of its own with its own
-# offset steps, so that the sessions run side by side, one ngspice thread each.
-SESSIONS = ((0, 1, 2, 3), (4, 5, 6, 7), (8, 9, 10, 11), (12, 13, 14, 15))
+# The search is one session of the 16 codes after one power-up, as on the tester. Split into
+# four sessions of four codes it ran side by side, but paid the 76 ns power-up and offset steps
+# four times: 600 ns a corner against 342 ns.
+SESSIONS = (CODES,)
 
 T_KICK = 70e-9
 KICK_WIDTH = 100e-12

@@ -178,7 +178,12 @@ The drawn cells have their own configuration, `signoff/core.toml` (kind analog):
 runs `layout/draw.py`, which draws the core and the bank from the kit's PCells into
 `build/layout/`, and the `tank` and `pi` benches hold the drawn core's 2f0 and the trim's span,
 steps and tilt on the extracted netlists. `doc/core_layout.png` and `doc/bank_layout.png` come
-from `make layout_png`.
+from `make layout_png`. `make drawn` also takes Magic's extraction of both cells
+(`signoff extract signoff/core.toml core bank`) and writes each transistor's parallel fingers
+as one instance of one finger with `m` set to their count (`layout/merge_fingers.py`). The
+whole-macro configuration and the sweeps simulate that netlist, which signoff holds to the
+schematic and to Magic's capacitance: it gives the same figures as Magic's own netlist at a
+quarter of the CPU time (design notes, Simulation time of the extracted macro).
 
 Outside CI, `make calibrate` rewrites `tester/calibration.py` from a search in the macro at
 typical (`make calibrate_records` takes the table again from the records of its last run,
@@ -201,23 +206,26 @@ specification's ranges (`benches/crossings.toml`) and records them in `runs/cros
 
 ## CPU time
 
-CPU and wall time of each bench at typical. The osc figure was measured with time(1) on one run
-by `signoff sim` on a lightly loaded machine, the others are the wall times of SR3 on a loaded
-8-core machine, with the drawn core and bank extracted.
+Time of each whole-macro bench with the drawn core and bank extracted and their fingers merged
+(`make drawn`), measured with time(1) on `signoff sim ... --samples 0` on an 8-core machine
+that ran up to seven other ngspice runs beside it (tree of this release, before its commit).
+The other rows are SR3's wall times on a loaded 8-core machine.
 
 | Bench | Time | What runs |
 |---|---|---|
-| osc | 13.1 CPU-min | 100 ns closed loop with every node saved, then 80 ns open loop, whole macro |
-| tester | search 24 to 30 min wall | four 150 ns search sessions of four codes side by side (30 min wall at typical in `make calibrate`, 24 min at slow_hot, each with other runs on the machine), then two 130 ns kick runs side by side, whose time was not measured apart |
+| osc | 4.2 CPU-min (slow_hot) | 100 ns closed loop with every node saved, then 80 ns open loop, whole macro |
+| tester | 16.0 min wall (typical) | one 342 ns search session of the 16 codes (11.8 min), then two 130 ns kick runs side by side (4.2 min) |
 | bias | 2.3 min wall | 40 ns start-up, whole macro, loop open |
 | detector | 2.7 min wall | eight RF phases, offsets and a pd_q step |
 | loop_gain | 34 s wall | AC 5 to 20 GHz over the 16 codes, loop broken at the tail gate |
 | delay | 30 s wall | AC at 2f0 over the 16 codes |
 | core | 1 s | AC at 2f0 |
 
-The extracted banks split every switch into its 2 um fingers, so the four banks bring about 420
-transistors into the macro, and each whole-macro time point costs three times what it did with
-the schematic banks. SR3 took 68 minutes of wall time on 8 cores, against the 30 minutes that CI
-aims at, and the tester's search runs past the 10 CPU-minutes that a single run aims at. Its
-bench is allowed 90 minutes. `make isf` runs on the schematics for this reason, and one run at
-one code costs about 60 to 80 CPU-minutes there.
+Magic writes every finger of the drawn cells as a transistor of its own, 66 in the core and 106
+in each of the four banks. Written as one instance a finger group with `m`, the same netlist
+runs 3.7 times faster at the same figures (design notes, Simulation time of the extracted
+macro). The search ran as four sessions of four codes until this release (600 ns a corner) and
+as one session now (342 ns), which runs just over the 10 CPU-minutes that a single run aims at.
+The tester bench is allowed 60 minutes. `make isf` runs on the schematics, as its recorded runs
+did when the extracted banks cost three times as much; one run at one code costs about 60 to 80
+CPU-minutes there.
