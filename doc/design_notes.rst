@@ -1020,3 +1020,33 @@ extracted core and bank):
 These three corners stay open with ``loop_phase_deg``, ``kick_settle_ns`` and
 ``trim_error_deg``. A narrower fit window would let the slow corners pass by fitting fewer
 codes; that is an easing of the procedure's own check and is not made.
+
+Why the detector's table does not carry over the corners
+--------------------------------------------------------
+Read from the records of the same three tester runs (each code's I and Q steps and the
+tap's and tail gate's 2f0 over the same windows, search records of the single-session runs):
+
+========== ================ ============== =========================
+Corner     tail gate 2f0    tap 2f0        offset steps, loop open
+========== ================ ============== =========================
+typical    6.33 to 4.06 mV  51.5 to 62.3   I 547.2, Q 489.5 mV
+slow_hot   9.60 to 4.18 mV  77.1 to 91.6   I 490.3, Q 473.4 mV
+fast_cold  4.10 to 2.83 mV  34.2 to 39.7   I 533.5, Q 534.9 mV
+========== ================ ============== =========================
+
+The detector's vector scales with the product of the two 2f0 amplitudes, and over the 16
+codes that product changes by 4.2 dB at typical and at fast_cold and by 6.5 dB at slow_hot
+(over codes 0, 3, 6, 9, 12 and 15; the tail gate's 2f0 falls from code 3 on, the tap's rises
+to code 9 or 12). So the vectors lie on a spiral,
+not on a circle about a fixed centre, and the circle fitted through them has its centre off
+the true one by an amount that depends on the corner's amplitude profile. Read about that
+centre, the angle of the low codes is compressed: at typical the offsets of the table fall
+from 63.0 degrees at code 0 to 18.9 at code 15, at slow_hot from 57.2 to 18.6 and back to
+29.5, and at fast_cold from 52.9 to 14.7. An ellipse fitted in place of the circle leaves the
+same 45 degree spread at typical, so the error is not an I/Q imbalance. The offset steps
+cannot give the centre either: closing the loop moves I by 57 mV and Q by 4 mV at typical,
+which points at the LO reaching the I mixer's gate through its gate-drain capacitance, in a
+share that depends on the tail gate's source impedance, which the loop driver changes when it
+turns on. The next attempts therefore belong in the detector (a mixer gate that sees the
+same impedance in both loop states, or an LO that does not reach it) and in the procedure (a
+centre that does not assume a constant radius). Neither has been built or simulated yet.

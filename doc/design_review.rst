@@ -188,11 +188,13 @@ shaping route on transistors). Figures name their bench and say schematic or ext
        for the macro's levels.
      - Row ``trim_error_deg`` (within 12 degrees) and ``loop_phase_deg`` at every corner;
        ``tests/test_tester.py``.
-     - Open at fast_cold. At typical the calibration run reads vectors on a circle of 10.5 mV
-       and the search gives code 6 at 46.8 degrees measured directly, 1.5 degrees from its
-       estimate. At fast_cold the circle is 3.6 mV, under the 5 mV floor, so the tester rows
-       have no value there (design notes, "Detector zero moves when the loop closes" and
-       "Detector signal at fast_cold under the floor").
+     - Open at fast_cold, slow_hot and slow_cold. At typical the tester bench reads vectors on
+       a circle of 10.6 mV, picks code 6 and measures 47.2 degrees directly, 0.17 degrees from
+       its estimate. At fast_cold the circle is 3.5 mV, under the 5 mV floor; at the slow
+       corners the table made at typical misses by -7.4 to +9.0 degrees and the fit is refused,
+       because the vectors lie on a spiral whose shape changes with the corner (design notes,
+       "Detector zero moves when the loop closes", "Detector signal at fast_cold under the
+       floor" and "Why the detector's table does not carry over the corners").
    * - FC6
      - The tail was fed 55:1 from a minimum-length replica with no filter.
      - major
