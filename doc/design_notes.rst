@@ -60,7 +60,9 @@ The bias nodes first took 19 to 24 ns to come within 1% of their final level. Th
 were large and the buffer's 10 kohm gate feeds charged 400 fF coupling capacitors. The mirror
 devices were halved, the tail replica's decoupling cut to 150 fF, and the gate feeds cut to
 3 kohm. In the final run the worst node takes 22 ns at typical and 27 ns at slow_hot, still over
-the 25 ns budget there.
+the 25 ns budget there. SR3 read 23.9 to 30.1 ns. SR4, the clean-clone CI check of the release
+with merged fingers, reads 15.8 to 23.6 ns (slow_cold), inside the budget at every corner; which
+change between the two runs brought it inside was not isolated.
 
 Start-up read from a record that had not settled
 ------------------------------------------------

@@ -35,65 +35,59 @@ built yet. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off
 
 ## Results
 
-Figures from sign-off run SR3 of 2026-12-23, the clean-clone CI check of this release (`.ci/run`,
-ngspice with the drawn core and bank extracted and the other blocks as schematics, which the
-sign-off report calls the schematic). Limits are the specification's, and every figure that
-misses stands in `signoff/pending`. After SR3 the tester bench's time limit (30 to 90
-minutes), the planted tank fault (moved into the layout script, see the design notes), the
-pending list and these documents changed, and the fault was checked again on its own
-(`signoff run signoff/oscillator.toml --only faults`).
-
-Since SR3 the detector runs its mixer bias and followers in both modes and its bench works at
-the corner's own 2f0, and the tester procedure reads the phase about the fitted centre of the
-I/Q circle with a local line fit. The detector bench now gives a phase error of 0.35 to 3.23 deg
-and a settling of 2.75 to 4.90 ns over the four corners (schematic, tree e8449b6), and the
-search in the macro at typical picks code 6 at 46.8 deg measured directly (`make calibrate`,
-extracted core and bank). At fast_cold the I/Q vector is under the procedure's floor, and at
-slow_hot its estimates are refused (design notes). No whole sign-off run of this release has
-finished yet, so the table below is still SR3's.
+Figures from sign-off run SR4 of 2026-12-23, the clean-clone CI check of this release (`.ci/run`
+on the tree before its last commit, which changed only these documents and the reasons in
+`signoff/pending`), ngspice with the drawn core and bank extracted (Magic's extraction with
+each transistor's fingers merged, `make drawn`) and the other blocks as schematics, which the
+sign-off report calls the schematic. Limits are the specification's, and every figure that
+misses stands in `signoff/pending`. The run took 23.4 minutes of wall time and 143 CPU-minutes
+on an 8-core machine.
 
 | Row | Where | Figure | Limit |
 |---|---|---|---|
 | 2f0 | typical | 10.07 GHz | 9.5 to 10.5 GHz |
 | 2f0 | four corners | 9.63 to 10.57 GHz | 9.0 to 11.0 GHz |
-| Start-up to 90% | four corners | 18.3 to 34.0 ns (slow_hot) | at most 50 ns |
-| Fundamental rejection | typical, 8 mismatch samples | 51.1 dB worst | at least 20 dB |
-| Supply power | typical | 17.1 mW | at most 18 mW |
-| Output power | four corners | -9.0 (slow_hot) to -4.0 dBm | floor -20 dBm, stretch -15 dBm |
-| Loop phase at the chosen code | four corners | no value: the detector's I/Q vector is under the procedure's floor | 25 to 65 deg |
-| Kick settle, trim error | four corners | no value, as above | at most 20 ns, within 12 deg |
+| Start-up to 90% | four corners | 18.4 to 34.3 ns (slow_hot) | at most 50 ns |
+| Fundamental rejection | typical, 8 mismatch samples | 52.2 dB worst | at least 20 dB |
+| Supply power | typical | 17.6 mW | at most 18 mW |
+| Output power | four corners | -9.3 (fast_cold) to -4.1 dBm | floor -20 dBm, stretch -15 dBm |
+| Loop phase at the chosen code | typical | 47.2 deg at code 6 | 25 to 65 deg |
+| Loop phase at the chosen code | fast_cold, slow_hot, slow_cold | no value: the procedure refuses the search (I/Q vector under its floor at fast_cold, fit residual 5.48 deg at the slow corners) | 25 to 65 deg |
+| Kick settle, trim error | typical | 1.48 ns, 0.17 deg | at most 20 ns, within 12 deg |
+| Kick settle, trim error | other corners | no value, as above | |
 | Phase noise, improvement, model 2f0 | | model not built | |
 | Drawn core 2f0 (`signoff/core.toml`) | four corners, extracted | 9.64 to 10.59 GHz | 9.0 to 11.0 GHz |
-| Trim span with the drawn banks | four corners, extracted | 120.3 (fast_cold) to 123.1 deg | at least 120 deg |
+| Trim span with the drawn banks (`signoff/core.toml`) | four corners, extracted | 120.3 (fast_cold) to 123.1 deg | at least 120 deg |
 
-`signoff run signoff/core.toml` ends in `SIGNOFF PASS` (DRC, LVS, extraction, both rows and the
-planted layout fault), and `signoff run signoff/oscillator.toml` does not.
+`signoff run signoff/core.toml` ends in `SIGNOFF PASS` (DRC, LVS, extraction, its rows and both
+planted layout faults), and `signoff run signoff/oscillator.toml` in `SIGNOFF OPEN`: every
+failure stands in `signoff/pending`, and its planted fault is caught.
 
 The same run gives these figures of the plan's budgets, which the configuration holds as rows of
 its own.
 
 | Budget | Figure (four corners) | Budget |
 |---|---|---|
-| Tail-gate 2f0 at code 5 | 4.5 (fast_cold) to 10.6 mV | 50 to 100 mV |
-| Tail current, closed against open loop | 0.01 to 0.08% | within 10% |
-| Tail headroom, V_DS minus V_DSAT | 58 mV at slow_hot | at least 0 |
-| Tail gate to tap excess phase, small signal | 77.6 to 82.1 deg | within 45 deg |
-| Largest step of the trim | 8.9 to 9.3 deg | at most 10 deg |
-| Span of the trim (schematic banks) | 121.0 to 123.7 deg | at least 120 deg |
-| Gain tilt over the codes | 1.7 to 2.8 dB | within 3 dB |
+| Tail-gate 2f0 at code 5 | 3.8 (fast_cold) to 10.5 mV | 50 to 100 mV |
+| Tail current, closed against open loop | 0.01 to 0.17% | within 10% |
+| Tail headroom, V_DS minus V_DSAT | 54 mV at slow_hot | at least 0 |
+| Tail gate to tap excess phase, small signal | 77.1 to 81.7 deg | within 45 deg |
+| Largest step of the trim | 8.9 to 9.4 deg | at most 10 deg |
+| Span of the trim | 121.3 to 123.9 deg | at least 120 deg |
+| Gain tilt over the codes | 1.7 to 3.0 dB | within 3 dB |
 | Broken-loop gain at the 0 degree crossings | -22.1 to -12.3 dB (fast_cold) | at most -6 dB |
 | iref headroom | 677 mV at slow_cold | at least 250 mV |
-| Worst bias branch against design | -15.4 (slow_cold) to +11.4% | within 10% |
-| Bias start-up to 99% | 23.9 to 30.1 ns | at most 25 ns |
-| Detector settling after a pd_q step | 2.7 to 3.7 ns | at most 5 ns |
-| Detector phase error | 1.6 to 6.4 deg | at most 4 deg |
-| Device stress, settled | 1.60 V at fast_cold | at most 1.65 V |
+| Worst bias branch against design | -15.4 (slow_cold) to +12.8% | within 10% |
+| Bias start-up to 99% | 15.8 to 23.6 ns | at most 25 ns |
+| Detector settling after a pd_q step | 2.7 to 4.9 ns | at most 5 ns |
+| Detector phase error | 0.35 to 3.23 deg | at most 4 deg |
+| Device stress, settled | 1.55 V at fast_cold | at most 1.65 V |
 
-At typical the osc bench also prints a loop phase of 39.8 deg at code 5 and an injected tail 2f0
-current of 5.5% of the DC tail current against a bound V_own / |Z| of 30%. The tail_noise bench
+At typical the osc bench also prints a loop phase of 38.7 deg at code 5 and an injected tail 2f0
+current of 5.1% of the DC tail current against a bound V_own / |Z| of 28%. The tail_noise bench
 (`signoff sim signoff/oscillator.toml tail_noise`, schematic, typical, not part of CI because no
 row uses it) gives 435 pA/rtHz of tail current noise at 1 MHz, 390 of it from the tail filter's
-resistor.
+resistor (an earlier release's run).
 
 ## Ports
 
@@ -206,26 +200,29 @@ specification's ranges (`benches/crossings.toml`) and records them in `runs/cros
 
 ## CPU time
 
-Time of each whole-macro bench with the drawn core and bank extracted and their fingers merged
-(`make drawn`), measured with time(1) on `signoff sim ... --samples 0` on an 8-core machine
-that ran up to seven other ngspice runs beside it (tree of this release, before its commit).
-The other rows are SR3's wall times on a loaded 8-core machine.
+Wall time of each run in SR4 (from its run folders), on an 8-core machine that ran up to eight
+ngspice runs at once, and the osc and tester figures measured with time(1) on `signoff sim ...
+--samples 0` beside up to seven other runs. The drawn core and bank are extracted with their
+fingers merged.
 
-| Bench | Time | What runs |
+| Bench | Time a run | What runs |
 |---|---|---|
-| osc | 4.2 CPU-min (slow_hot) | 100 ns closed loop with every node saved, then 80 ns open loop, whole macro |
-| tester | 16.0 min wall (typical) | one 342 ns search session of the 16 codes (11.8 min), then two 130 ns kick runs side by side (4.2 min) |
-| bias | 2.3 min wall | 40 ns start-up, whole macro, loop open |
-| detector | 2.7 min wall | eight RF phases, offsets and a pd_q step |
-| loop_gain | 34 s wall | AC 5 to 20 GHz over the 16 codes, loop broken at the tail gate |
-| delay | 30 s wall | AC at 2f0 over the 16 codes |
+| osc | 4.4 to 6.3 min wall; 4.2 CPU-min at slow_hot | 100 ns closed loop with every node saved, then 80 ns open loop, whole macro; 4 corners and 8 mismatch samples |
+| tester | 16.1 min wall at typical; 11 to 12 min where the search is refused | one 342 ns search session of the 16 codes (11.8 min), then two 130 ns kick runs side by side (4.2 min) |
+| detector | 3.0 to 3.2 min wall | eight RF phases, offsets and a pd_q step |
+| bias | 0.8 to 1.4 min wall | 40 ns start-up, whole macro, loop open |
+| loop_gain | 15 to 23 s wall | AC 5 to 20 GHz over the 16 codes, loop broken at the tail gate |
+| delay | 10 to 14 s wall | AC at 2f0 over the 16 codes |
 | core | 1 s | AC at 2f0 |
+
+The whole of SR4 took 23.4 minutes of wall time and 143 CPU-minutes, so a 2-core machine needs
+about 75 minutes, against the 30 minutes that CI aims at; the tester's search at one corner is
+the longest single run, just over the 10 CPU-minutes that a run aims at.
 
 Magic writes every finger of the drawn cells as a transistor of its own, 66 in the core and 106
 in each of the four banks. Written as one instance a finger group with `m`, the same netlist
 runs 3.7 times faster at the same figures (design notes, Simulation time of the extracted
 macro). The search ran as four sessions of four codes until this release (600 ns a corner) and
-as one session now (342 ns), which runs just over the 10 CPU-minutes that a single run aims at.
-The tester bench is allowed 60 minutes. `make isf` runs on the schematics, as its recorded runs
+as one session now (342 ns). The tester bench is allowed 60 minutes. `make isf` runs on the schematics, as its recorded runs
 did when the extracted banks cost three times as much; one run at one code costs about 60 to 80
 CPU-minutes there.
