@@ -1052,3 +1052,16 @@ share that depends on the tail gate's source impedance, which the loop driver ch
 turns on. The next attempts therefore belong in the detector (a mixer gate that sees the
 same impedance in both loop states, or an LO that does not reach it) and in the procedure (a
 centre that does not assume a constant radius). Neither has been built or simulated yet.
+
+A centre that does not assume a constant radius, tried offline
+--------------------------------------------------------------
+On SR4's search records at typical, slow_hot and fast_cold, the vectors were fitted with a
+moving radius and angle (centre, a radius quadratic in the code and an angle cubic in the
+code, nine parameters, least squares from the circle's own start). It follows the records
+(0.22 mV rms at typical, 0.85 mV at slow_hot, 0.04 mV at fast_cold) but is not determined by
+them: over an arc of about 150 degrees the centre and the radius trade against each other, and
+at slow_hot the fit put the centre at (-164, -21) mV with a radius of 128 mV. The angles it
+gives miss the loop phase measured directly by -72 to +106 degrees there with the typical
+table. It was not adopted; the procedure is unchanged. A centre needs a measurement, not a
+looser fit: the tester procedure has no step yet that reads the detector's zero with the loop
+closed.
