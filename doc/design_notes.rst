@@ -924,6 +924,21 @@ mixers. By the network's values (an estimate, not simulated) the 45 fF coupling 
 0.9 of the tap's 2f0 into the RC-CR and each arm of the split passes 1/sqrt(2) of that, so a
 larger coupling capacitor gains little, and more LO needs gain ahead of the split.
 
+The third attempt put that gain there (``runs/detector/lo_amplifier.patch``, on a copy of tree
+9e47f98): a common-source NMOS of 8u/0.13u at about 1 mA into 625 ohm, its gate coupled from
+the tap by 100 fF and set by a one-tenth replica, its supply switched on in test mode only,
+driving the 45 fF into the RC-CR. On the detector bench (schematic detector, ``signoff sim
+signoff/oscillator.toml detector`` on the copy) the swing rises from 9.54 to 13.92 mV at
+typical, from 9.20 to 14.47 mV at fast_cold and from 15.19 to 21.70 mV at slow_cold, a gain
+of 1.4 to 1.6 rather than the 2 that the sizes promise, and the detector draws 5.42 against
+4.43 mA at typical. The larger levels settle more slowly after a pd_q step: 4.58 against
+2.75 ns at typical and 5.55 ns at slow_cold, over the 5 ns row. In the macro at fast_cold
+(tester bench on the copy, extracted core and bank) the vectors lie on a circle of 5.02 mV
+about (-4.0, -0.3) mV, and 9 of the 16 codes stay under the 5 mV floor (the smallest 4.58 mV
+at code 11), so the search is still refused. The attempt is not adopted: it misses the floor
+by little but breaks the settling row at slow_cold. With three attempts recorded,
+``loop_phase_deg`` stays open at fast_cold with its best figure, a circle of 5.02 mV.
+
 At fast_cold (``make isf CORNER=fast_cold CODE=3 NODES=tank_p``, schematic, tree 43694b8,
 ``runs/isf_fast_cold_code3.csv``) code 3 reads 34.1 degrees on the schematic. Closing the loop
 moves the tank's sensitivity by -0.32 dB (0.02187 against 0.02268 deg/fC) and raises the

@@ -190,7 +190,9 @@ shaping route on transistors). Figures name their bench and say schematic or ext
        ``tests/test_tester.py``.
      - Open at fast_cold, slow_hot and slow_cold. At typical the tester bench reads vectors on
        a circle of 10.6 mV, picks code 6 and measures 47.2 degrees directly, 0.17 degrees from
-       its estimate. At fast_cold the circle is 3.5 mV, under the 5 mV floor; at the slow
+       its estimate. At fast_cold the circle is 3.5 mV, under the 5 mV floor (a third attempt, an
+       LO amplifier, reached 5.02 mV with 9 codes still under it and broke the detector's
+       settling row at slow_cold, so it was not adopted); at the slow
        corners the table made at typical misses by -7.4 to +9.0 degrees and the fit is refused,
        because the vectors lie on a spiral whose shape changes with the corner (design notes,
        "Detector zero moves when the loop closes", "Detector signal at fast_cold under the

@@ -14,6 +14,7 @@ line of each CSV. They are schematic results unless a row says otherwise.
 | `isf_fast_cold_code3.csv` | `benches/isf.py` (`make isf CORNER=fast_cold CODE=3 NODES=tank_p`) | the design that goes on, fast_cold, code 3 (loop phase 34.1 deg), tank_p and pushing, schematic, tree `43694b8` |
 | `crossings.csv`, `crossings.md` | `benches/crossings.py` (`make crossings`) | the core, delay, bias, detector and loop_gain benches at ss/-20 C/1.32 V, ff/85 C/1.08 V, ss with bcs passives at 1.08 V and ff with wcs passives at 1.32 V, tree `43694b8`, core and bank extracted, every run gave its figures |
 | `isf/*_kicks.csv` | the same runs | the shift of every kick |
+| `detector/lo_amplifier.patch` | the patch itself; its runs were `signoff sim signoff/oscillator.toml detector` and `tester` on a patched copy | the third attempt at the detector signal at fast_cold, not adopted (design notes, Detector signal at fast_cold under the floor); its figures are in the design notes, and no CSV was written |
 
 Each row of a table is one closed-loop run of the whole macro: a code, or code 15 with a number
 of bench-side extension sections, and a 0.5 pC kick into one tank node at 100 ns. A point whose
