@@ -36,8 +36,8 @@ built yet. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off
 ## Results
 
 Figures from sign-off run SR4 of 2026-12-23, the clean-clone CI check of this release (`.ci/run`
-on the tree before its last commit, which changed only these documents and the reasons in
-`signoff/pending`), ngspice with the drawn core and bank extracted (Magic's extraction with
+on commit cbb9768; the commits after it change only documents, `runs/` and `signoff/pending`,
+whose reasons took SR4's figures and which lost two rows under which nothing failed), ngspice with the drawn core and bank extracted (Magic's extraction with
 each transistor's fingers merged, `make drawn`) and the other blocks as schematics, which the
 sign-off report calls the schematic. Limits are the specification's, and every figure that
 misses stands in `signoff/pending`. The run took 23.4 minutes of wall time and 143 CPU-minutes
