@@ -53,8 +53,8 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py
 
-# Magic's extraction of the drawn cells, each transistor's fingers merged into one device, for
-# the whole-macro configuration
+# Magic's extraction of the drawn cells, each transistor's parallel fingers written as one
+# instance with m, for the whole-macro configuration and the sweeps
 drawn: layout
 	rm -f build/extracted/core.spice build/extracted/bank.spice
 	signoff extract signoff/core.toml core bank

@@ -1080,3 +1080,24 @@ gives miss the loop phase measured directly by -72 to +106 degrees there with th
 table. It was not adopted; the procedure is unchanged. A centre needs a measurement, not a
 looser fit: the tester procedure has no step yet that reads the detector's zero with the loop
 closed.
+
+The search record read as a waveform
+------------------------------------
+pd_out of SR4's search at typical, slow_hot and fast_cold was plotted with the averaging
+windows over it (a plot made for this reading, not committed). The code steps settle well
+inside their windows: over the windows of codes 0 to 2, pd_out moves by at most 0.5 mV at
+typical and 0.14 mV at fast_cold. Two things do not settle:
+
+- The loop-open offset steps. Over its window, pd_out still moves by -35.9 mV in the I step
+  at typical and by -88.6 mV in the Q step at slow_hot, the detector's own transient as the loop
+  opens. The phases do not use these levels: the circle's fitted centre replaces them, and a
+  shift common to every code cancels in the angle.
+- The recovery after the loop closes at slow_hot. pd_out climbs from about 440 to 470 mV
+  between 76 and 100 ns, past the 10 ns loop settle, and moves by 2.6 mV inside code 0's I
+  window, about 5 degrees on the 29 mV circle. That matches code 0's -4.6 degree error, but not
+  code 1's -7.4 degrees (0.45 mV of movement), so it is a part of the slow corners' miss and
+  not all of it. A longer loop settle is a change of the procedure, with a new table at
+  typical, and has not been made or simulated.
+
+The 60 ns of the search deck simulated on Magic's netlist and on the merged one (typical,
+code 0) overlay to within the line width on the tail gate between 55.0 and 55.3 ns.

@@ -17,7 +17,6 @@ usage: merge_fingers.py MAGIC_NETLIST OUT_NETLIST
 
 import re
 import sys
-from collections import OrderedDict
 from pathlib import Path
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -43,7 +42,7 @@ def parse_mos(line):
     words = line.split()
     if len(words) < 6 or words[5] not in MOS:
         raise MergeError(f"not a transistor line: {line!r}")
-    params = OrderedDict()
+    params = {}
     for word in words[6:]:
         key, sep, text = word.partition("=")
         if not sep or not key or not text:
@@ -56,9 +55,10 @@ def parse_mos(line):
 
 
 def merge(lines):
-    """The netlist's lines with each group of parallel fingers written as one device."""
+    """The lines of one subcircuit, a None in place of each group of parallel fingers, and the
+    groups."""
     out = []
-    groups = OrderedDict()      # key -> [first index in out, d, s, sums]
+    groups = {}                 # key -> the group's first line, junction sums and count
     inside = False
     for number, line in enumerate(lines, 1):
         stripped = line.strip()
@@ -112,7 +112,7 @@ def merge(lines):
 
 def device_line(group):
     scale = {"ad": (1e12, "p"), "as": (1e12, "p"), "pd": (1e6, "u"), "ps": (1e6, "u")}
-    params = OrderedDict(group["params"])
+    params = dict(group["params"])
     count = group["count"]
     for key, (factor, unit) in scale.items():
         if key in group["sum"]:
@@ -139,10 +139,8 @@ def merged_text(text):
             out.extend(part)
             block = []
     if any(line.strip() for line in block):
-        part, found = merge(block)
-        if found:
-            raise MergeError("transistors after the last .ends")
-        out.extend(part)
+        # merge() refuses a transistor outside a .subckt, so only other lines reach here
+        out.extend(merge(block)[0])
     if not any(line.lower().startswith(".subckt") for line in out):
         raise MergeError("no .subckt in the netlist")
     return "\n".join(out) + "\n"

@@ -33,8 +33,8 @@ SETTLE_CHECK_WINDOW = 10e-9
 SETTLE_CHECK_TOL = 0.02
 
 # The search is one session of the 16 codes after one power-up, as on the tester. Split into
-# four sessions of four codes it ran side by side, but paid the 76 ns power-up and offset steps
-# four times: 600 ns a corner against 342 ns.
+# four sessions of four codes it ran side by side, but paid the 86 ns of power-up, offset steps
+# and loop settling four times: 600 ns a corner against 342 ns.
 SESSIONS = (CODES,)
 
 T_KICK = 70e-9
@@ -142,15 +142,14 @@ def session_record(wave, schedule):
 
 
 def session_records(env, folder):
-    """Every search session side by side, each as (wave, schedule, f2), in session order."""
+    """Every search session, each as (wave, schedule, f2), in session order."""
     header = tester_header(env["SIGNOFF_HEADER"], folder)
 
     def one(index):
         return session_record(*search_record(env, folder, SESSIONS[index], f"search_{index}",
                                              header))
 
-    with ThreadPoolExecutor(max_workers=len(SESSIONS)) as pool:
-        return list(pool.map(one, range(len(SESSIONS))))
+    return [one(index) for index in range(len(SESSIONS))]
 
 
 def true_phases(wave, schedule, f2):

@@ -90,3 +90,10 @@ def test_missing_or_foreign_netlist_fails(tmp_path):
     foreign.write_text(".subckt bank a b\n.ends bank\n")
     assert merge_fingers.main(["merge", str(foreign), str(out)]) == 1
     assert not out.exists()
+
+
+def test_a_transistor_outside_a_subcircuit_fails():
+    text = ("* bank, extracted by Magic\n.subckt bank a b c\n.ends bank\n"
+            "X9 a b c c sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u\n")
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merged_text(text)

@@ -85,9 +85,9 @@ its own.
 
 At typical the osc bench also prints a loop phase of 38.7 deg at code 5 and an injected tail 2f0
 current of 5.1% of the DC tail current against a bound V_own / |Z| of 28%. The tail_noise bench
-(`signoff sim signoff/oscillator.toml tail_noise`, schematic, typical, not part of CI because no
-row uses it) gives 435 pA/rtHz of tail current noise at 1 MHz, 390 of it from the tail filter's
-resistor (an earlier release's run).
+(`signoff sim signoff/oscillator.toml tail_noise --corner typical --samples 0` on tree 91210ff,
+schematic bias, not part of CI because no row uses it) gives 435 pA/rtHz of tail current noise
+at 1 MHz, 390 of it from the tail filter's resistor.
 
 ## Ports
 
