@@ -251,8 +251,8 @@ shaping route on transistors). Figures name their bench and say schematic or ext
      - Dry runs of ``.ci/run`` on a clean copy with stub ``signoff`` and ``ngspice``, the system
        Python first on PATH and an empty HOME: passing, failing sign-off, failing test, no
        tests (exit 5), missing ngspice.
-     - Fixed. SR3 ran it on a clean clone with the real sign-off, the system Python first on
-       PATH and an empty HOME.
+     - Fixed. SR3, SR4 and SR5 ran it on a clean clone with the real sign-off, the system
+       Python (Debian's 3.13) first on PATH and an empty HOME; SR5 exited 0.
    * - FC10
      - The same preamble stood in five decks and the stability sweep, and ``benches/kit.py``
        repeated the corner mapping.
