@@ -38,10 +38,11 @@ built yet. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off
 Figures from sign-off run SR4 of 2026-12-23, the clean-clone CI check of this release (`.ci/run`
 on commit cbb9768). SR5, the same check on commit 06a023c after the review's clean-ups of the
 finger merge and the search code, printed every figure the same, in 24.1 minutes of wall time
-and 145 CPU-minutes; the commits after 06a023c change only documents. ngspice with the drawn core and bank extracted (Magic's extraction with
-each transistor's fingers merged, `make drawn`) and the other blocks as schematics, which the
-sign-off report calls the schematic. Limits are the specification's, and every figure that
-misses stands in `signoff/pending`. The run took 23.4 minutes of wall time and 143 CPU-minutes
+and 145 CPU-minutes; the commits after 06a023c change only documents. Both ran ngspice with
+the drawn core and bank extracted (Magic's extraction with each transistor's fingers merged,
+`make drawn`) and the other blocks as schematics, which the sign-off report calls the
+schematic. Limits are the specification's, and every figure that
+misses stands in `signoff/pending`. SR4 took 23.4 minutes of wall time and 143 CPU-minutes
 on an 8-core machine.
 
 | Row | Where | Figure | Limit |
