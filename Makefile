@@ -32,7 +32,7 @@ osc tester core delay bias detector loop_gain tail_noise: drawn
 calibrate: drawn
 	signoff sim benches/sweeps.toml calibrate --corner typical --samples 0 --out build/calibrate
 
-# the same table again from the records of the last make calibrate, without simulating
+# the same calibration again from the records of the last make calibrate, without simulating
 calibrate_records:
 	$(PYTHON) tester/calibrate.py --records build/calibrate/spec/calibrate/typical --corner typical
 

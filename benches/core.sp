@@ -29,7 +29,7 @@ XR1 vdd ctap 0 rppd w=1u l=1u
 Xcore tank_p tank_n tail_gate common 0 core
 * the tap's next stages: input stage, detector LO input and wire
 Xbuffer ctap out loop bias_in bias_out bias_loop inj_en vdd 0 buffer
-Xdetector ctap tail_gate test_en pd_q bias_pd pd_out vdd 0 detector
+Xdetector ctap tail_gate test_en inj_en pd_q bias_pd pd_out vdd 0 detector
 XW1 ctap 0 cparasitic c=15f
 
 .control

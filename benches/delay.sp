@@ -23,7 +23,7 @@ Xbuffer tap out loop bias_in bias_out bias_loop inj_en vdd 0 buffer
 Xdelay loop tail_gate code0 code1 code2 code3 vdd 0 delay
 Xbias iref en tail_gate bias_in bias_out bias_loop bias_pd vdd 0 bias
 * the detector loads the tap and the tail gate as in the macro, test mode off
-Xdetector tap tail_gate test_en pd_q bias_pd pd_out vdd 0 detector
+Xdetector tap tail_gate test_en inj_en pd_q bias_pd pd_out vdd 0 detector
 * the core loads the tail gate, its tank held at the tap's DC by the coils
 Xcoil_p vdd tank_p coil l=0.5n f=5.1g rs=0.3
 Xcoil_n vdd tank_n coil l=0.5n f=5.1g rs=0.3

@@ -38,8 +38,13 @@ Rrf rf_mid rf 150
 * CONTROLS
 Vtest test_src 0 pwl(0 {en*vdd} 20n {en*vdd} 20.1n 0)
 Vq q_src 0 pwl(0 0 10n 0 10.1n {qstep*vdd})
+* the detector's inj_en apart from the buffer's, so that its zero state can be set alone:
+* high (loop closed) for the phase sweep, low for the offsets
+.param zinj=1
+Vdinj dinj_src 0 {zinj*vdd}
+Rdinj dinj_src inj_det 1k
 
-Xdet lo rf test_en pd_q bias_pd pd_out vdd_det 0 detector
+Xdet lo rf test_en inj_det pd_q bias_pd pd_out vdd_det 0 detector
 
 .control
 * CORNER'S OWN 2F0
@@ -72,6 +77,8 @@ let phdeg = vector(8)*45
 let tsettle = vector(8)*0
 let ioff = 0
 let qoff = 0
+let izero = 0
+let qzero = 0
 let tphase = 0
 let ion = 0
 let ioff_dc = 0
@@ -113,9 +120,11 @@ while k < 8
   let k = k + 1
 end
 
-* OFFSETS WITH THE LOOP OPEN
+* OFFSETS IN THE ZERO STATE
+* As the search reads them, inj_en low with the RF still on, since the macro's tail gate keeps
+* some 2f0 with the loop open
 alterparam ph = 0
-alterparam arf = 0
+alterparam zinj = 0
 reset
 tran 2p 20n 0 2p
 let vi = -999
@@ -130,6 +139,26 @@ if vq = -999
 end
 let const.ioff = vi
 let const.qoff = vq
+
+* ZERO WITHOUT RF
+* The true zero, RF off and inj_en high. The phase mapping reads the levels from it, and the
+* zero state's leak is the offsets' distance from it.
+alterparam zinj = 1
+alterparam arf = 0
+reset
+tran 2p 20n 0 2p
+let vi = -999
+let vq = -999
+meas tran vi avg v(pd_out) from=$&tavg1 to=10n
+meas tran vq avg v(pd_out) from=$&tavg2 to=20n
+if vi = -999
+  set levels_ok = 0
+end
+if vq = -999
+  set levels_ok = 0
+end
+let const.izero = vi
+let const.qzero = vq
 
 * RF PHASE STEP
 * 180 degrees at 10 ns with pd_q held low, the largest level change a code change can make
@@ -184,8 +213,8 @@ let const.yrf_off = (v(rf_mid) - v(rf))/150/v(rf)
 * PHASE MAPPING
 * Both rotation senses are fitted; the one with the smaller worst-case error gives det_sign.
 setplot const
-let di = ilev - ioff
-let dq = qlev - qoff
+let di = ilev - izero
+let dq = qlev - qzero
 let raw = ph(di + j(dq))
 let phrad = phdeg*pi/180
 let dpos = phrad - raw
@@ -204,6 +233,7 @@ else
   let errdeg = eneg*180/pi
 end
 let swing = vecmin(sqrt(di^2 + dq^2))*1e3
+let leak = sqrt((ioff - izero)^2 + (qoff - qzero)^2)*1e3
 let tworst = vecmax(tsettle)
 let w = 2*pi*f2_found*1e-15
 let clo_on = mag(ylo_on)/w
@@ -253,6 +283,7 @@ if $levels_ok = 1
   echo "det_offset_deg = $&offdeg"
   echo "det_phase_error_deg = $&errdeg"
   echo "det_swing_mv = $&swing"
+  echo "det_zero_leak_mv = $&leak"
 else
   echo "ERROR: an I or Q level measurement of pd_out failed"
 end

@@ -35,7 +35,7 @@ Xbuffer ctap out loop bias_in bias_out bias_loop inj_en vdd 0 buffer
 Rload out 0 50
 Xdelay loop ret code0 code1 code2 code3 vdd 0 delay
 Xbias iref en tail_gate bias_in bias_out bias_loop bias_pd vdd 0 bias
-Xdetector ctap tail_gate test_en pd_q bias_pd pd_out vdd 0 detector
+Xdetector ctap tail_gate test_en inj_en pd_q bias_pd pd_out vdd 0 detector
 Cpd pd_out 0 20p
 
 * TEST SIGNAL
@@ -51,7 +51,7 @@ Xcoil_n2 ctap2 tank_n2 coil l=0.5n f=5.1g rs=0.3
 Xchoke2 vdd ctap2 coil l=1.2n f=10.2g rs=0.2
 XR2 vdd ctap2 0 rppd w=1u l=1u
 Xcore2 tank_p2 tank_n2 ret common2 0 core
-Xdetector2 ctap2 ret test_en pd_q bias_pd pd_out2 vdd 0 detector
+Xdetector2 ctap2 ret test_en inj_en pd_q bias_pd pd_out2 vdd 0 detector
 Cpd2 pd_out2 0 20p
 XRret ret ret_filt 0 rppd w=1u l=3.8u
 XCret ret_filt 0 cap_cmim w=45u l=45u

@@ -1101,3 +1101,128 @@ typical and 0.14 mV at fast_cold. Two things do not settle:
 
 The 60 ns of the search deck simulated on Magic's netlist and on the merged one (typical,
 code 0) overlay to within the line width on the tail gate between 55.0 and 55.3 ns.
+
+Core phase, three attempts
+--------------------------
+The tail gate to tap phase (``core_phase_deg``) reads 75.5 degrees at typical on the schematic
+core bench and 77.1 to 81.7 degrees extracted. A copy of the core bench with 0 V probes in the
+drains splits the schematic's 75.5 degrees at typical into three stages:
+
+============================================== ========= =========
+Stage                                          Lag (deg) Magnitude
+============================================== ========= =========
+tail gate to tail drain current                13.9      27.5 mS
+tail current to the pair's common-mode current 128.1     0.56
+pair current to tap                            -66.5     104 ohm
+============================================== ========= =========
+
+At 2f0 the 290 fF common-node MIM (about 45 ohm) divides the tail current with the path up
+through the pair (1/(2 gm), about 32 ohm, and the tap's inductive impedance), and that divider
+alone gives more than 90 degrees. The tail adds only 14 degrees, so a shorter or narrower tail
+cannot bring the row in. The pair's own 2f0 current, which makes the tap's output, needs a low
+common-node impedance at 2f0, while the tail's current needs a high one to reach the tap
+without lag. Every attempt below moves the two together.
+
+Three attempts were run on the schematic (``signoff sim signoff/oscillator.toml core`` and
+``osc`` with ``--schematic``, tree 549d1a0 with each patch, seed 1, no mismatch):
+
+1. An 80 ohm rppd in series with the 290 fF MIM.
+2. The MIM cut from 290 fF to about 30 fF.
+3. The 290 fF kept, with a 0.9 nH coil and a 1 pF blocking MIM from the common node to vss,
+   resonating just above 2f0.
+
+================================================ ============ ============ ============ ============
+Figure                                           Baseline     Attempt 1    Attempt 2    Attempt 3
+================================================ ============ ============ ============ ============
+core phase, four corners (deg)                   72.1 to 76.7 25.3 to 34.4 24.8 to 32.1 -9.4 to -3.8
+output power, typical (dBm)                      -6.58        -9.25        -10.35       -12.68
+tap 2f0, typical (mV)                            56.3         41.7         38.5         28.2
+tail gate 2f0, closed and open (mV)              6.55, 1.68   2.88, 2.00   3.04, 3.49   0.52, 3.02
+injection ratio, typical                         0.048        0.028        0.018        0.014
+broken-loop crossing, typical and fast_cold (dB) -15.1, -11.0 -15.2, -11.6 -10.5, -7.1  -11.9, -8.9
+================================================ ============ ============ ============ ============
+
+Each brings the core phase inside 45 degrees at every corner, and each loses the injection
+that the row is there to place. With attempts 2 and 3 the open-loop feedthrough on the tail gate
+is as large as the loop's own 2f0 already at typical, so the loop phase cannot be read (340.8
+and 268.0 degrees). Attempt 1 holds at typical, but at slow_hot its tail gate carries 3.14 mV
+closed against 3.19 mV open, the state that "Tail-gate 2f0 swamped by feedthrough" describes,
+and its output is 2.4 dB lower there. None is adopted, and ``core_phase_deg`` stands open with
+the drawn core's 77.1 to 81.7 degrees. A core phase inside the window needs a larger injection
+from elsewhere first, because every common-node network measured here trades the one for the
+other. The 80 ohm resistor's own noise near 2f0 (about 14 pA/rtHz, comparable with the tail's
+white noise) was estimated and not simulated.
+
+Detector zero read in a state of its own
+----------------------------------------
+SR4's search records were fitted once more, each code's I and Q levels against the product of
+the tail gate's and the tap's 2f0 phasors over the same windows (one complex number a code,
+the quantity that the mixers form). The detector is linear in that product: the fit leaves
+0.13 mV rms at typical, 0.59 mV at slow_hot and 0.01 mV at fast_cold. Its zero, the level at a
+product of zero, is the same on I and Q to within 1 mV at every corner (486.5 and 487.3 mV at
+typical). The loop-open offsets missed it for two reasons:
+
+- The I offset step read the detector still starting. The follower sources' gate (pm, about
+  1 pF) was pulled down by 12 uA and took until about 65 ns to settle, past the start of the
+  search at 60 ns, so pd_out went through a 70 mV hump there. The earlier reading of this as
+  the detector's transient as the loop opens was wrong.
+- With the loop open the tail gate still carries the pair's 2f0 through the tail's gate-drain
+  capacitance (1.7 mV at typical, 2.9 at slow_hot, 1.1 at fast_cold), a quarter to a half of
+  the product that the loop gives. The loop phase is that of the sum, so an offset read with
+  the loop open is not the zero.
+
+Read about the true zero, the spiral no longer matters, but the typical table still missed the
+loop phase at slow_hot by -9.7 to +1.9 degrees, because the mixers themselves change with the
+corner. The Q mixer's gain over the I mixer's is 1.16 at typical, 1.25 at slow_hot and 1.02 at
+fast_cold, the RC-CR split being balanced only at its own 1/RC, and the axes turn by -3.5 and
++2.6 degrees. A per-code table indexes that error by code while it belongs to the angle.
+
+Three changes were made together:
+
+- The detector gains a zero state, entered in test mode while ``inj_en`` is low, which is
+  where the search reads its offsets. A series NMOS and a shunt NMOS (both 10u/0.13u) take the
+  LO off node a, ahead of the RC-CR split, so mixers, followers and amplifier stay as they
+  are. A shunt alone of 20u left 17% of the LO at the mixers. The switch costs LO, so the
+  45 fF coupling became 60 fF. The detector bench reads the zero state's levels with 6 mV of RF
+  on the rf input against the levels without RF (``det_zero_leak_mv``, a new row at the 1 mV
+  to which the procedure reads an offset). It reads 0.35 to 0.65 mV over the corners, and the
+  bench's phase mapping, read from the true zero as before, 0.27 to 3.65 degrees.
+- The pm diode runs at 50 uA instead of 12 uA (8u/2u and 8u/1u), so the detector is settled
+  well before the search. The follower and gate-bias currents stay as they were. The detector
+  draws 451 uA in normal mode at typical against 318 uA before (detector bench).
+- The procedure reads the phases about the offset steps, with the Q mixer's gain and skew
+  taken out before the atan2 (``DetectorCal``). ``tester/calibrate.py`` fits the two mixers'
+  axes at typical against the product measured directly, and writes the gain (1.184), the
+  skew (3.37 degrees) and the offset (44.18 degrees) to ``tester/calibration.py``. Read back
+  through it, the typical record misses the loop phase by at most 0.96 degrees. The loop
+  settle after the offset steps went from 10 to 20 ns, since the loop driver's bias takes
+  about 15 ns to bring the tail gate's 2f0 back. The circle fit and the per-code table are
+  gone.
+
+The tester bench (``signoff sim signoff/oscillator.toml tester --corner C --samples 0``, tree of
+this release before its commit, drawn core and bank extracted) then reads:
+
+========== ==== ============= ========== ============ ============ ==========
+Corner     Code Fitted (deg)  Residual   Loop phase   Trim error   Kick settle
+========== ==== ============= ========== ============ ============ ==========
+typical    5    40.5          2.34 deg   39.96 deg    -0.56 deg    0.67 ns
+slow_hot   8    45.5          2.64 deg   38.59 deg    -6.94 deg    0.65 ns
+slow_cold  8    45.5          2.64 deg   49.25 deg    3.72 deg     0.41 ns
+========== ==== ============= ========== ============ ============ ==========
+
+The offset steps now agree with the zero of the linear fit to within 0.16 mV at typical and
+0.28 mV at slow_hot and fast_cold. At fast_cold the vectors about the zero are 2.63 to 3.61 mV,
+under the procedure's 5 mV floor, so the search is refused there as before. The switch took
+about a quarter of the LO (the detector bench's smallest vector went from 9.54 to 7.03 mV at
+typical and from 9.20 to 6.42 mV at fast_cold), which the larger coupling capacitor won back
+only in part. This counts as a fourth
+attempt at fast_cold.
+
+A fifth was run on the detector bench alone: the second stage's loads raised from 1.5k to
+2.5k (``signoff sim signoff/oscillator.toml detector`` on a copy of this tree). The smallest
+vector grew by 1.47 times (7.03 to 10.35 mV at typical, 6.42 to 9.53 at fast_cold, 11.08 to
+16.27 at slow_cold) and the settling after a pd_q step reached 4.35 ns at slow_cold, but the
+zero state's leak rose to 0.95 mV there against its 1 mV row, and pd_out's zero fell to
+0.32 V. Scaled by the same factor, not simulated in the macro, the fast_cold vectors would be
+3.9 to 5.3 mV, still under the floor at most codes. It was not adopted, and
+``loop_phase_deg`` stays open at fast_cold.

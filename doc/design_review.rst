@@ -72,9 +72,10 @@ stands in ``signoff/pending``.
      - Largest step at most 10 degrees, I/Q detector, search at 27 C and 1.2 V on the corner's
        process, loop phase then measured at the corner's own conditions.
      - ``tester`` bench (``loop_phase_deg``); ``delay`` bench (``delay_step_max_deg``).
-     - Largest step 7.8 degrees over the corners. The loop phase at the chosen code is 22.6
-       degrees at slow_hot, and the detector's own error reaches 6.6 degrees against the 4 of
-       the budget. Open.
+     - Largest step 8.9 to 9.4 degrees over the corners (SR4). Searched at tester conditions,
+       the chosen code measures 39.96 degrees at typical, 38.59 at slow_hot and 49.25 at
+       slow_cold at the corner's own conditions, trim errors of -0.56, -6.94 and +3.72 degrees.
+       Open at fast_cold, where the search is refused (FC4).
    * - DR7
      - At 60 degrees, inside the trim error, the improvement fell to 1.8 dB.
      - major
@@ -179,24 +180,24 @@ shaping route on transistors). Figures name their bench and say schematic or ext
      - The detector was calibrated on its own bench, the fit accepted a large residual, and the
        I/Q vector was too small at fast_cold.
      - major
-     - A per-code calibration in the macro at tester conditions (``make calibrate`` writes
-       ``tester/calibration.py``). The procedure reads the phase about the centre of the circle
-       through the 16 vectors and refuses it when they scatter from the circle by over a
-       quarter of its radius or cover under 90 degrees of it; it fits the line to the codes
-       within 40 degrees of the target and refuses a residual over 4 degrees or a miss of 45
-       degrees over 5 degrees. The loop driver is twice as wide, and the detector was rebuilt
-       for the macro's levels.
+     - A calibration in the macro at tester conditions (``make calibrate`` writes
+       ``tester/calibration.py``): the Q mixer's gain and skew against the I mixer and an
+       offset, fitted at typical against the tail gate's and the tap's 2f0 measured directly.
+       The offset steps are read in the detector's own zero state (``inj_en`` low in test mode
+       takes the LO off both mixers), because with the loop open the tail gate still carries a
+       quarter to a half of the loop's 2f0. The procedure fits the line to the codes within 40
+       degrees of the target and refuses a residual over 4 degrees or a miss of 45 degrees over
+       5 degrees. The loop driver is twice as wide, and the detector was rebuilt for the
+       macro's levels.
      - Row ``trim_error_deg`` (within 12 degrees) and ``loop_phase_deg`` at every corner;
-       ``tests/test_tester.py``.
-     - Open at fast_cold, slow_hot and slow_cold. At typical the tester bench reads vectors on
-       a circle of 10.6 mV, picks code 6 and measures 47.2 degrees directly, 0.17 degrees from
-       its estimate. At fast_cold the circle is 3.5 mV, under the 5 mV floor (a third attempt, an
-       LO amplifier, reached 5.02 mV with 9 codes still under it and broke the detector's
-       settling row at slow_cold, so it was not adopted); at the slow
-       corners the table made at typical misses by -7.4 to +9.0 degrees and the fit is refused,
-       because the vectors lie on a spiral whose shape changes with the corner (design notes,
-       "Detector zero moves when the loop closes", "Detector signal at fast_cold under the
-       floor" and "Why the detector's table does not carry over the corners").
+       ``det_zero_leak_mv`` on the detector bench; ``tests/test_tester.py``.
+     - Open at fast_cold. The tester bench picks code 5 at typical (39.96 degrees measured
+       directly, -0.56 from its estimate) and code 8 at slow_hot and slow_cold (38.59 and 49.25
+       degrees, -6.94 and +3.72), with fit residuals of 2.34 and 2.64 degrees. At fast_cold the
+       vectors are 2.6 to 3.6 mV, under the 5 mV floor, after five recorded attempts (design
+       notes, "Detector signal at fast_cold under the floor" and "Detector zero read in a state
+       of its own"). The circle fit and per-code table that came before are described in "Why
+       the detector's table does not carry over the corners".
    * - FC6
      - The tail was fed 55:1 from a minimum-length replica with no filter.
      - major
@@ -281,7 +282,7 @@ shaping route on transistors). Figures name their bench and say schematic or ext
        common-node route and the doubler route. None reaches 3 dB against the best open loop.
        Open, in ``signoff/pending`` with the model rows.
    * - RP1
-     - The injected current stays under V_own / |Z|, 4 to 7% of the tail at the centre tap.
+     - The injected current stays under V_own / \|Z\|, 4 to 7% of the tail at the centre tap.
      - blocker
      - Measured rather than assumed: the osc and tester benches print the injection ratio and
        its bound, and the common-node route was built as an attempt.

@@ -1,5 +1,5 @@
 * Test-mode I/Q phase detector
-.subckt detector lo rf test_en pd_q bias_pd pd_out vdd vss
+.subckt detector lo rf test_en inj_en pd_q bias_pd pd_out vdd vss
 
 * LOGIC
 XM1 en_b test_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -10,10 +10,29 @@ XM3 q_b pd_q vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XM4 q_b pd_q vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XM5 q q_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XM6 q q_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* zero = test_en and not inj_en: the offset steps of the search, with the loop open
+XM90 zero_a en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM91 zero inj_en zero_a vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM92 zero en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM93 zero inj_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM96 zero_b zero vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XM97 zero_b zero vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * LO COUPLING AND RC-CR
 * 45 fF in series with the network loads the centre tap by under 20 fF at 10.2 GHz
-XC1 lo a cap_cmim w=5.42u l=5.42u
+XC1 lo b cap_cmim w=6.26u l=6.26u
+* LO SWITCH FOR THE ZERO
+* With the loop open the tail gate still carries the pair's 2f0 through the tail's gate-drain
+* capacitance, a quarter to a half of the loop's own, so a reading with the loop open is not
+* the detector's zero. In the zero state the LO is taken off both arms ahead of the split,
+* which leaves the mixers, followers and amplifier as they are, so the offset steps read the
+* zero itself. A series switch, on in every other state, and a shunt behind it: a shunt alone
+* of 20u left 17% of the LO at the mixers. Both 10u/0.13u, about 120 ohm at full gate drive;
+* the series one's loss and phase fall on both arms alike and keep their 90 degrees.
+XM95 b zero_b a vss sg13_lv_nmos w=10u l=0.13u ng=2
+XM94 a zero vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+* 22k holds b at 0 V while the series switch is off
+XR10 b vss vss rppd w=0.5u l=38u b=0
 * 1k and 15.6 fF put the +-45 degree point at 10.2 GHz
 XR2 a ni vss rppd w=0.5u l=1.70u b=0
 XC2 ni vss cap_cmim w=3.17u l=3.17u
@@ -39,8 +58,10 @@ XR9 gb gbd vss rppd w=0.5u l=19.1u b=0
 * channel conductance changes fastest with the RF, and tracks their threshold over the corners.
 * It runs in both modes, so the inputs see the same load whichever the mode, and the mixer
 * outputs sit at 0 V when test mode starts rather than floating.
-XM67 pm bias_pd vss vss sg13_lv_nmos w=2u l=2u ng=1
-XM68 pm pm vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+* 50 uA in the pm diode: pm also drives the four followers' 16u/2u sources, about 1 pF, and
+* at 12 uA it took 60 ns after enable to come down, past the start of the search
+XM67 pm bias_pd vss vss sg13_lv_nmos w=8u l=2u ng=1
+XM68 pm pm vdd vdd sg13_lv_pmos w=8u l=1u ng=1
 XM63 gbd pm vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XM64 gbd gbd vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 

@@ -16,7 +16,7 @@ Xcore tank_p tank_n tail_gate common vss core
 Xbuffer ctap out loop bias_in bias_out bias_loop inj_en vdd vss buffer
 Xdelay loop tail_gate code0 code1 code2 code3 vdd vss delay
 Xbias iref en tail_gate bias_in bias_out bias_loop bias_pd vdd vss bias
-Xdetector ctap tail_gate test_en pd_q bias_pd pd_out vdd vss detector
+Xdetector ctap tail_gate test_en inj_en pd_q bias_pd pd_out vdd vss detector
 
 * WIRE LOADS
 XW1 ctap vss cparasitic c=15f

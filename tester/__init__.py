@@ -10,10 +10,8 @@ from .procedure import (
     code_phases,
     code_vectors,
     fit_and_choose,
-    merge_vectors,
     step_levels,
     vector_phases,
-    fit_centre,
 )
 
 __all__ = [
@@ -28,8 +26,6 @@ __all__ = [
     "code_phases",
     "code_vectors",
     "fit_and_choose",
-    "merge_vectors",
     "step_levels",
     "vector_phases",
-    "fit_centre",
 ]

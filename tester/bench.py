@@ -18,7 +18,7 @@ from benches.osc_post import TAIL_IDS, injection_ratios, tail_phasors  # noqa: E
 from tester.calibration import DETECTOR  # noqa: E402
 from tester.procedure import (CODES, FIT_WINDOW_DEG, Schedule,  # noqa: E402
                               TesterError, check_settled, code_vectors, fit_and_choose,
-                              merge_vectors, step_levels, vector_phases)
+                              step_levels, vector_phases)
 
 TESTER_VDD = 1.2
 TESTER_TEMP = 27.0
@@ -27,15 +27,14 @@ REQUIRED = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
 T_ENABLE = 1e-9
 T_SEARCH = 60e-9          # start-up budget is 25 ns, the envelope check below guards it
 HOLD = 8e-9
-LOOP_SETTLE = 10e-9
+# The loop driver's bias takes about 15 ns to bring the tail gate's 2f0 back after the offset
+# steps (search record at typical)
+LOOP_SETTLE = 20e-9
 AVG_FRACTION = 0.4
 SETTLE_CHECK_WINDOW = 10e-9
 SETTLE_CHECK_TOL = 0.02
-
-# The search is one session of the 16 codes after one power-up, as on the tester. Split into
-# four sessions of four codes it ran side by side, but paid the 86 ns of power-up, offset steps
-# and loop settling four times: 600 ns a corner against 342 ns.
-SESSIONS = (CODES,)
+# the record runs on past the last window, so that the stop time's rounding never cuts it
+RECORD_TAIL = 1e-9
 
 T_KICK = 70e-9
 KICK_WIDTH = 100e-12
@@ -105,16 +104,16 @@ def settled_before_search(t, tap, tail_gate):
     return f2
 
 
-def session_schedule(codes=CODES):
-    """The search schedule of one session at tester conditions."""
-    return Schedule(T_ENABLE, T_SEARCH, HOLD, LOOP_SETTLE, AVG_FRACTION, TESTER_VDD, codes=codes)
+def search_schedule():
+    """The search schedule at tester conditions: offsets, then the 16 codes after one power-up,
+    as a tester runs it."""
+    return Schedule(T_ENABLE, T_SEARCH, HOLD, LOOP_SETTLE, AVG_FRACTION, TESTER_VDD)
 
 
-def search_record(env, folder, codes=CODES, name="search", header=None):
-    """One search session's pd_out, tap and tail gate at tester conditions, with its schedule."""
-    if header is None:
-        header = tester_header(env["SIGNOFF_HEADER"], folder)
-    schedule = session_schedule(codes)
+def search_record(env, folder):
+    """The search's pd_out, tap and tail gate at tester conditions, as (wave, schedule, f2)."""
+    header = tester_header(env["SIGNOFF_HEADER"], folder)
+    schedule = search_schedule()
     sources = schedule.sources()
     deck = fill("tester_search.sp", {
         "HEADER": header,
@@ -123,79 +122,77 @@ def search_record(env, folder, codes=CODES, name="search", header=None):
         "EN": sources["en"], "INJ_EN": sources["inj_en"], "TEST_EN": sources["test_en"],
         "PD_Q": sources["pd_q"], "CODE0": sources["code0"], "CODE1": sources["code1"],
         "CODE2": sources["code2"], "CODE3": sources["code3"],
-        "STOP": f"{schedule.stop:.6g}",
+        "STOP": f"{schedule.stop + RECORD_TAIL:.6g}",
     })
-    run = folder / name
+    run = folder / "search"
     simulate(run, deck)
-    return read_search(run / "search.txt"), schedule
+    return stored_record(run)
 
 
-def read_search(path):
-    """pd_out, tap and tail gate of one search session's record."""
-    return measure.load_wrdata(path, ["v(pd_out)", "v(xosc.ctap)", "v(xosc.tail_gate)"])
+def stored_record(run):
+    """The search record in a run folder (search.txt), as (wave, schedule, f2) once its
+    start-up has settled."""
+    path = Path(run) / "search.txt"
+    if not path.is_file():
+        raise BenchError(f"no search record {path}")
+    wave = measure.load_wrdata(path, ["v(pd_out)", "v(xosc.ctap)", "v(xosc.tail_gate)"])
+    f2 = settled_before_search(wave["time"], wave["v(xosc.ctap)"], wave["v(xosc.tail_gate)"])
+    return wave, search_schedule(), f2
 
 
-def session_record(wave, schedule):
-    """(wave, schedule, 2f0) of one session, once its start-up has settled."""
-    return wave, schedule, settled_before_search(wave["time"], wave["v(xosc.ctap)"],
-                                                 wave["v(xosc.tail_gate)"])
-
-
-def session_records(env, folder):
-    """Every search session, each as (wave, schedule, f2), in session order."""
-    header = tester_header(env["SIGNOFF_HEADER"], folder)
-
-    def one(index):
-        return session_record(*search_record(env, folder, SESSIONS[index], f"search_{index}",
-                                             header))
-
-    return [one(index) for index in range(len(SESSIONS))]
-
-
-def true_phases(wave, schedule, f2):
-    """Loop phase of every code of a session measured directly from the tap and the tail gate,
-    the mean over the averaging windows of its I and Q steps, as a dict by code."""
-    t = wave["time"]
+def code_windows(record):
+    """The I and Q averaging windows of every code, the loop-open steps left out."""
+    _, schedule, _ = record
     found = {}
-    for step, (start, end) in zip(schedule.steps, schedule.windows):
-        if step.inj_en == 0:
-            continue
-        lag = measure.phase_lag_deg(t, wave["v(xosc.ctap)"], wave["v(xosc.tail_gate)"], f2,
-                                    start, end)
-        found.setdefault(step.code, []).append(lag)
-    missing = [code for code in schedule.codes if code not in found]
-    if missing:
-        raise BenchError(f"no window for code(s) {', '.join(map(str, missing))}")
-    phases = {}
-    for code in schedule.codes:
-        turns = [math.radians(lag) for lag in found[code]]
-        mean = math.degrees(math.atan2(sum(map(math.sin, turns)), sum(map(math.cos, turns))))
-        phases[code] = mean % 360.0
-    return phases
-
-
-def all_true_phases(records):
-    """Direct loop phase of the 16 codes, in code order, from every session."""
-    found = {}
-    for wave, schedule, f2 in records:
-        found.update(true_phases(wave, schedule, f2))
+    for step, window in zip(schedule.steps, schedule.windows):
+        if step.inj_en:
+            found.setdefault(step.code, []).append(window)
     missing = [code for code in CODES if code not in found]
     if missing:
-        raise BenchError(f"no session reads code(s) {', '.join(map(str, missing))}")
+        raise BenchError(f"no window for code(s) {', '.join(map(str, missing))}")
     return [found[code] for code in CODES]
 
 
-def session_vectors(records):
-    """The I/Q vector of every code, each session against its own offsets."""
-    return merge_vectors([code_vectors(step_levels(wave["time"], wave["v(pd_out)"], schedule),
-                                       schedule) for wave, schedule, _ in records])
+def true_phases(record):
+    """Loop phase of every code measured directly from the tap and the tail gate, the circular
+    mean over the averaging windows of its I and Q steps, in code order."""
+    wave, _, f2 = record
+    t = wave["time"]
+    phases = []
+    for windows in code_windows(record):
+        turns = [math.radians(measure.phase_lag_deg(t, wave["v(xosc.ctap)"],
+                                                    wave["v(xosc.tail_gate)"], f2, start, end))
+                 for start, end in windows]
+        mean = math.atan2(sum(map(math.sin, turns)), sum(map(math.cos, turns)))
+        phases.append(math.degrees(mean) % 360.0)
+    return phases
+
+
+def code_products(record):
+    """The tail gate's 2f0 times the conjugate of the tap's, the product that the detector's
+    mixers form, for every code in code order, each the mean over its I and Q windows."""
+    wave, _, f2 = record
+    t = wave["time"]
+    products = []
+    for windows in code_windows(record):
+        values = [measure.dft(t, wave["v(xosc.tail_gate)"], f2, start, end)
+                  * np.conj(measure.dft(t, wave["v(xosc.ctap)"], f2, start, end))
+                  for start, end in windows]
+        products.append(complex(np.mean(values)))
+    return products
+
+
+def search_vectors(record):
+    """The I/Q vector of every code against the offset steps."""
+    wave, schedule, _ = record
+    return code_vectors(step_levels(wave["time"], wave["v(pd_out)"], schedule), schedule)
 
 
 def search(env, folder, cal=DETECTOR):
-    records = session_records(env, folder)
-    codes, phases = vector_phases(session_vectors(records), cal)
+    record = search_record(env, folder)
+    codes, phases = vector_phases(search_vectors(record), cal)
     choice = fit_and_choose(codes, phases, window_deg=FIT_WINDOW_DEG)
-    return choice, records[0][2]
+    return choice, record[2]
 
 
 def kick(env, folder, code, closed):

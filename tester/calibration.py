@@ -3,23 +3,6 @@
 # typical corner and tester conditions. Do not edit by hand.
 from tester.procedure import DetectorCal
 
-# Loop phase = sign * atan2(Q - Qc, I - Ic) + the code's offset, in degrees, where
-# (Ic, Qc) is the centre of the circle through the 16 vectors of the search.
-DETECTOR = DetectorCal(sign=-1, fit_centre=True, code_offsets_deg=(
-    61.75,
-    58.23,
-    55.24,
-    51.85,
-    49.02,
-    42.52,
-    37.38,
-    31.72,
-    23.49,
-    24.10,
-    22.88,
-    22.07,
-    18.11,
-    20.52,
-    20.49,
-    20.45,
-))
+# Loop phase = sign * atan2(Q', I) + offset, in degrees, where I and Q are the levels less
+# those of the offset steps, and Q' is Q with the Q mixer's gain and skew taken out.
+DETECTOR = DetectorCal(sign=-1, offset_deg=44.18, q_gain=1.1836, q_skew_deg=3.37)

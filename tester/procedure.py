@@ -6,6 +6,7 @@ import numpy as np
 CODES = tuple(range(16))
 CODE_PINS = ("code0", "code1", "code2", "code3")
 PINS = ("en", "inj_en", "test_en", "pd_q") + CODE_PINS
+MAX_SKEW_DEG = 45.0            # beyond this the two mixers are not an I/Q pair
 
 
 class TesterError(Exception):
@@ -16,28 +17,27 @@ class TesterError(Exception):
 class DetectorCal:
     sign: int                  # +1 or -1
     offset_deg: float = 0.0
-    code_offsets_deg: tuple = None   # one offset a code, from a calibration in the macro
-    # True: the vectors' centre is fitted as the centre of the circle through them, rather than
-    # taken from the loop-open offset steps (see fit_centre)
-    fit_centre: bool = False
+    q_gain: float = 1.0        # gain of the Q mixer over the I mixer
+    q_skew_deg: float = 0.0    # angle between the two mixers' axes less 90 degrees
 
     def __post_init__(self):
         if self.sign not in (1, -1):
             raise TesterError(f"detector sign must be +1 or -1, got {self.sign!r}")
-        if not math.isfinite(self.offset_deg):
-            raise TesterError(f"detector offset is not finite: {self.offset_deg!r}")
-        if self.code_offsets_deg is not None:
-            offsets = tuple(float(value) for value in self.code_offsets_deg)
-            if len(offsets) != len(CODES) or not all(math.isfinite(v) for v in offsets):
-                raise TesterError(f"a code offset table needs {len(CODES)} finite values")
-        if not isinstance(self.fit_centre, bool):
-            raise TesterError(f"fit_centre must be True or False, got {self.fit_centre!r}")
+        values = (self.offset_deg, self.q_gain, self.q_skew_deg)
+        if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+            raise TesterError(f"detector offset, gain and skew must be finite numbers, got {values!r}")
+        if self.q_gain <= 0:
+            raise TesterError(f"the Q mixer's gain over the I mixer's must be positive, got {self.q_gain!r}")
+        if abs(self.q_skew_deg) >= MAX_SKEW_DEG:
+            raise TesterError(f"the mixers' axes are {self.q_skew_deg:g} deg from quadrature, "
+                              f"{MAX_SKEW_DEG:g} deg or more")
 
-    def offsets(self):
-        """Offset of every code, in code order."""
-        if self.code_offsets_deg is None:
-            return np.full(len(CODES), float(self.offset_deg))
-        return np.array(self.code_offsets_deg, dtype=float)
+    def quadrature(self, di, dq):
+        """The I/Q vectors with the Q mixer's gain and skew taken out: with I = r cos(phi) and
+        Q = q_gain r sin(phi - q_skew), returns (r cos(phi), r sin(phi))."""
+        skew = math.radians(self.q_skew_deg)
+        di = np.asarray(di, dtype=float)
+        return di, (np.asarray(dq, dtype=float) / self.q_gain + di * math.sin(skew)) / math.cos(skew)
 
 
 @dataclass(frozen=True)
@@ -65,8 +65,7 @@ class Choice:
 class Schedule:
     """Pin sequence of the loop-phase search and the averaging window of every step."""
 
-    def __init__(self, t_enable, t_search, hold, loop_settle, avg_fraction, vdd, edge=100e-12,
-                 codes=CODES):
+    def __init__(self, t_enable, t_search, hold, loop_settle, avg_fraction, vdd, edge=100e-12):
         self.t_enable = float(t_enable)
         self.t_search = float(t_search)
         self.hold = float(hold)
@@ -93,11 +92,7 @@ class Schedule:
             raise TesterError(
                 f"averaging window of a {self.hold:g} s step would include the {self.edge:g} s edge")
 
-        self.codes = tuple(codes)
-        if not self.codes or any(c not in CODES for c in self.codes) or \
-                list(self.codes) != sorted(set(self.codes)):
-            raise TesterError(f"codes must be distinct and ascending within 0 to 15, got {codes!r}")
-
+        self.codes = CODES
         self.segments = self._build_segments()
         self.steps = [s for s in self.segments if s.label != "loop settle"]
         self.stop = self.segments[-1].end
@@ -278,7 +273,7 @@ MIN_VECTOR = 5e-3              # V
 
 
 def code_vectors(levels, schedule):
-    """(I - I0, Q - Q0) of every code of one session, from its step levels in schedule order."""
+    """(I - I0, Q - Q0) of every code, from the step levels in schedule order."""
     levels = list(levels)
     steps = schedule.steps
     if len(levels) > len(steps):
@@ -308,63 +303,6 @@ def code_vectors(levels, schedule):
     return {c: (reading[(c, 0)] - offset[0], reading[(c, 1)] - offset[1]) for c in schedule.codes}
 
 
-def merge_vectors(sessions):
-    """One vector a code from several sessions, each code read exactly once."""
-    merged = {}
-    for vectors in sessions:
-        twice = sorted(set(merged) & set(vectors))
-        if twice:
-            raise TesterError(f"code(s) {', '.join(map(str, twice))} read in two sessions")
-        merged.update(vectors)
-    return merged
-
-
-MAX_RADIAL_SCATTER = 0.25       # rms distance from the fitted circle, as a fraction of its radius
-MIN_ARC_DEG = 90.0              # arc that the codes must cover for the centre to be found
-
-
-def fit_centre(di, dq, max_scatter=MAX_RADIAL_SCATTER, min_arc=MIN_ARC_DEG):
-    """Centre, radius and rms radial scatter of the circle through the I/Q vectors
-    (algebraic least squares: x^2 + y^2 = 2 a x + 2 b y + c, centre (a, b)).
-
-    In the macro the loop-open offset steps differ from the closed loop by more than the tail
-    gate's 2f0: closing the loop moves the detector's own DC level (by 57 mV at typical). That
-    error is nearly the same at every code, so the vectors lie on a circle about it, and the
-    circle's centre is the zero from which the loop phase is read; the per-code calibration
-    takes up what is left. The fit is refused when the vectors scatter from the
-    circle by more than max_scatter of its radius, or cover less than min_arc degrees of it.
-    """
-    di = np.asarray(di, dtype=float)
-    dq = np.asarray(dq, dtype=float)
-    if di.ndim != 1 or di.shape != dq.shape:
-        raise TesterError(f"I and Q differ in shape: {di.shape} vs {dq.shape}")
-    if di.size < 3:
-        raise TesterError(f"a circle needs at least 3 vectors, got {di.size}")
-    if not (np.all(np.isfinite(di)) and np.all(np.isfinite(dq))):
-        raise TesterError("an I/Q vector is not finite")
-
-    design = np.column_stack([2 * di, 2 * dq, np.ones_like(di)])
-    rank = np.linalg.matrix_rank(design, tol=1e-9 * max(np.max(np.abs(design)), 1e-30))
-    if rank < 3:
-        raise TesterError("the I/Q vectors lie on a line, so no circle and no centre fit them")
-    (centre_i, centre_q, c), *_ = np.linalg.lstsq(design, di ** 2 + dq ** 2, rcond=None)
-    radius_sq = c + centre_i ** 2 + centre_q ** 2
-    if not radius_sq > 0:
-        raise TesterError("the circle through the I/Q vectors has no real radius")
-    radius = math.sqrt(radius_sq)
-    distance = np.hypot(di - centre_i, dq - centre_q)
-    scatter = float(np.sqrt(np.mean((distance - radius) ** 2)))
-    if scatter > max_scatter * radius:
-        raise TesterError(f"the I/Q vectors scatter {scatter * 1e3:.3g} mV from their circle of "
-                          f"{radius * 1e3:.3g} mV, over {max_scatter:g} of its radius")
-    angles = np.degrees(np.unwrap(np.arctan2(dq - centre_q, di - centre_i)))
-    arc = float(np.ptp(angles))
-    if arc < min_arc:
-        raise TesterError(f"the I/Q vectors cover {arc:.3g} deg of their circle, "
-                          f"under the {min_arc:g} deg that locate its centre")
-    return float(centre_i), float(centre_q), radius, scatter
-
-
 def vector_phases(vectors, cal, min_vector=MIN_VECTOR):
     """Loop phase (deg) of every code from its I/Q vector.
 
@@ -379,9 +317,6 @@ def vector_phases(vectors, cal, min_vector=MIN_VECTOR):
     dq = np.array([float(vectors[c][1]) for c in CODES])
     if not (np.all(np.isfinite(di)) and np.all(np.isfinite(dq))):
         raise TesterError("an I/Q vector is not finite")
-    if cal.fit_centre:
-        centre_i, centre_q, _, _ = fit_centre(di, dq)
-        di, dq = di - centre_i, dq - centre_q
     magnitude = np.hypot(di, dq)
     small = np.flatnonzero(magnitude < min_vector)
     if small.size:
@@ -391,8 +326,9 @@ def vector_phases(vectors, cal, min_vector=MIN_VECTOR):
             f"(smallest {magnitude[worst] * 1e3:.3g} mV at code {codes[worst]}, "
             f"limit {min_vector * 1e3:.3g} mV)")
 
-    detector = np.degrees(np.unwrap(np.arctan2(dq, di)))
-    phases = cal.sign * detector + cal.offsets()
+    i, q = cal.quadrature(di, dq)
+    detector = np.degrees(np.unwrap(np.arctan2(q, i)))
+    phases = cal.sign * detector + cal.offset_deg
 
     # code 0 on the (-180, 180] branch, the others follow by unwrapping
     turns = math.ceil((phases[0] - 180.0) / 360.0)
@@ -401,7 +337,7 @@ def vector_phases(vectors, cal, min_vector=MIN_VECTOR):
 
 
 def code_phases(levels, schedule, cal, min_vector=MIN_VECTOR):
-    """Loop phase (deg) of every code from one session that reads all 16 codes."""
+    """Loop phase (deg) of every code from the step levels of a search."""
     return vector_phases(code_vectors(levels, schedule), cal, min_vector)
 
 

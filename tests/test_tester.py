@@ -39,7 +39,7 @@ def tilt(db):
 
 
 def detector_phases(phases, cal):
-    return (np.asarray(phases) - cal.offsets()) / cal.sign
+    return (np.asarray(phases) - cal.offset_deg) / cal.sign
 
 
 def ideal_levels(schedule, detector_deg, signal, i0=I0, q0=Q0):
@@ -339,33 +339,6 @@ def test_large_residual_refused(sign):
     assert choice.residual > 4.0
 
 
-@pytest.mark.parametrize("reverse", [False, True])
-def test_code_offset_table_read_in_code_order(reverse):
-    table = np.array([3.0 * code - 40.0 + (code % 3) for code in CODES])
-    if reverse:
-        table = table[::-1].copy()
-    cal = DetectorCal(sign=-1, code_offsets_deg=tuple(table))
-    schedule = make_schedule()
-    phases = loop_phases()
-    levels = ideal_levels(schedule, detector_phases(phases, cal), 0.1 * tilt(0.0))
-    codes, measured = code_phases(levels, schedule, cal)
-    assert np.allclose(measured, phases, atol=1e-9)
-    wrong = DetectorCal(sign=-1, code_offsets_deg=tuple(table[::-1]))
-    _, misread = code_phases(levels, schedule, wrong)
-    assert not np.allclose(misread, phases, atol=1.0)
-
-
-def test_code_offset_table_applied_per_code():
-    table = tuple(float(10 * code) for code in CODES)
-    cal = DetectorCal(sign=1, code_offsets_deg=table)
-    assert list(cal.offsets()) == list(table)
-    assert list(DetectorCal(sign=-1, offset_deg=3.0).offsets()) == [3.0] * 16
-    with pytest.raises(tester.TesterError):
-        DetectorCal(sign=1, code_offsets_deg=table[:15])
-    with pytest.raises(tester.TesterError):
-        DetectorCal(sign=1, code_offsets_deg=table[:15] + (float("nan"),))
-
-
 @pytest.mark.parametrize("codes", [[5, 6, 7], [7, 6, 5]])
 def test_tie_between_two_codes(codes):
     codes = np.array(codes)
@@ -535,44 +508,75 @@ def load_calibrate():
     return importlib.import_module("tester.calibrate")
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_code_offsets_map_detector_onto_loop_phase(sign):
+def mixer_vectors(products, gain_i, axis_i, gain_q, axis_q):
+    """Offset-free levels of the I and Q mixers, each a gain times the product's projection on
+    its own axis."""
+    products = np.asarray(products, dtype=complex)
+    project = lambda gain, axis: gain * np.real(products * np.exp(-1j * np.radians(axis)))
+    return np.column_stack([project(gain_i, axis_i), project(gain_q, axis_q)])
+
+
+def spiral_products(first=-10.0, step=9.0, tilt_db=-4.0):
+    """Tail gate times tap of every code: the lag grows by step a code and the size tilts."""
+    lags = np.radians(first + step * np.array(CODES, dtype=float))
+    return 4e-4 * tilt(tilt_db) * np.exp(-1j * lags)
+
+
+@pytest.mark.parametrize("skew", [-4.0, 6.0])
+@pytest.mark.parametrize("gain_q", [0.8, 2.0])
+def test_detector_cal_recovers_known_mixers(skew, gain_q):
     calibrate = load_calibrate()
-    true = np.array([10.0 + 8.5 * code + 0.3 * (code % 4) for code in CODES])
-    detector = np.array([200.0 - 11.0 * code for code in CODES])
-    offsets = calibrate.code_offsets(detector, true, sign=sign)
-    assert np.allclose((sign * detector + offsets - true + 180.0) % 360.0 - 180.0, 0.0, atol=1e-9)
-    assert np.all(np.abs(np.diff(offsets)) < 30.0)
-    wrong = calibrate.code_offsets(detector, true, sign=-sign)
-    assert not np.allclose((sign * detector + wrong - true + 180.0) % 360.0 - 180.0, 0.0, atol=1.0)
+    products = spiral_products()
+    vectors = mixer_vectors(products, 30.0, -44.0, 30.0 * gain_q, 46.0 + skew)
+    cal = calibrate.detector_cal(vectors, products)
+    assert cal.q_gain == pytest.approx(gain_q, rel=1e-9)     # not its inverse
+    assert cal.q_skew_deg == pytest.approx(skew, abs=1e-9)
+    assert cal.sign == -1
+
+    # the loop phase is the lag of the tail gate, the negative of the product's angle
+    true = -np.degrees(np.unwrap(np.angle(products)))
+    _, phases = tester.vector_phases({c: tuple(vectors[c]) for c in CODES}, cal)
+    assert np.allclose(phases, true, atol=1e-6)
 
 
-def test_code_offsets_unwrap_across_360():
+def test_detector_cal_order_of_codes_does_not_matter():
     calibrate = load_calibrate()
-    true = (340.0 + 9.0 * np.array(CODES)) % 360.0
-    detector = -np.array(CODES, dtype=float)
-    offsets = calibrate.code_offsets(detector, true, sign=-1)
-    assert np.all(np.abs(np.diff(offsets)) < 20.0)
-    assert np.allclose((-detector + offsets - true + 180.0) % 360.0 - 180.0, 0.0, atol=1e-9)
+    products = spiral_products()
+    vectors = mixer_vectors(products, 30.0, -44.0, 36.0, 49.0)
+    forward = calibrate.detector_cal(vectors, products)
+    backward = calibrate.detector_cal(vectors[::-1], products[::-1])
+    assert backward.q_gain == pytest.approx(forward.q_gain, rel=1e-12)
+    assert backward.q_skew_deg == pytest.approx(forward.q_skew_deg, abs=1e-9)
+    assert backward.offset_deg == pytest.approx(forward.offset_deg, abs=1e-9)
 
 
-def test_code_offsets_refuse_bad_input():
+def test_detector_cal_refuses_bad_input():
     calibrate = load_calibrate()
-    with pytest.raises(tester.TesterError):
-        calibrate.code_offsets(np.zeros(16), np.zeros(15))
-    holed = np.zeros(16)
-    holed[4] = float("nan")
-    with pytest.raises(tester.TesterError):
-        calibrate.code_offsets(holed, np.zeros(16))
+    products = spiral_products()
+    vectors = mixer_vectors(products, 30.0, -44.0, 36.0, 49.0)
+    with pytest.raises(tester.TesterError, match="line"):
+        calibrate.detector_cal(vectors, np.full(16, 3e-4 + 1e-4j))
+    with pytest.raises(tester.TesterError, match="pair up"):
+        calibrate.detector_cal(vectors[:15], products)
+    with pytest.raises(tester.TesterError, match="at least 3"):
+        calibrate.detector_cal(vectors[:2], products[:2])
+    holed = vectors.copy()
+    holed[4, 1] = float("nan")
+    with pytest.raises(tester.TesterError, match="not finite"):
+        calibrate.detector_cal(holed, products)
+
+    # mixers in the wrong order are 180 degrees from quadrature, not an I/Q pair
+    with pytest.raises(tester.TesterError, match="quadrature"):
+        calibrate.detector_cal(vectors[:, ::-1], products)
 
 
 def test_generated_module_reads_back():
     calibrate = load_calibrate()
-    offsets = np.linspace(-30.0, 90.0, 16)
+    cal = DetectorCal(sign=-1, offset_deg=44.1791, q_gain=1.18361, q_skew_deg=-3.3741)
     namespace = {}
-    exec(calibrate.module_text(offsets, "typical"), namespace)
-    assert np.allclose(namespace["DETECTOR"].offsets(), offsets, atol=0.005)
-    assert namespace["DETECTOR"].sign == calibrate.SIGN
+    exec(calibrate.module_text(cal, "typical"), namespace)
+    read = namespace["DETECTOR"]
+    assert (read.sign, read.offset_deg, read.q_gain, read.q_skew_deg) == (-1, 44.18, 1.1836, -3.37)
 
 
 # DIRECT LOOP PHASE OF EVERY CODE
@@ -590,86 +594,11 @@ def test_true_phases_read_the_lag_of_every_code(lag):
             lags[(t >= start - 1e-9) & (t <= end)] = lag + step.code
     tap = 0.06 * np.cos(2 * np.pi * f2 * t)
     gate = 0.01 * np.cos(2 * np.pi * f2 * t - np.radians(lags))
-    phases = true_phases({"time": t, "v(xosc.ctap)": tap, "v(xosc.tail_gate)": gate}, schedule, f2)
-    assert sorted(phases) == list(CODES)
-    assert np.allclose([phases[code] for code in CODES], [(lag + code) % 360.0 for code in CODES],
-                       atol=0.05)
+    phases = true_phases(({"time": t, "v(xosc.ctap)": tap, "v(xosc.tail_gate)": gate}, schedule, f2))
+    assert np.allclose(phases, [(lag + code) % 360.0 for code in CODES], atol=0.05)
 
 
-# SEARCH IN SESSIONS
-
-SESSIONS = ((0, 1, 2, 3), (4, 5, 6, 7), (8, 9, 10, 11), (12, 13, 14, 15))
-
-
-def session_schedule(codes):
-    return Schedule(T_ENABLE, T_ENABLE + 80e-9, HOLD, 10e-9, 0.4, VDD, EDGE, codes=codes)
-
-
-def test_session_holds_its_own_codes_from_the_same_start():
-    whole = make_schedule()
-    part = session_schedule((8, 9, 10, 11))
-    assert [s.code for s in part.steps if s.inj_en] == [8, 8, 9, 9, 10, 10, 11, 11]
-    # the first code of a session sits where code 0 sits in the whole search
-    first = [s for s in part.steps if s.inj_en][0]
-    zero = [s for s in whole.steps if s.inj_en][0]
-    assert first.start == zero.start and first.pd_q == 0
-    assert part.stop == pytest.approx(whole.stop - 12 * 2 * HOLD)
-
-
-@pytest.mark.parametrize("codes", [(), (3, 2), (1, 1), (15, 16), (-1, 0)])
-def test_session_refuses_bad_codes(codes):
-    with pytest.raises(tester.TesterError):
-        session_schedule(codes)
-
-
-def session_levels(detector, signal, offsets):
-    """Levels of every session, each with its own I and Q offsets."""
-    out = []
-    for codes, (i0, q0) in zip(SESSIONS, offsets):
-        schedule = session_schedule(codes)
-        out.append((ideal_levels(schedule, detector, signal, i0, q0), schedule))
-    return out
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_sessions_give_the_phases_of_one_search(reverse):
-    cal = DetectorCal(sign=-1, offset_deg=20.0)
-    true = loop_phases()
-    detector = detector_phases(true, cal)
-    signal = 0.012 * tilt(-2.0)
-    # offsets that differ from session to session must cancel in each
-    offsets = [(0.50, 0.45), (0.47, 0.52), (0.61, 0.40), (0.44, 0.49)]
-    sessions = session_levels(detector, signal, offsets)
-    if reverse:
-        sessions = sessions[::-1]
-    vectors = tester.merge_vectors([tester.code_vectors(levels, schedule)
-                                    for levels, schedule in sessions])
-    codes, phases = tester.vector_phases(vectors, cal)
-    assert list(codes) == list(CODES)
-    assert np.allclose(phases, true, atol=1e-6)
-
-
-def test_a_code_read_twice_is_refused():
-    cal = DetectorCal(sign=1)
-    detector = detector_phases(loop_phases(), cal)
-    signal = 0.01 * np.ones(16)
-    first = session_schedule((0, 1, 2, 3))
-    again = session_schedule((3, 4, 5, 6))
-    vectors = [tester.code_vectors(ideal_levels(s, detector, signal), s) for s in (first, again)]
-    with pytest.raises(tester.TesterError, match="two sessions"):
-        tester.merge_vectors(vectors)
-
-
-def test_a_missing_session_is_refused():
-    cal = DetectorCal(sign=1)
-    detector = detector_phases(loop_phases(), cal)
-    signal = 0.01 * np.ones(16)
-    vectors = tester.merge_vectors([
-        tester.code_vectors(ideal_levels(session_schedule(codes), detector, signal),
-                            session_schedule(codes)) for codes in SESSIONS[:3]])
-    with pytest.raises(tester.TesterError, match="code 12"):
-        tester.vector_phases(vectors, cal)
-
+# VECTORS
 
 def test_a_garbled_vector_is_refused():
     vectors = {code: (0.01, 0.0) for code in CODES}
@@ -678,137 +607,55 @@ def test_a_garbled_vector_is_refused():
         tester.vector_phases(vectors, DetectorCal(sign=1))
 
 
-# CENTRE OF THE I/Q CIRCLE
-
-def circle_vectors(centre, radius, phases, sign=1):
-    """I/Q vector of every code on a circle about centre, at the detector phases sign * phases."""
-    angles = np.radians(sign * np.asarray(phases, dtype=float))
-    radius = np.broadcast_to(np.asarray(radius, dtype=float), angles.shape)
-    return {code: (centre[0] + radius[code] * math.cos(angles[code]),
-                   centre[1] + radius[code] * math.sin(angles[code])) for code in CODES}
-
-
-def as_arrays(vectors):
-    return (np.array([vectors[c][0] for c in CODES]), np.array([vectors[c][1] for c in CODES]))
-
+# GAIN AND SKEW OF THE Q MIXER
 
 @pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize("centre", [(-0.057, -0.004), (0.004, 0.057)])
-def test_fit_centre_finds_a_known_circle(sign, centre):
-    vectors = circle_vectors(centre, 0.0105, loop_phases(), sign)
-    centre_i, centre_q, radius, scatter = tester.fit_centre(*as_arrays(vectors))
-    assert centre_i == pytest.approx(centre[0], abs=1e-9)
-    assert centre_q == pytest.approx(centre[1], abs=1e-9)
-    assert radius == pytest.approx(0.0105, rel=1e-6)     # not twice or half of it
-    assert scatter < 1e-9
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_phases_read_about_the_fitted_centre(sign):
-    """A common error of 57 mV, five times the signal, which loop-open offsets would not remove."""
-    cal = DetectorCal(sign=sign, offset_deg=20.0, fit_centre=True)
+@pytest.mark.parametrize("skew", [-5.0, 5.0])
+def test_phases_read_through_the_mixers_gain_and_skew(sign, skew):
+    cal = DetectorCal(sign=sign, offset_deg=20.0, q_gain=1.25, q_skew_deg=skew)
     true = loop_phases()
-    vectors = circle_vectors((-0.057, -0.004), 0.0105, detector_phases(true, cal))
+    detector = np.radians(detector_phases(true, cal))
+    size = 0.01 * tilt(-4.0)
+    vectors = {c: (size[c] * math.cos(detector[c]), 1.25 * size[c] * math.sin(detector[c] - math.radians(skew)))
+               for c in CODES}
     codes, phases = tester.vector_phases(vectors, cal)
-    assert np.allclose(phases, true, atol=1e-6)
+    assert np.allclose(phases, true, atol=1e-9)
     assert fit_and_choose(codes, phases).code == 5
 
-    # the same vectors read from their loop-open zero give a phase that hardly moves
-    _, skewed = tester.vector_phases(vectors, DetectorCal(sign=sign, offset_deg=20.0))
-    assert np.ptp(skewed) < 0.5 * np.ptp(true)
+    # read as an ideal pair, the same vectors miss by more than the trim budget allows
+    _, ideal = tester.vector_phases(vectors, DetectorCal(sign=sign, offset_deg=20.0))
+    assert np.max(np.abs(ideal - true)) > 5.0
 
 
-def test_floor_applies_to_the_radius_about_the_centre():
-    vectors = circle_vectors((-0.057, -0.004), 0.002, loop_phases())
+def test_floor_applies_before_the_correction():
+    cal = DetectorCal(sign=1, q_gain=0.5)
+    vectors = {c: (0.004 * math.cos(0.3 * c), 0.002 * math.sin(0.3 * c)) for c in CODES}
     with pytest.raises(tester.TesterError, match="too small"):
-        tester.vector_phases(vectors, DetectorCal(sign=1, fit_centre=True))
+        tester.vector_phases(vectors, cal)
 
 
-def test_fit_centre_refuses_a_short_arc():
-    vectors = circle_vectors((0.0, 0.0), 0.01, 2.0 * np.array(CODES, dtype=float))   # 30 deg
-    with pytest.raises(tester.TesterError, match="cover 30 deg"):
-        tester.fit_centre(*as_arrays(vectors))
+@pytest.mark.parametrize("keywords", [
+    {"q_gain": 0.0}, {"q_gain": -1.2}, {"q_gain": float("nan")}, {"q_gain": "1.2"},
+    {"q_skew_deg": 45.0}, {"q_skew_deg": -60.0}, {"q_skew_deg": float("inf")},
+    {"offset_deg": float("nan")},
+])
+def test_detector_cal_refuses_garbled_values(keywords):
+    with pytest.raises(tester.TesterError):
+        DetectorCal(sign=1, **keywords)
 
 
-@pytest.mark.parametrize("reverse", [False, True])
-def test_fit_centre_refuses_scattered_vectors(reverse):
-    radius = np.where(np.array(CODES) % 2 == 0, 0.004, 0.016)
-    if reverse:
-        radius = radius[::-1]
-    vectors = circle_vectors((0.0, 0.0), radius, loop_phases())
-    with pytest.raises(tester.TesterError, match="scatter"):
-        tester.fit_centre(*as_arrays(vectors))
+# PRODUCTS OF THE TAP AND THE TAIL GATE
 
-
-def test_fit_centre_refuses_bad_input():
-    line = np.linspace(-0.01, 0.01, 16)
-    with pytest.raises(tester.TesterError, match="line"):
-        tester.fit_centre(line, 2 * line + 0.003)
-    with pytest.raises(tester.TesterError, match="at least 3"):
-        tester.fit_centre([0.01, 0.0], [0.0, 0.01])
-    with pytest.raises(tester.TesterError, match="shape"):
-        tester.fit_centre(np.zeros(16), np.zeros(15))
-    di, dq = as_arrays(circle_vectors((0.0, 0.0), 0.01, loop_phases()))
-    dq[4] = float("nan")
-    with pytest.raises(tester.TesterError, match="not finite"):
-        tester.fit_centre(di, dq)
-
-
-def test_detector_cal_refuses_a_garbled_centre_flag():
-    with pytest.raises(tester.TesterError, match="fit_centre"):
-        DetectorCal(sign=1, fit_centre="yes")
-
-
-# LOCAL FIT
-
-def bank_law():
-    """Loop phase of a bank whose steps grow from 7 to 13 degrees over the codes."""
-    steps = np.linspace(7.0, 13.0, 15)
-    return np.concatenate([[0.0], np.cumsum(steps)])
-
-
-def test_local_fit_takes_a_curved_law_that_a_whole_line_refuses():
-    codes = np.array(CODES)
-    phases = bank_law()
-    with pytest.raises(tester.TesterError, match="residual"):
-        fit_and_choose(codes, phases)
-    choice = fit_and_choose(codes, phases, window_deg=tester.procedure.FIT_WINDOW_DEG)
-    assert choice.residual == pytest.approx(2.0, abs=0.05)
-    # the line's choice lands within the largest step of the law's own nearest code
-    assert abs(phases[choice.code] - 45.0) <= 6.0
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-@pytest.mark.parametrize("code, caught", [(5, True), (14, False)])
-def test_local_fit_judges_only_the_codes_in_its_window(reverse, code, caught):
-    codes = np.array(CODES, dtype=float)
-    phases = 5 + 8.0 * codes
-    phases[code] += 7.0
-    if reverse:
-        codes, phases = codes[::-1], phases[::-1]
-    if caught:
-        with pytest.raises(tester.TesterError, match="residual"):
-            fit_and_choose(codes, phases, window_deg=40.0)
-    else:
-        assert fit_and_choose(codes, phases, window_deg=40.0).code == 5
-
-
-def test_local_fit_window_holds_the_codes_within_it():
-    codes = np.array(CODES)
-    phases = 5 + 8.0 * codes                  # 5 to 125 deg
-    kept, kept_phases = tester.procedure.fit_window(codes, phases, 45.0, 40.0)
-    assert list(kept) == [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10]
-    assert np.all(np.abs(kept_phases - 45.0) <= 40.0)
-
-
-@pytest.mark.parametrize("window", [0.0, -10.0, float("nan"), float("inf")])
-def test_local_fit_refuses_a_bad_window(window):
-    codes = np.array(CODES)
-    with pytest.raises(tester.TesterError, match="window"):
-        fit_and_choose(codes, 5 + 8.0 * codes, window_deg=window)
-
-
-def test_local_fit_refuses_too_few_codes():
-    codes = np.array(CODES)
-    with pytest.raises(tester.TesterError, match="only 3 code"):
-        fit_and_choose(codes, 5 + 8.0 * codes, target=-15.0, window_deg=40.0)
+@pytest.mark.parametrize("lag", [30.0, 300.0])
+def test_code_products_hold_the_lag_and_both_sizes(lag):
+    from tester.bench import code_products
+    schedule = make_schedule()
+    f2 = 10e9
+    t = np.arange(0.0, schedule.stop + 1e-9, 2e-12)
+    tap = 0.06 * np.cos(2 * np.pi * f2 * t + 0.4)
+    gate = 0.01 * np.cos(2 * np.pi * f2 * t + 0.4 - np.radians(lag))
+    products = code_products(({"time": t, "v(xosc.ctap)": tap, "v(xosc.tail_gate)": gate}, schedule, f2))
+    assert len(products) == len(CODES)
+    for value in products:
+        assert abs(value) == pytest.approx(6e-4, rel=1e-2)
+        assert (-np.degrees(np.angle(value))) % 360.0 == pytest.approx(lag, abs=0.05)

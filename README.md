@@ -98,7 +98,7 @@ at 1 MHz, 390 of it from the tail filter's resistor.
 | vdd, vss | supply | 1.08 to 1.32 V | one supply |
 | iref | input | 50 uA into the mirror | bias reference |
 | en | input | CMOS | enables bias, core and buffer |
-| inj_en | input | CMOS | 1 closes the loop, 0 turns the loop driver off |
+| inj_en | input | CMOS | 1 closes the loop, 0 turns the loop driver off and, in test mode, puts the detector in its zero state |
 | test_en | input | CMOS | turns the detector and its follower on |
 | pd_q | input | CMOS | 0 puts the in-phase mixer on pd_out, 1 the quadrature mixer |
 | code[3:0] | input | CMOS | bank code |
@@ -182,8 +182,9 @@ schematic and to Magic's capacitance: it gives the same figures as Magic's own n
 quarter of the CPU time (design notes, Simulation time of the extracted macro).
 
 Outside CI, `make calibrate` rewrites `tester/calibration.py` from a search in the macro at
-typical (`make calibrate_records` takes the table again from the records of its last run,
-without simulating), and `make crossings` runs each block's shortest bench at the crossings of the
+typical: the Q mixer's gain and skew against the I mixer and the offset, fitted against the
+product of the tail gate's and the tap's 2f0 measured directly (`make calibrate_records` takes
+them again from the records of its last run, without simulating), and `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges (`benches/crossings.toml`) and records them in `runs/crossings.*`.
 
 ## Layout of the repository
