@@ -6,7 +6,7 @@ CONFIG := signoff/oscillator.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all check test signoff osc tester core delay bias detector loop_gain tail_noise stability calibrate calibrate_records crossings isf layout drawn layout_png clean
+.PHONY: all check test signoff osc tester core delay bias detector loop_gain tail_noise stability calibrate calibrate_records startup_noise crossings isf layout drawn layout_png clean
 
 all: check
 
@@ -26,6 +26,11 @@ signoff: drawn
 # BENCHES AT ONE CORNER
 osc tester core delay bias detector loop_gain tail_noise: drawn
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# START-UP NOISE
+# rewrites benches/startup.sp from its seed
+startup_noise:
+	$(PYTHON) benches/make_startup.py
 
 # DETECTOR CALIBRATION IN THE MACRO, OUTSIDE CI
 # rewrites tester/calibration.py from the search record at typical

@@ -11,7 +11,8 @@ The first bias block passed ``iref`` to the stacked reference diodes through an 
 driven by ``en``. The diodes sit near 0.75 V, so the switch had only 0.45 V of gate drive and
 the pin rose to 6.5 V while the mirror got 45 uA. The series switch was removed. With ``en`` low,
 the reference and every replica node are pulled to ground instead, and the off current is
-0.01 uA.
+0.01 uA, not counting the pin's own 50 uA. The pull-down on the reference was removed later
+(see "Start-up inside the 25 ns budget").
 
 Input stage too slow for 2f0
 ----------------------------
@@ -171,7 +172,8 @@ Cost of the start-up noise
 Noise held for 20 ps steps added about 30% more time points to the whole-macro run, because
 every step is a discontinuity that the integrator must resolve. Steps of 50 ps add about 12%.
 Their spectrum falls by sinc(pi f ts), 0.90 at f0, so sigma is raised to 0.81 uA to keep
-7.3 pA/rtHz at f0.
+7.3 pA/rtHz at f0. The steps are now 48 ps and sigma 0.82 uA (see "Start-up noise held at one
+value").
 
 Partial stability sweep over the record
 ---------------------------------------
@@ -1192,15 +1194,17 @@ Three changes were made together:
   draws 451 uA in normal mode at typical against 318 uA before (detector bench).
 - The procedure reads the phases about the offset steps, with the Q mixer's gain and skew
   taken out before the atan2 (``DetectorCal``). ``tester/calibrate.py`` fits the two mixers'
-  axes at typical against the product measured directly, and writes the gain (1.184), the
-  skew (3.37 degrees) and the offset (44.18 degrees) to ``tester/calibration.py``. Read back
-  through it, the typical record misses the loop phase by at most 0.96 degrees. The loop
+  axes at typical against the product measured directly, and writes the gain (1.183), the
+  skew (3.42 degrees) and the offset (44.25 degrees) to ``tester/calibration.py`` (``make
+  calibrate`` on the final tree, with the start-up changes below). Read back through it, the
+  typical record misses the loop phase by at most 0.84 degrees. The loop
   settle after the offset steps went from 10 to 20 ns, since the loop driver's bias takes
   about 15 ns to bring the tail gate's 2f0 back. The circle fit and the per-code table are
   gone.
 
-The tester bench (``signoff sim signoff/oscillator.toml tester --corner C --samples 0``, tree of
-this release before its commit, drawn core and bank extracted) then reads:
+The tester bench (``signoff sim signoff/oscillator.toml tester --corner C --samples 0``, tree
+82789e7 with its calibration of 1.184, 3.37 and 44.18 degrees, before the start-up changes
+below, drawn core and bank extracted) then reads:
 
 ========== ==== ============= ========== ============ ============ ==========
 Corner     Code Fitted (deg)  Residual   Loop phase   Trim error   Kick settle
@@ -1226,3 +1230,69 @@ zero state's leak rose to 0.95 mV there against its 1 mV row, and pd_out's zero 
 0.32 V. Scaled by the same factor, not simulated in the macro, the fast_cold vectors would be
 3.9 to 5.3 mV, still under the floor at most codes. It was not adopted, and
 ``loop_phase_deg`` stays open at fast_cold.
+
+Start-up noise held at one value
+--------------------------------
+The start-up noise of ``benches/startup.sp`` was a trrandom current of 50 ps Gaussian steps.
+Under the 4 ps transient step of the osc and tester decks, ngspice 45 changes such a source
+once, at 50 ps, and then holds that value for the whole run (a 1 ps or 5 ps step, or 48 or
+52 ps holds, change as they should). Every whole-macro run so far therefore started from a
+0.73 uA step rather than from noise, and the tank grew from the simulator's residue, about 1 nV,
+instead of its thermal 50 uV or so. That overstated start-up by about 10 growth time constants.
+It was found when the slow_hot start-up was split into its bias and growth parts.
+
+With 48 ps holds the source works, but its breakpoints, one every 48 ps for the whole run,
+rippled the 2f0 envelope at about 1/(48 ps) minus 2 x 2f0 (300 to 330 MHz) by 1.4% at
+fast_cold, over the 1% that the start-up measurement allows in its last 20 ns. The same
+ripple appeared with the source's spread set to zero and with its current gated off after
+50 ns, so it comes from the breakpoints and not from the noise. The source is now a PWL of
+seeded Gaussian points 48 ps apart, joined by straight lines (sigma 0.911 uA for the same
+7.3 pA/rtHz at f0), written by ``benches/make_startup.py``. It ends at zero at 50 ns, the
+specification's start-up limit, and sets no breakpoints after that. The envelope at fast_cold
+then moves by 0.36% over the last 20 ns. ``tests/test_benches.py`` runs the source in ngspice
+under each deck's own step and checks that it follows its points and holds zero after 50 ns.
+
+Start-up inside the 25 ns budget
+--------------------------------
+At slow_hot the macro took 34.3 ns from enable to 90% of its final 2f0 (SR4). The waveforms of
+that run split it into about 14 ns of bias and 20 ns of growth:
+
+- While en was low the iref pin was pulled down to 0.13 V, and the pin's 50 uA then charged the
+  reference's 2 um gates, so the mirror came within 5% of its current 18 ns after enable.
+- From about 14 ns the tank grew with a time constant of 0.8 ns from about 1 nV, the held
+  noise above.
+
+Three attempts were made, all with the osc bench at slow_hot (drawn core and bank extracted,
+other blocks schematic):
+
+1. A start kick: a pulse of about 116 ps, 15.5 ns after enable (an rhigh and MIM delay, six
+   inverters and a NOR of its own), couples 10 fF into tank_p, with 10 fF from tank_n to vss.
+   22.8 ns, with the noise still held, but 4.4 dB less fundamental rejection.
+2. The pull-down on iref removed, and a lighter kick (5 fF each side, tank_n's capacitor through
+   two NMOS that are always on, as the pulse's own pull-down) at about 10 ns. 15.6 ns with the
+   noise held, 15.5 ns with the noise repaired.
+3. The pull-down on iref removed alone, with the noise repaired. 17.6 ns.
+
+The noise repair alone gives 24.4 ns at slow_hot, inside the budget by 0.6 ns. Attempt 3 is
+adopted: the pin stays at its diode level while en is low, the cascode gate holding the mirror
+off, so the mirror starts with en. The off current does not change, since the pin's 50 uA went
+to ground through the pull-down before (50.3 uA on the bias bench). The kick of attempt 2 gains
+a further 2 ns for a circuit on the tank nodes, and is not adopted. With the noise repaired and
+the pull-down removed (``signoff sim signoff/oscillator.toml osc --corner C --samples 0``, tree of
+this release before its commit):
+
+============ ========== =========== ============= ============
+Corner       Start-up   Bias to 99%  Output power  Supply power
+============ ========== =========== ============= ============
+typical      11.9 ns                 -6.32 dBm     17.75 mW
+slow_hot     16.5 ns    13.8 ns      -9.17 dBm     14.11 mW
+slow_cold    17.5 ns    16.4 ns      -4.07 dBm     14.14 mW
+fast_cold    8.1 ns                  -11.70 dBm    21.24 mW
+============ ========== =========== ============= ============
+
+At fast_cold the output reads 2.4 dB lower than before. The tail line is now released from a
+settled replica, and the 2f0 at fast_cold follows the tail current steeply (6.44 against
+6.23 mA at 100 ns, the tap's 2f0 21.6 against 30.6 mV). The filter's 0.9 us time constant keeps
+either run from its final state within the 100 ns record. In a run outside signoff with the
+filter held on its replica, both versions gave 95.5 mV of 2f0 (about -10.4 dBm) at fast_cold.
+The tail current noise at 1 MHz is unchanged (435 pA/rtHz, tail_noise bench, typical).

@@ -236,12 +236,17 @@ shaping route on transistors). Figures name their bench and say schematic or ext
        10.2 GHz.
      - major
      - ``benches/startup.sp`` puts a seeded noise current at the tank's own thermal level
-       (7.3 pA/rtHz) across the tank over the whole run of every whole-macro deck. The ``core``,
+       (7.3 pA/rtHz) across the tank of every whole-macro deck for the first 50 ns, the
+       specification's start-up limit, as a PWL written by ``benches/make_startup.py``. The ``core``,
        ``delay`` and ``detector`` benches find f0 where the tank's susceptance changes sign and
        work at twice it.
-     - ``startup_ns`` at every corner; ``core_f2_ghz``, ``delay_f2_ghz`` and ``det_f2_ghz``.
-     - Fixed. Start-up is 19.6 ns at typical, and the blocks find 10.16 GHz there; the
-       detector bench finds 9.66 to 10.59 GHz over the corners (schematic, tree e8449b6).
+     - ``startup_ns`` at every corner; ``core_f2_ghz``, ``delay_f2_ghz`` and ``det_f2_ghz``;
+       ``tests/test_benches.py`` runs the noise source in ngspice under each deck's step.
+     - Fixed. The first source, a trrandom of 50 ps steps, held its first value for the whole
+       run under the decks' 4 ps step, so start-up had grown from the simulator's residue; it
+       was replaced (design notes, "Start-up noise held at one value"). With it and the iref
+       pull-down removed, start-up is 8.1 to 17.5 ns over the corners (osc bench, this release
+       before its commit), and the detector bench finds 9.66 to 10.59 GHz.
    * - FC9
      - The system Python refused pip, so CI stopped before the tests, and a test failure stopped
        the sign-off.

@@ -7,8 +7,10 @@ XM2 en_bar en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * REFERENCE
 * one long diode keeps the iref pin near 0.45 V, well below a 1.08 V supply
+* The pin stays at its diode level while en is low and the cascode gate holds the mirror off, so
+* the mirror starts as soon as en rises. Pulled low instead, the pin took 18 ns at slow_hot to
+* bring the mirror within 5% of its current.
 XM3 iref iref vss vss sg13_lv_nmos w=32u l=2u ng=8
-XM4 iref en_bar vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * NMOS MIRROR
 * 4:1 gives 200 uA into the PMOS diode. The cascode holds the mirror's drain at the reference's

@@ -161,3 +161,69 @@ def test_tester_report_refuses_a_figure_that_is_not_finite(capsys):
     with pytest.raises(bench.BenchError, match="nan"):
         bench.report("kick_settle_ns", math.nan)
     assert capsys.readouterr().out == ""
+
+
+# START-UP NOISE
+
+def load_make_startup():
+    import importlib
+    return importlib.import_module("benches.make_startup")
+
+
+def startup_points():
+    """(time, current) of the PWL in benches/startup.sp."""
+    text = (ROOT / "benches" / "startup.sp").read_text()
+    body = re.search(r"pwl\((.*?)\)", text.replace("\n+", " "), re.S)
+    assert body, "no pwl( ... ) in benches/startup.sp"
+    numbers = np.array([float(x) for x in body.group(1).split()])
+    return numbers[0::2], numbers[1::2]
+
+
+def deck_tran_steps():
+    """The transient steps of every deck that includes the start-up noise."""
+    steps = set()
+    for name in WHOLE_MACRO + ["stability.py"]:
+        text = (ROOT / "benches" / name).read_text()
+        steps.update(re.findall(r"(?im)^\s*\.?tran\s+(\d+p)\b", text))
+    return sorted(steps)
+
+
+def test_start_up_noise_is_its_generators_output():
+    make_startup = load_make_startup()
+    assert (ROOT / "benches" / "startup.sp").read_text() == make_startup.deck_text()
+
+
+def test_start_up_noise_level():
+    make_startup = load_make_startup()
+    # short steps: the density is that of 2 sigma^2 step, with no sinc left
+    assert make_startup.sigma(1e-16) == pytest.approx(7.3e-12 / math.sqrt(2e-16), rel=1e-6)
+    times, values = startup_points()
+    assert np.allclose(np.diff(times), make_startup.STEP, rtol=1e-4)
+    assert np.std(values[1:-1]) == pytest.approx(make_startup.sigma(), rel=0.05)   # not 2x or 1/2
+    assert values[0] == 0.0 and values[-1] == 0.0
+    assert times[-1] == pytest.approx(make_startup.STOP, rel=1e-3)
+
+
+def test_every_deck_has_a_tran_step():
+    assert set(deck_tran_steps()) >= {"2p", "4p"}
+
+
+@pytest.mark.parametrize("step", deck_tran_steps())
+def test_start_up_noise_follows_its_points_under_every_decks_step(step, tmp_path):
+    """ngspice 45 held a trrandom source of 50 ps at its first value under a 4 ps step, so the
+    noise of benches/startup.sp is run here under each deck's own step."""
+    import subprocess
+    deck = tmp_path / "noise.sp"
+    deck.write_text("* start-up noise under one step\n"
+                    f".include {ROOT / 'benches' / 'startup.sp'}\n"
+                    "Rload xosc.tank_n xosc.tank_p 1\n"
+                    f".tran {step} 60n\n"
+                    ".control\nset wr_singlescale\nrun\n"
+                    "wrdata noise.txt v(xosc.tank_n,xosc.tank_p)\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", "noise.sp"], cwd=tmp_path, check=True,
+                   stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    t, v = np.loadtxt(tmp_path / "noise.txt", unpack=True)
+    times, values = startup_points()
+    assert np.allclose(np.interp(times, t, v), values, atol=1e-9)
+    after = t > times[-1]
+    assert np.count_nonzero(after) > 0 and np.all(v[after] == 0.0)

@@ -143,7 +143,8 @@ wide-swing PMOS cascode on the macro's own vdd, 50 uA within 2% down to 0.25 V b
 carries so that supply power leaves it out.
 
 Every whole-macro deck also includes `benches/startup.sp`, a seeded white noise current across
-the tank at the tank's own thermal level, so that start-up grows from noise as on silicon. The
+the tank at the tank's own thermal level for the first 50 ns, so that start-up grows from noise as
+on silicon. `make startup_noise` writes it from its seed (`benches/make_startup.py`). The
 `core` and `delay` benches find the corner's f0 where the tank's susceptance changes sign, and
 work at twice it.
 
