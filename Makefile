@@ -55,8 +55,17 @@ stability: drawn
 # LAYOUT
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# The kit's PCell library writes its preprocessed modules to the temporary folder under fixed
+# names and removes them, so two KLayout runs at once (the planted faults of signoff/core.toml
+# are built side by side) can remove each other's files. Each run gets a folder of its own.
+# KLayout exits 0 after such an error, so the recipe checks that both cells were written anew.
+GDS := build/layout/core.gds build/layout/bank.gds
+
 layout:
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py
+	@rm -f $(GDS); tmp=$$(mktemp -d) && status=0; \
+	TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py || status=1; \
+	rm -rf $$tmp; for gds in $(GDS); do test -s $$gds || { echo "layout: $$gds not written"; status=1; }; done; \
+	exit $$status
 
 # Magic's extraction of the drawn cells, each transistor's parallel fingers written as one
 # instance with m, for the whole-macro configuration and the sweeps
