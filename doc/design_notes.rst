@@ -1296,3 +1296,23 @@ settled replica, and the 2f0 at fast_cold follows the tail current steeply (6.44
 either run from its final state within the 100 ns record. In a run outside signoff with the
 filter held on its replica, both versions gave 95.5 mV of 2f0 (about -10.4 dBm) at fast_cold.
 The tail current noise at 1 MHz is unchanged (435 pA/rtHz, tail_noise bench, typical).
+
+The same change moved the tester bench at fast_cold. At tester conditions (ff devices, 1.2 V,
+27 C) the tap now carries 12 mV of 2f0 and the tail gate 1.4 mV, against about 37 and 4 mV
+before, so 2f0 can no longer be counted on the tail gate and the envelope check before the
+search refuses the record (SR6). Before the change the search there went on to the
+procedure's 5 mV floor and stopped at it, so ``loop_phase_deg`` has no value at fast_cold
+either way. The steep fall of the tap's 2f0 with the tail current at the fast corner, and the
+bias line that no 100 ns record sees settled, are open and come before any further attempt at
+the fast_cold search. The worst bias branch at fast_cold reads +17.2% in SR6 against +12.8% in
+SR4 for the same reason.
+
+Two layout runs side by side
+----------------------------
+The first clean-clone check of this release failed on the planted bank fault of
+``signoff/core.toml``: its copy's layout was not rebuilt, so LVS still passed. The kit's PCell
+library writes preprocessed modules to the temporary folder under fixed names and removes
+them, and the two planted faults are built side by side, so one KLayout run removed the
+other's file. KLayout printed the error and exited 0. ``make layout`` now gives each run a
+temporary folder of its own (``TMPDIR``), removes the two GDS files first and fails unless both
+are written again.

@@ -54,8 +54,10 @@ stands in ``signoff/pending``.
      - ``core`` bench (small signal) and ``osc`` bench (large signal, ``core_phase_deg``);
        ``make stability``.
      - Open. The 290 fF common-node MIM that makes the injection dominate the tail gate brings the
-       core phase to 66 to 70 degrees (small signal) over the corners. It drifts by 4 degrees,
-       inside the 15 of the budget.
+       core phase to 78.3 to 82.8 degrees (small signal, drawn core extracted, SR6). It drifts by
+       4.5 degrees, inside the 15 of the budget. Three recorded attempts at the common node
+       brought it inside 45 degrees and lost the injection (design notes, "Core phase, three
+       attempts").
    * - DR5
      - 200 mV of tail-gate 2f0 cut M1 off for part of the cycle and raised its mean current by up
        to 88% in closed loop only.
@@ -63,8 +65,8 @@ stands in ``signoff/pending``.
      - Tail-gate 2f0 of 50 to 100 mV, M1 saturated over the cycle at slow_cold, mean tail current
        within 10% between loop states.
      - ``osc`` bench: core current in both loop states, ``tail_headroom_mv``, supply power.
-     - Rectification under 0.1% and headroom 54 mV at slow_cold. The tail-gate 2f0 is 5.5 to
-       22.2 mV at the nominal code, under the 50 mV floor of the budget. Open.
+     - Rectification under 0.11% and headroom 54 mV at slow_hot (SR6). The tail-gate 2f0 is 2.9
+       to 10.4 mV at the nominal code, under the 50 mV floor of the budget. Open.
    * - DR6
      - Binary steps of 7 to 15 degrees, a 15 to 19 degree fit error and unsimulated drift from
        tester conditions gave 24 to 30 degrees of trim error against 20.
@@ -74,7 +76,8 @@ stands in ``signoff/pending``.
      - ``tester`` bench (``loop_phase_deg``); ``delay`` bench (``delay_step_max_deg``).
      - Largest step 8.9 to 9.4 degrees over the corners (SR4). Searched at tester conditions,
        the chosen code measures 39.96 degrees at typical, 38.59 at slow_hot and 49.25 at
-       slow_cold at the corner's own conditions, trim errors of -0.56, -6.94 and +3.72 degrees.
+       slow_cold at the corner's own conditions, trim errors of -0.56, -6.94 and +3.72 degrees
+       (SR6 reads 39.91, 38.61 and 49.13 degrees, -1.16, -7.28 and +3.24).
        Open at fast_cold, where the search is refused (FC4).
    * - DR7
      - At 60 degrees, inside the trim error, the improvement fell to 1.8 dB.
@@ -191,12 +194,14 @@ shaping route on transistors). Figures name their bench and say schematic or ext
        macro's levels.
      - Row ``trim_error_deg`` (within 12 degrees) and ``loop_phase_deg`` at every corner;
        ``det_zero_leak_mv`` on the detector bench; ``tests/test_tester.py``.
-     - Open at fast_cold. The tester bench picks code 5 at typical (39.96 degrees measured
-       directly, -0.56 from its estimate) and code 8 at slow_hot and slow_cold (38.59 and 49.25
-       degrees, -6.94 and +3.72), with fit residuals of 2.34 and 2.64 degrees. At fast_cold the
-       vectors are 2.6 to 3.6 mV, under the 5 mV floor, after five recorded attempts (design
-       notes, "Detector signal at fast_cold under the floor" and "Detector zero read in a state
-       of its own"). The circle fit and per-code table that came before are described in "Why
+     - Open at fast_cold. In SR6 the tester bench picks code 5 at typical (39.91 degrees
+       measured directly, -1.16 from its estimate) and code 8 at slow_hot and slow_cold (38.61
+       and 49.13 degrees, -7.28 and +3.24), with fit residuals of 2.31 and 2.64 degrees. At
+       fast_cold the vectors were 2.6 to 3.6 mV, under the 5 mV floor, after five recorded
+       attempts (design notes, "Detector signal at fast_cold under the floor" and "Detector
+       zero read in a state of its own"); with the mirror now started by enable, the tap's 2f0
+       there is too small for the search's envelope check ("Start-up inside the 25 ns
+       budget"). The circle fit and per-code table that came before are described in "Why
        the detector's table does not carry over the corners".
    * - FC6
      - The tail was fed 55:1 from a minimum-length replica with no filter.

@@ -12,7 +12,9 @@ an I/Q passive-mixer detector compares the tap with the tail gate and puts a DC 
 
 This release carries the rebuilt bias, the three recorded attempts at the technique, a broken-loop
 stability bench, a trim delay that spans 120 degrees, and the core and bank drawn with
-klayout.db, DRC-clean, LVS-matched and extracted. The whole macro is simulated with the drawn
+klayout.db, DRC-clean, LVS-matched and extracted. The detector reads its own zero in test mode
+with the loop open, so the tester procedure picks a code at three corners, and the start-up
+noise of the benches now acts. The whole macro is simulated with the drawn
 core and bank extracted and the other blocks as schematics. What misses stands in
 `signoff/pending`, with the model, the control logic, its flow and the datasheet, which are not
 built yet. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off.
@@ -35,28 +37,28 @@ built yet. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off
 
 ## Results
 
-Figures from sign-off run SR4 of 2026-12-23, the clean-clone CI check of this release (`.ci/run`
-on commit cbb9768). SR5, the same check on commit 06a023c after the review's clean-ups of the
-finger merge and the search code, printed every figure the same, in 24.1 minutes of wall time
-and 145 CPU-minutes; the commits after 06a023c change only documents. Both ran ngspice with
+Figures from sign-off run SR6 of 2026-12-24, the clean-clone CI check of this release (`.ci/run`
+on commit 0af4fca, with an empty HOME and the system Python first on PATH). It ran ngspice with
 the drawn core and bank extracted (Magic's extraction with each transistor's fingers merged,
 `make drawn`) and the other blocks as schematics, which the sign-off report calls the
-schematic. Limits are the specification's, and every figure that
-misses stands in `signoff/pending`. SR4 took 23.4 minutes of wall time and 143 CPU-minutes
-on an 8-core machine.
+schematic. Limits are the specification's, and every figure that misses stands in
+`signoff/pending`. SR6 took 25.6 minutes of wall time and 184 CPU-minutes on an 8-core
+machine. A check of the commit before it (da63327) printed the same figures but failed on a
+planted layout fault, whose copy was not rebuilt (design notes, "Two layout runs side by side").
 
 | Row | Where | Figure | Limit |
 |---|---|---|---|
 | 2f0 | typical | 10.07 GHz | 9.5 to 10.5 GHz |
 | 2f0 | four corners | 9.63 to 10.57 GHz | 9.0 to 11.0 GHz |
-| Start-up to 90% | four corners | 18.4 to 34.3 ns (slow_hot) | at most 50 ns |
-| Fundamental rejection | typical, 8 mismatch samples | 52.2 dB worst | at least 20 dB |
-| Supply power | typical | 17.6 mW | at most 18 mW |
-| Output power | four corners | -9.3 (fast_cold) to -4.1 dBm | floor -20 dBm, stretch -15 dBm |
-| Loop phase at the chosen code | typical | 47.2 deg at code 6 | 25 to 65 deg |
-| Loop phase at the chosen code | fast_cold, slow_hot, slow_cold | no value: the procedure refuses the search (I/Q vector under its floor at fast_cold, fit residual 5.48 deg at the slow corners) | 25 to 65 deg |
-| Kick settle, trim error | typical | 1.48 ns, 0.17 deg | at most 20 ns, within 12 deg |
-| Kick settle, trim error | other corners | no value, as above | |
+| Start-up to 90% | four corners | 8.1 to 17.5 ns (slow_cold) | at most 50 ns |
+| Fundamental rejection | typical, 8 mismatch samples | 51.4 dB worst | at least 20 dB |
+| Supply power | typical | 17.75 mW | at most 18 mW |
+| Output power | four corners | -11.7 (fast_cold) to -4.1 dBm | floor -20 dBm, stretch -15 dBm |
+| Loop phase at the chosen code | typical | 39.9 deg at code 5 | 25 to 65 deg |
+| Loop phase at the chosen code | slow_hot, slow_cold | 38.6 and 49.1 deg, both at code 8 | 25 to 65 deg |
+| Loop phase at the chosen code | fast_cold | no value: the tap's 2f0 at tester conditions is too small for the search's envelope check | 25 to 65 deg |
+| Kick settle | typical, slow_hot, slow_cold | 0.66 to 1.38 ns | at most 20 ns |
+| Trim error | typical, slow_hot, slow_cold | -7.28 (slow_hot) to +3.24 deg | within 12 deg |
 | Phase noise, improvement, model 2f0 | | model not built | |
 | Drawn core 2f0 (`signoff/core.toml`) | four corners, extracted | 9.64 to 10.59 GHz | 9.0 to 11.0 GHz |
 | Trim span with the drawn banks (`signoff/core.toml`) | four corners, extracted | 120.3 (fast_cold) to 123.1 deg | at least 120 deg |
@@ -70,23 +72,25 @@ its own.
 
 | Budget | Figure (four corners) | Budget |
 |---|---|---|
-| Tail-gate 2f0 at code 5 | 3.8 (fast_cold) to 10.5 mV | 50 to 100 mV |
-| Tail current, closed against open loop | 0.01 to 0.17% | within 10% |
+| Start-up to 90%, slow_hot | 16.5 ns | at most 25 ns |
+| Tail-gate 2f0 at code 5 | 2.9 (fast_cold) to 10.4 mV | 50 to 100 mV |
+| Tail current, closed against open loop | within 0.11% | within 10% |
 | Tail headroom, V_DS minus V_DSAT | 54 mV at slow_hot | at least 0 |
-| Tail gate to tap excess phase, small signal | 77.1 to 81.7 deg | within 45 deg |
+| Tail gate to tap excess phase, small signal | 78.3 to 82.8 deg | within 45 deg |
 | Largest step of the trim | 8.9 to 9.4 deg | at most 10 deg |
-| Span of the trim | 121.3 to 123.9 deg | at least 120 deg |
-| Gain tilt over the codes | 1.7 to 3.0 dB | within 3 dB |
-| Broken-loop gain at the 0 degree crossings | -22.1 to -12.3 dB (fast_cold) | at most -6 dB |
+| Span of the trim | 121.1 to 123.8 deg | at least 120 deg |
+| Gain tilt over the codes | 1.7 to 2.9 dB | within 3 dB |
+| Broken-loop gain at the 0 degree crossings | -22.1 to -12.4 dB (fast_cold) | at most -6 dB |
 | iref headroom | 677 mV at slow_cold | at least 250 mV |
-| Worst bias branch against design | -15.4 (slow_cold) to +12.8% | within 10% |
-| Bias start-up to 99% | 15.8 to 23.6 ns | at most 25 ns |
-| Detector settling after a pd_q step | 2.7 to 4.9 ns | at most 5 ns |
-| Detector phase error | 0.35 to 3.23 deg | at most 4 deg |
-| Device stress, settled | 1.55 V at fast_cold | at most 1.65 V |
+| Worst bias branch against design | -15.4 (slow_cold) to +17.2% (fast_cold) | within 10% |
+| Bias start-up to 99% | 7.5 to 16.2 ns | at most 25 ns |
+| Detector settling after a pd_q step | 1.9 to 3.9 ns | at most 5 ns |
+| Detector phase error | 0.27 to 3.65 deg | at most 4 deg |
+| Detector zero state against no RF | 0.35 to 0.65 mV | at most 1 mV |
+| Device stress, settled | 1.48 V at fast_cold | at most 1.65 V |
 
-At typical the osc bench also prints a loop phase of 38.7 deg at code 5 and an injected tail 2f0
-current of 5.1% of the DC tail current against a bound V_own / |Z| of 28%. The tail_noise bench
+At typical the osc bench also prints a loop phase of 39.9 deg at code 5 and an injected tail 2f0
+current of 5.2% of the DC tail current against a bound V_own / |Z| of 29%. The tail_noise bench
 (`signoff sim signoff/oscillator.toml tail_noise --corner typical --samples 0` on tree 91210ff,
 schematic bias, not part of CI because no row uses it) gives 435 pA/rtHz of tail current noise
 at 1 MHz, 390 of it from the tail filter's resistor.
@@ -204,29 +208,30 @@ specification's ranges (`benches/crossings.toml`) and records them in `runs/cros
 
 ## CPU time
 
-Wall time of each run in SR4 (from its run folders), on an 8-core machine that ran up to eight
-ngspice runs at once, and the osc and tester figures measured with time(1) on `signoff sim ...
---samples 0` beside up to seven other runs. The drawn core and bank are extracted with their
-fingers merged.
+Wall time of each run in SR6 (from its run folders), on an 8-core machine that ran up to eight
+ngspice runs at once. The drawn core and bank are extracted with their fingers merged.
 
 | Bench | Time a run | What runs |
 |---|---|---|
-| osc | 4.4 to 6.3 min wall; 4.2 CPU-min at slow_hot | 100 ns closed loop with every node saved, then 80 ns open loop, whole macro; 4 corners and 8 mismatch samples |
-| tester | 16.1 min wall at typical; 11 to 12 min where the search is refused | one 342 ns search session of the 16 codes (11.8 min), then two 130 ns kick runs side by side (4.2 min) |
-| detector | 3.0 to 3.2 min wall | eight RF phases, offsets and a pd_q step |
-| bias | 0.8 to 1.4 min wall | 40 ns start-up, whole macro, loop open |
-| loop_gain | 15 to 23 s wall | AC 5 to 20 GHz over the 16 codes, loop broken at the tail gate |
-| delay | 10 to 14 s wall | AC at 2f0 over the 16 codes |
+| osc | 5.7 to 7.7 min wall | 100 ns closed loop with every node saved, then 80 ns open loop, whole macro; 4 corners and 8 mismatch samples |
+| tester | 15.5 to 17.0 min wall | one 353 ns search of the 16 codes, then two 130 ns kick runs side by side; at fast_cold the search's record is refused and no kick runs |
+| detector | 3.8 to 4.2 min wall | eight RF phases, the zero state, the true zero and a pd_q step |
+| bias | 0.9 to 1.4 min wall | 40 ns start-up, whole macro, loop open |
+| loop_gain | 15 to 17 s wall | AC 5 to 20 GHz over the 16 codes, loop broken at the tail gate |
+| delay | 12 to 14 s wall | AC at 2f0 over the 16 codes |
 | core | 1 s | AC at 2f0 |
 
-The whole of SR4 took 23.4 minutes of wall time and 143 CPU-minutes, so a 2-core machine needs
-about 75 minutes, against the 30 minutes that CI aims at; the tester's search at one corner is
-the longest single run, just over the 10 CPU-minutes that a run aims at.
+The whole of SR6 took 25.6 minutes of wall time and 184 CPU-minutes against SR4's 23.4 and 143.
+The start-up noise now acts (design notes, "Start-up noise held at one value"), which adds time
+points in the first 50 ns of every whole-macro run, and the search's loop settle is 10 ns
+longer. A 2-core machine needs about 92 minutes, against the 30 minutes that CI aims at, and
+the tester's search at one corner is the longest single run, over the 10 CPU-minutes that a run
+aims at.
 
 Magic writes every finger of the drawn cells as a transistor of its own, 66 in the core and 106
 in each of the four banks. Written as one instance a finger group with `m`, the same netlist
 runs 3.7 times faster at the same figures (design notes, Simulation time of the extracted
-macro). The search ran as four sessions of four codes until this release (600 ns a corner) and
-as one session now (342 ns). The tester bench is allowed 60 minutes. `make isf` runs on the schematics, as its recorded runs
+macro). The search ran as four sessions of four codes until an earlier release (600 ns a
+corner) and as one now (353 ns). The tester bench is allowed 60 minutes. `make isf` runs on the schematics, as its recorded runs
 did when the extracted banks cost three times as much; one run at one code costs about 60 to 80
 CPU-minutes there.
