@@ -19,7 +19,8 @@ XM96 zero_b zero vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XM97 zero_b zero vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * LO COUPLING AND RC-CR
-* 45 fF in series with the network loads the centre tap by under 20 fF at 10.2 GHz
+* 60 fF wins back part of the LO that the zero switches below take; the detector loads the
+* centre tap by about 58 fF at 2f0 (detector bench, typical)
 XC1 lo b cap_cmim w=6.26u l=6.26u
 * LO SWITCH FOR THE ZERO
 * With the loop open the tail gate still carries the pair's 2f0 through the tail's gate-drain

@@ -153,21 +153,6 @@ def code_windows(record):
     return [found[code] for code in CODES]
 
 
-def true_phases(record):
-    """Loop phase of every code measured directly from the tap and the tail gate, the circular
-    mean over the averaging windows of its I and Q steps, in code order."""
-    wave, _, f2 = record
-    t = wave["time"]
-    phases = []
-    for windows in code_windows(record):
-        turns = [math.radians(measure.phase_lag_deg(t, wave["v(xosc.ctap)"],
-                                                    wave["v(xosc.tail_gate)"], f2, start, end))
-                 for start, end in windows]
-        mean = math.atan2(sum(map(math.sin, turns)), sum(map(math.cos, turns)))
-        phases.append(math.degrees(mean) % 360.0)
-    return phases
-
-
 def code_products(record):
     """The tail gate's 2f0 times the conjugate of the tap's, the product that the detector's
     mixers form, for every code in code order, each the mean over its I and Q windows."""
@@ -180,6 +165,12 @@ def code_products(record):
                   for start, end in windows]
         products.append(complex(np.mean(values)))
     return products
+
+
+def true_phases(record):
+    """Loop phase of every code measured directly, the lag of the tail gate's 2f0 behind the
+    tap's, from the same products, in code order."""
+    return [float(-np.degrees(np.angle(product))) % 360.0 for product in code_products(record)]
 
 
 def search_vectors(record):
