@@ -45,6 +45,8 @@ schematic. Limits are the specification's, and every figure that misses stands i
 `signoff/pending`. SR6 took 25.6 minutes of wall time and 184 CPU-minutes on an 8-core
 machine. A check of the commit before it (da63327) printed the same figures but failed on a
 planted layout fault, whose copy was not rebuilt (design notes, "Two layout runs side by side").
+SR7, the same check on commit 5fa6bff after the review's clean-up of the direct loop phase,
+exited 0 with the same figures in 28.4 minutes and 196 CPU-minutes.
 
 | Row | Where | Figure | Limit |
 |---|---|---|---|
