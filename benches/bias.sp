@@ -62,10 +62,10 @@ end
 * mean over the last 5 ns against the design current of each branch, the tail from its
 * bench-side copy and the loop driver left out because the loop is open here
 let design = vector(8)
-let design[0] = 5.5e-3
+let design[0] = 3.0e-3
 let design[1] = 1.15e-3
 let design[2] = 4.6e-3
-let design[3] = 550e-6
+let design[3] = 300e-6
 let design[4] = 100e-6
 let design[5] = 225e-6
 let design[6] = 100e-6

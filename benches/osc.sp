@@ -4,6 +4,7 @@
 .include $ROOT/benches/pins.sp
 .include $ROOT/benches/startup.sp
 .include $ROOT/benches/tail.sp
+.include $ROOT/benches/settle.sp
 
 * PIN LEVELS
 * nominal code 5
@@ -27,14 +28,20 @@ Xosc vdd 0 iref en inj_en test_en pd_q code0 code1 code2 code3 out pd_out oscill
 set wr_singlescale
 set wr_vecnames
 run
-wrdata closed.txt v(out) v(en) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) v(xosc.common) i(Vdd) i(Vbench) @n.xmtail.nsg13_lv_nmos[ids] @n.xmtail.nsg13_lv_nmos[vdss]
+wrdata closed.txt v(out) v(en) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) v(xosc.common) i(Vdd) i(Vbench) @n.xmtail.nsg13_lv_nmos[ids] @n.xmtail.nsg13_lv_nmos[vdss] i(Vsettle_ref) i(Vsettle_line)
 set filetype=binary
 write stress.raw all
 
-* open loop for the tail's mean current
-alterparam inj=0
-reset
-tran 4p 80n
-wrdata open.txt v(out) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) @n.xmtail.nsg13_lv_nmos[ids]
+* OPEN LOOP
+* for the tail's mean current and the core phase, nominal runs only: a mismatch sample's rows
+* need only the closed loop
+shell sh $ROOT/benches/sample_flag.sh
+source sample.cir
+if sample = 0
+  alterparam inj=0
+  reset
+  tran 4p 80n
+  wrdata open.txt v(out) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) @n.xmtail.nsg13_lv_nmos[ids] i(Vsettle_ref) i(Vsettle_line)
+end
 .endc
 .end

@@ -20,13 +20,21 @@ THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 TAIL_IDS = "@n.xmtail.nsg13_lv_nmos[ids]"
 TAIL_VDSAT = "@n.xmtail.nsg13_lv_nmos[vdss]"
+SETTLE = ["i(vsettle_ref)", "i(vsettle_line)"]
 CLOSED = ["v(out)", "v(en)", "v(xosc.ctap)", "v(xosc.tail_gate)", "v(xosc.tank_p)",
-          "v(xosc.tank_n)", "v(xosc.common)", "i(vdd)", "i(vbench)", TAIL_IDS, TAIL_VDSAT]
+          "v(xosc.tank_n)", "v(xosc.common)", "i(vdd)", "i(vbench)", TAIL_IDS, TAIL_VDSAT] + SETTLE
 OPEN = ["v(out)", "v(xosc.ctap)", "v(xosc.tail_gate)", "v(xosc.tank_p)", "v(xosc.tank_n)",
-        TAIL_IDS]
+        TAIL_IDS] + SETTLE
+SETTLE_SPAN = 1e-9              # averaged at the start of the settled window, about 10 2f0 periods
+SETTLE_TOL_PCT = 1.0
+MISMATCH_LIB = re.compile(r"(?im)^\.lib\s.*_mismatch\s*$")
 
 
 class PostError(Exception):
+    pass
+
+
+class Unsettled(measure.MeasureError):
     pass
 
 
@@ -107,6 +115,46 @@ def tail_current_ma(t, ids, t_start, t_stop):
     return 1e3 * np.trapezoid(ids[keep], t[keep]) / (t[keep][-1] - t[keep][0])
 
 
+def tail_settle_pct(wave, t_start):
+    """Tail current that the filtered tail line sets against the one its replica sets, in
+    percent, from the two settle copies over the first nanosecond of the window."""
+    t = wave["time"]
+    keep = (t >= t_start) & (t <= t_start + SETTLE_SPAN)
+    if np.count_nonzero(keep) < measure.waveform.MIN_ROWS:
+        raise measure.MeasureError("too few samples at the start of the settled window")
+    ref = np.trapezoid(wave["i(vsettle_ref)"][keep], t[keep])
+    line = np.trapezoid(wave["i(vsettle_line)"][keep], t[keep])
+    if ref <= 0.0:
+        raise measure.MeasureError("the replica's settle copy carries no current")
+    return 100.0 * (line / ref - 1.0)
+
+
+def check_settled(pct, where):
+    if abs(pct) > SETTLE_TOL_PCT:
+        raise Unsettled(f"the tail line is {pct:+.3g}% off its replica at the start of the "
+                        f"{where} settled window (limit {SETTLE_TOL_PCT:g}%), so the record is refused")
+
+
+def trough_margin_mv(wave, t_start, t_stop):
+    """Least drain-to-common voltage of the conducting pair device: at each instant the lower
+    tank node is the drain of the device that conducts."""
+    t = wave["time"]
+    keep = (t >= t_start) & (t <= t_stop)
+    if np.count_nonzero(keep) < measure.waveform.MIN_ROWS:
+        raise measure.MeasureError("too few samples in the settled window")
+    low = np.minimum(wave["v(xosc.tank_p)"][keep], wave["v(xosc.tank_n)"][keep])
+    return 1e3 * float(np.min(low - wave["v(xosc.common)"][keep]))
+
+
+def is_mismatch_sample(folder):
+    """A signoff mismatch sample runs on the kit's mismatch model sections."""
+    deck = Path(folder) / "run.sp"
+    try:
+        return bool(MISMATCH_LIB.search(deck.read_text()))
+    except OSError as error:
+        raise PostError(f"cannot read the deck {deck}: {error.strerror}") from None
+
+
 def locked(wave, names, f2, t_start, t_stop):
     """2f0 phasors of the named records, referred to the square of the tank's f0 phase."""
     t = wave["time"]
@@ -175,25 +223,68 @@ def stress(wave, devices, t_start, t_stop):
 
 # REPORT
 
+def refused(named_figures, error):
+    """The same figures, each refused with the error."""
+    def fail():
+        raise error
+    for name, _ in named_figures:
+        yield name, fail
+
+
 def figures(folder, vdd):
     closed = measure.load_wrdata(folder / "closed.txt", CLOSED)
     t = closed["time"]
     t_start, t_stop = settled_window(closed)
+    sample = is_mismatch_sample(folder)
 
-    f2 = second_harmonic(closed, t_start, t_stop)
-    yield "f2_ghz", lambda: f2 / 1e9
+    settle = tail_settle_pct(closed, t_start)
+    yield "tail_settle_pct", lambda: settle
+    try:
+        check_settled(settle, "closed-loop")
+    except Unsettled as error:
+        yield from refused(closed_figures(folder, closed, vdd, t_start, t_stop), error)
+        if not sample:
+            yield from refused(open_figures(folder, closed, None, 0.0), error)
+        return
+    yield from closed_figures(folder, closed, vdd, t_start, t_stop)
+    if sample:
+        return
+
+    opened = measure.load_wrdata(folder / "open.txt", OPEN)
+    o_start, _ = settled_window(opened)
+    settle_open = tail_settle_pct(opened, o_start)
+    yield "tail_settle_open_pct", lambda: settle_open
+    core_closed = tail_current_ma(t, closed[TAIL_IDS], t_start, t_stop)
+    try:
+        check_settled(settle_open, "open-loop")
+    except Unsettled as error:
+        yield from refused(open_figures(folder, closed, opened, core_closed), error)
+        return
+    yield from open_figures(folder, closed, opened, core_closed)
+
+
+def closed_figures(folder, closed, vdd, t_start, t_stop):
+    t = closed["time"]
+    f2 = {}
+
+    def frequency():
+        if not f2:
+            f2["value"] = second_harmonic(closed, t_start, t_stop)
+        return f2["value"]
+    yield "f2_ghz", lambda: frequency() / 1e9
     t_enable = enable_time(t, closed["v(en)"], vdd)
 
     # periods=2 makes each envelope block a whole f0 period, so the f0 residual does not ripple it
-    yield "startup_ns", lambda: 1e9 * measure.startup_time(t, closed["v(out)"], f2, t_enable,
-                                                           SETTLE_WINDOW, periods=2)
-    yield "output_power_dbm", lambda: output_power_dbm(closed, f2, t_start, t_stop)
-    yield "fundamental_rejection_db", lambda: rejection_db(closed, f2, t_start, t_stop)
+    yield "startup_ns", lambda: 1e9 * measure.startup_time(t, closed["v(out)"], frequency(),
+                                                           t_enable, SETTLE_WINDOW, periods=2)
+    yield "output_power_dbm", lambda: output_power_dbm(closed, frequency(), t_start, t_stop)
+    yield "fundamental_rejection_db", lambda: rejection_db(closed, frequency(), t_start, t_stop)
     yield "supply_power_mw", lambda: supply_power_mw(closed, vdd, t_start, t_stop)
-    yield "tap_2f0_mv", lambda: amplitude_mv(closed, "v(xosc.ctap)", f2, t_start, t_stop)
-    yield "tail_gate_2f0_mv", lambda: amplitude_mv(closed, "v(xosc.tail_gate)", f2, t_start,
-                                                   t_stop)
-    yield "loop_phase_deg", lambda: loop_phase_deg(closed, f2, t_start, t_stop)
+    yield "tap_2f0_mv", lambda: amplitude_mv(closed, "v(xosc.ctap)", frequency(), t_start, t_stop)
+    yield "tail_gate_2f0_mv", lambda: amplitude_mv(closed, "v(xosc.tail_gate)", frequency(),
+                                                   t_start, t_stop)
+    yield "trough_margin_mv", lambda: trough_margin_mv(closed, t_start, t_stop)
+    yield "loop_phase_deg", lambda: loop_phase_deg(closed, frequency(), t_start, t_stop)
     yield "tail_headroom_mv", lambda: tail_headroom_mv(closed, t_start, t_stop)
 
     # terminal stress of every thin-oxide device of the macro, settled and from enable on
@@ -209,11 +300,19 @@ def figures(folder, vdd):
         return volts
     yield "device_stress_v", lambda: device_stress((t_start, t_stop))
     yield "device_stress_startup_v", lambda: device_stress((t_enable, t_stop))
+    yield "core_current_closed_ma", lambda: tail_current_ma(t, closed[TAIL_IDS], t_start, t_stop)
 
-    core_closed = tail_current_ma(t, closed[TAIL_IDS], t_start, t_stop)
-    yield "core_current_closed_ma", lambda: core_closed
 
-    opened = measure.load_wrdata(folder / "open.txt", OPEN)
+def open_figures(folder, closed, opened, core_closed):
+    """Figures that compare the loop states. opened is None when the closed loop was refused."""
+    if opened is None:
+        names = ["core_current_open_ma", "tail_rectification_pct", "tail_gate_2f0_open_mv",
+                 "core_phase_deg", "injection_ratio", "injection_bound_ratio"]
+        yield from ((name, None) for name in names)
+        return
+    t = closed["time"]
+    t_start, t_stop = settled_window(closed)
+    f2 = second_harmonic(closed, t_start, t_stop)
     o_start, o_stop = settled_window(opened)
     f2_open = 2 * measure.frequency(opened["time"], tank_voltage(opened), o_start, o_stop)
     core_open = tail_current_ma(opened["time"], opened[TAIL_IDS], o_start, o_stop)

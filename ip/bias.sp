@@ -31,7 +31,7 @@ XM41 cas_mid cas_mid vss vss sg13_lv_nmos w=16u l=2u ng=4
 * 10u/0.5u units of 50 uA each keep VSG near 0.65 V, so the outputs stay saturated at 1.08 V
 XM6 pgate pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
 XM7 pgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XM8 tail_ref pgate vdd vdd sg13_lv_pmos w=110u l=0.5u ng=22
+XM8 tail_ref pgate vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12
 XM9 in_ref pgate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
 XM10 out_ref pgate vdd vdd sg13_lv_pmos w=45u l=0.5u ng=9
 XM11 loop_ref pgate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4

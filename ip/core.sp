@@ -2,12 +2,13 @@
 .subckt core tank_p tank_n tail_gate common vss
 
 * CROSS-COUPLED PAIR
-* 32u/0.13u at 2.75 mA a side gives gm near 25 mS, loop gain about 4 on the 377 ohm tank
+* 32u/0.13u at 1.5 mA a side still starts within 25 ns at slow_hot
 XM2 tank_p tank_n common vss sg13_lv_nmos w=32u l=0.13u ng=16
 XM3 tank_n tank_p common vss sg13_lv_nmos w=32u l=0.13u ng=16
 
 * TAIL
-* 0.26 um length cuts the flicker that reaches 2f0, 5.5 mA at 10:1 to its replica with 0.24 V of VDSAT
+* 0.26 um length cuts the flicker that reaches 2f0, 3 mA at 10:1 to its replica
+* The 3 mA keeps the pair out of deep triode at the trough, where the push-push 2f0 collapses.
 XM1 common tail_gate vss vss sg13_lv_nmos w=160u l=0.26u ng=32
 
 * TANK CAPACITANCE

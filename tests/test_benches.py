@@ -94,13 +94,15 @@ def device_size(line):
     return sorted(token for token in line.split() if token.split("=")[0] in ("w", "l", "ng"))
 
 
-def test_tail_copy_matches_the_core_tail():
+@pytest.mark.parametrize("include,count", [("tail.sp", 1), ("settle.sp", 2)])
+def test_tail_copies_match_the_core_tail(include, count):
     core = [line for line in netlist_lines(ROOT / "ip" / "core.sp") if line.startswith("xm1 ")]
-    copy = [line for line in netlist_lines(ROOT / "benches" / "tail.sp") if line.startswith("x")]
-    assert len(core) == 1 and len(copy) == 1
+    copies = [line for line in netlist_lines(ROOT / "benches" / include) if line.startswith("x")]
+    assert len(core) == 1 and len(copies) == count
     assert [word for word in core[0].split() if word.startswith("sg13_")] == ["sg13_lv_nmos"]
-    assert [word for word in copy[0].split() if word.startswith("sg13_")] == ["sg13_lv_nmos"]
-    assert device_size(copy[0]) == device_size(core[0])
+    for copy in copies:
+        assert [word for word in copy.split() if word.startswith("sg13_")] == ["sg13_lv_nmos"]
+        assert device_size(copy) == device_size(core[0])
 
 
 # TESTER ENVIRONMENT

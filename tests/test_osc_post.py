@@ -227,3 +227,82 @@ def test_injection_ratio_known_answer(angle):
 def test_injection_ratio_needs_a_loop():
     with pytest.raises(measure.MeasureError):
         osc_post.injection_ratios((0.06, 1e-3), (0.06, 1e-3), 5e-3)
+
+
+# TROUGH MARGIN AND BIAS SETTLING
+
+def test_trough_margin_takes_the_lower_tank_node_against_common():
+    # tank nodes 1.2 +- 0.4 V, common 0.5 V with a 2f0 ripple peaking at the troughs
+    wave = record()
+    t = wave["time"]
+    wave["v(xosc.common)"] = 0.5 + 0.05 * np.cos(2 * np.pi * 2 * F0 * t)
+    assert osc_post.trough_margin_mv(wave, *whole(wave)) == pytest.approx(250.0, abs=1.0)
+
+
+def test_trough_margin_reads_the_window_only():
+    wave = record()
+    t = wave["time"]
+    wave["v(xosc.common)"] = np.where(t < 5e-9, 0.9, 0.5)
+    assert osc_post.trough_margin_mv(wave, 5e-9, t[-1]) == pytest.approx(300.0, abs=1.0)
+    assert osc_post.trough_margin_mv(wave, *whole(wave)) == pytest.approx(-100.0, abs=1.0)
+
+
+def settle_record(ref, line, stop=20e-9):
+    t = time_axis(stop)
+    return {"time": t, "i(vsettle_ref)": np.full_like(t, ref), "i(vsettle_line)": line(t)}
+
+
+@pytest.mark.parametrize("ref,line,pct", [(3e-3, 2.97e-3, -1.0), (2.97e-3, 3e-3, 1.0101)])
+def test_tail_settle_known_answer_in_both_orders(ref, line, pct):
+    wave = settle_record(ref, lambda t: np.full_like(t, line))
+    assert osc_post.tail_settle_pct(wave, 5e-9) == pytest.approx(pct, rel=1e-3)
+
+
+def test_tail_settle_reads_the_start_of_the_window():
+    # the line creeps from 2.7 to 3 mA over the record: 10% short at 0, 5% short at 10 ns
+    wave = settle_record(3e-3, lambda t: 3e-3 * (0.9 + 0.1 * t / 20e-9))
+    assert osc_post.tail_settle_pct(wave, 10e-9) == pytest.approx(-4.75, abs=0.05)
+
+
+def test_an_unsettled_record_is_refused_both_ways():
+    osc_post.check_settled(0.99, "closed-loop")
+    osc_post.check_settled(-0.99, "closed-loop")
+    for pct in (1.2, -1.2):
+        with pytest.raises(osc_post.Unsettled):
+            osc_post.check_settled(pct, "closed-loop")
+
+
+def test_tail_settle_refuses_a_dead_replica():
+    wave = settle_record(0.0, lambda t: np.full_like(t, 1e-3))
+    with pytest.raises(measure.MeasureError):
+        osc_post.tail_settle_pct(wave, 5e-9)
+
+
+def test_refused_figures_keep_their_names_and_fail():
+    error = osc_post.Unsettled("creeping")
+    named = list(osc_post.refused([("a", lambda: 1.0), ("b", None)], error))
+    assert [name for name, _ in named] == ["a", "b"]
+    for _, compute in named:
+        with pytest.raises(osc_post.Unsettled):
+            compute()
+
+
+@pytest.mark.parametrize("lib,sample", [("mos_tt_mismatch", True), ("mos_tt", False),
+                                        ("mos_tt_mismatch_off", False)])
+def test_mismatch_sample_is_read_from_the_model_sections(tmp_path, lib, sample):
+    (tmp_path / "run.sp").write_text(f"* run\n.lib /kit/cornerMOSlv.lib {lib}\n.end\n")
+    assert osc_post.is_mismatch_sample(tmp_path) is sample
+
+
+def test_mismatch_sample_refuses_a_missing_deck(tmp_path):
+    with pytest.raises(osc_post.PostError):
+        osc_post.is_mismatch_sample(tmp_path)
+
+
+def test_sample_flag_script_agrees_with_the_post(tmp_path):
+    import subprocess
+    script = Path(__file__).resolve().parent.parent / "benches" / "sample_flag.sh"
+    for lib, flag in (("mos_ss_mismatch", "1"), ("mos_ss", "0")):
+        (tmp_path / "run.sp").write_text(f"* run\n.lib /kit/cornerMOSlv.lib {lib}\n.end\n")
+        subprocess.run(["sh", str(script)], cwd=tmp_path, check=True)
+        assert f"let sample = {flag}\n" in (tmp_path / "sample.cir").read_text()
