@@ -22,26 +22,25 @@ Xosc vdd 0 iref en inj_en test_en pd_q code0 code1 code2 code3 out pd_out oscill
 .param inj=1
 .tran 4p 100n
 * every node for the device stress, which osc_post reads from stress.raw
-.save all @n.xmtail.nsg13_lv_nmos[ids] @n.xmtail.nsg13_lv_nmos[vdss]
+.save all @n.xmtail.nsg13_lv_nmos[ids] @n.xmtail.nsg13_lv_nmos[vdss] @n.xmsettle.nsg13_lv_nmos[gm] @n.xmsettle.nsg13_lv_nmos[ids]
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata closed.txt v(out) v(en) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) v(xosc.common) i(Vdd) i(Vbench) @n.xmtail.nsg13_lv_nmos[ids] @n.xmtail.nsg13_lv_nmos[vdss] i(Vsettle_ref) i(Vsettle_line)
+wrdata closed.txt v(out) v(en) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) v(xosc.common) i(Vdd) i(Vbench) @n.xmtail.nsg13_lv_nmos[ids] @n.xmtail.nsg13_lv_nmos[vdss] v(xosc.xbias.tail_ref) v(xosc.xbias.tail_filt) @n.xmsettle.nsg13_lv_nmos[gm] @n.xmsettle.nsg13_lv_nmos[ids]
 set filetype=binary
 write stress.raw all
 
 * OPEN LOOP
 * for the tail's mean current and the core phase, nominal runs only: a mismatch sample's rows
 * need only the closed loop
-shell sh $ROOT/benches/sample_flag.sh
-source sample.cir
-if sample = 0
+set sample = `sh $ROOT/benches/sample_flag.sh`
+if $sample = 0
   alterparam inj=0
   reset
   tran 4p 80n
-  wrdata open.txt v(out) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) @n.xmtail.nsg13_lv_nmos[ids] i(Vsettle_ref) i(Vsettle_line)
+  wrdata open.txt v(out) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) @n.xmtail.nsg13_lv_nmos[ids] v(xosc.xbias.tail_ref) v(xosc.xbias.tail_filt) @n.xmsettle.nsg13_lv_nmos[gm] @n.xmsettle.nsg13_lv_nmos[ids]
 end
 .endc
 .end

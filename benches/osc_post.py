@@ -20,7 +20,9 @@ THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 TAIL_IDS = "@n.xmtail.nsg13_lv_nmos[ids]"
 TAIL_VDSAT = "@n.xmtail.nsg13_lv_nmos[vdss]"
-SETTLE = ["i(vsettle_ref)", "i(vsettle_line)"]
+SETTLE_GM = "@n.xmsettle.nsg13_lv_nmos[gm]"
+SETTLE_IDS = "@n.xmsettle.nsg13_lv_nmos[ids]"
+SETTLE = ["v(xosc.xbias.tail_ref)", "v(xosc.xbias.tail_filt)", SETTLE_GM, SETTLE_IDS]
 CLOSED = ["v(out)", "v(en)", "v(xosc.ctap)", "v(xosc.tail_gate)", "v(xosc.tank_p)",
           "v(xosc.tank_n)", "v(xosc.common)", "i(vdd)", "i(vbench)", TAIL_IDS, TAIL_VDSAT] + SETTLE
 OPEN = ["v(out)", "v(xosc.ctap)", "v(xosc.tail_gate)", "v(xosc.tank_p)", "v(xosc.tank_n)",
@@ -116,17 +118,21 @@ def tail_current_ma(t, ids, t_start, t_stop):
 
 
 def tail_settle_pct(wave, t_start):
-    """Tail current that the filtered tail line sets against the one its replica sets, in
-    percent, from the two settle copies over the first nanosecond of the window."""
+    """Tail current that the filtered tail line owes against its replica, in percent: the settle
+    copy's gm times the line's offset from the replica over its current, averaged over the
+    first nanosecond of the window."""
     t = wave["time"]
     keep = (t >= t_start) & (t <= t_start + SETTLE_SPAN)
     if np.count_nonzero(keep) < measure.waveform.MIN_ROWS:
         raise measure.MeasureError("too few samples at the start of the settled window")
-    ref = np.trapezoid(wave["i(vsettle_ref)"][keep], t[keep])
-    line = np.trapezoid(wave["i(vsettle_line)"][keep], t[keep])
-    if ref <= 0.0:
-        raise measure.MeasureError("the replica's settle copy carries no current")
-    return 100.0 * (line / ref - 1.0)
+
+    def mean(name):
+        return np.trapezoid(wave[name][keep], t[keep]) / (t[keep][-1] - t[keep][0])
+    current = mean(SETTLE_IDS)
+    if current <= 0.0:
+        raise measure.MeasureError("the settle copy carries no current")
+    offset = mean("v(xosc.xbias.tail_filt)") - mean("v(xosc.xbias.tail_ref)")
+    return 100.0 * mean(SETTLE_GM) * offset / current
 
 
 def check_settled(pct, where):

@@ -5,6 +5,7 @@
 .include @ROOT@/ip/oscillator.sp
 .include @ROOT@/benches/pins.sp
 .include @ROOT@/benches/startup.sp
+.include @ROOT@/benches/settle.sp
 .include @ROOT@/benches/tail.sp
 
 * PIN LEVELS
@@ -24,12 +25,12 @@ Ikick 0 xosc.tank_p pwl(0 0 @KICK@ 0 @KICK1@ 5m @KICK2@ 5m @KICK3@ 0)
 Xosc vdd 0 iref en inj_en test_en pd_q code0 code1 code2 code3 out pd_out oscillator
 
 .tran 4p @STOP@
-.save v(out) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) @n.xmtail.nsg13_lv_nmos[ids]
+.save v(out) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) @n.xmtail.nsg13_lv_nmos[ids] v(xosc.xbias.tail_ref) v(xosc.xbias.tail_filt) @n.xmsettle.nsg13_lv_nmos[gm] @n.xmsettle.nsg13_lv_nmos[ids]
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata kick.txt v(out) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) @n.xmtail.nsg13_lv_nmos[ids]
+wrdata kick.txt v(out) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) @n.xmtail.nsg13_lv_nmos[ids] v(xosc.xbias.tail_ref) v(xosc.xbias.tail_filt) @n.xmsettle.nsg13_lv_nmos[gm] @n.xmsettle.nsg13_lv_nmos[ids]
 .endc
 .end

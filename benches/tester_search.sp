@@ -5,6 +5,7 @@
 .include @ROOT@/ip/oscillator.sp
 .include @ROOT@/benches/pins.sp
 .include @ROOT@/benches/startup.sp
+.include @ROOT@/benches/settle.sp
 
 * TESTER PINS
 * sequence from the tester schedule, 100 ps edges
@@ -20,12 +21,12 @@ Vc3 c3_src 0 @CODE3@
 Xosc vdd 0 iref en inj_en test_en pd_q code0 code1 code2 code3 out pd_out oscillator
 
 .tran 4p @STOP@
-.save v(pd_out) v(xosc.ctap) v(xosc.tail_gate)
+.save v(pd_out) v(xosc.ctap) v(xosc.tail_gate) v(xosc.xbias.tail_ref) v(xosc.xbias.tail_filt) @n.xmsettle.nsg13_lv_nmos[gm] @n.xmsettle.nsg13_lv_nmos[ids]
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata search.txt v(pd_out) v(xosc.ctap) v(xosc.tail_gate)
+wrdata search.txt v(pd_out) v(xosc.ctap) v(xosc.tail_gate) v(xosc.xbias.tail_ref) v(xosc.xbias.tail_filt) @n.xmsettle.nsg13_lv_nmos[gm] @n.xmsettle.nsg13_lv_nmos[ids]
 .endc
 .end

@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
-from benches.osc_post import TAIL_IDS, injection_ratios, tail_phasors  # noqa: E402
+from benches.osc_post import (SETTLE, TAIL_IDS, check_settled, injection_ratios,  # noqa: E402
+                               tail_phasors, tail_settle_pct)
 from tester.calibration import DETECTOR  # noqa: E402
 from tester.procedure import (CODES, FIT_WINDOW_DEG, Schedule,  # noqa: E402
                               TesterError, check_settled, code_vectors, fit_and_choose,
@@ -135,7 +136,8 @@ def stored_record(run):
     path = Path(run) / "search.txt"
     if not path.is_file():
         raise BenchError(f"no search record {path}")
-    wave = measure.load_wrdata(path, ["v(pd_out)", "v(xosc.ctap)", "v(xosc.tail_gate)"])
+    wave = measure.load_wrdata(path, ["v(pd_out)", "v(xosc.ctap)", "v(xosc.tail_gate)"] + SETTLE)
+    check_settled(tail_settle_pct(wave, T_SEARCH), "search's")
     f2 = settled_before_search(wave["time"], wave["v(xosc.ctap)"], wave["v(xosc.tail_gate)"])
     return wave, search_schedule(), f2
 
@@ -183,7 +185,7 @@ def search(env, folder, cal=DETECTOR):
     record = search_record(env, folder)
     codes, phases = vector_phases(search_vectors(record), cal)
     choice = fit_and_choose(codes, phases, window_deg=FIT_WINDOW_DEG)
-    return choice, record[2]
+    return choice, record
 
 
 def kick(env, folder, code, closed):
@@ -199,15 +201,19 @@ def kick(env, folder, code, closed):
     run = folder / ("kick_closed" if closed else "kick_open")
     simulate(run, deck)
     wave = measure.load_wrdata(run / "kick.txt", ["v(out)", "v(xosc.ctap)", "v(xosc.tail_gate)",
-                                                  "v(xosc.tank_p)", "v(xosc.tank_n)", TAIL_IDS])
+                                                  "v(xosc.tank_p)", "v(xosc.tank_n)", TAIL_IDS]
+                               + SETTLE)
     return kick_figures(wave, closed)
 
 
 def kick_figures(wave, closed):
     t = wave["time"]
     out = wave["v(out)"]
+    settle = tail_settle_pct(wave, T_KICK - PRE_KICK)
+    check_settled(settle, "pre-kick")
     f2 = measure.frequency(t, out, T_KICK - PRE_KICK, T_KICK)
     figures = {
+        "tail_settle_pct": settle,
         "settle_ns": 1e9 * measure.settle_time(t, out, f2, T_KICK, tol=0.02,
                                                settle_window=SETTLE_WINDOW, periods=2),
         "phase_shift_deg": measure.phase_shift_deg(t, out, f2, T_KICK, PRE_KICK, SETTLE_WINDOW,
@@ -237,7 +243,9 @@ def main():
     try:
         env = environment()
         folder = Path(env["SIGNOFF_DIR"])
-        choice, f2_tester = search(env, folder)
+        choice, record = search(env, folder)
+        wave, _, f2_tester = record
+        report("tester_settle_pct", tail_settle_pct(wave, T_SEARCH))
         report("code", choice.code)
         report("tester_fit_slope_deg", choice.slope)
         report("tester_fit_residual_deg", choice.residual)
@@ -249,6 +257,8 @@ def main():
             closed = pool.submit(kick, env, folder, choice.code, True)
             opened = pool.submit(kick, env, folder, choice.code, False)
             closed, opened = closed.result(), opened.result()
+        report("kick_tail_settle_pct", closed["tail_settle_pct"])
+        report("kick_tail_settle_open_pct", opened["tail_settle_pct"])
         report("loop_phase_deg", closed["loop_phase_deg"])
         # the procedure's estimate against the phase measured directly at the corner
         miss = (closed["loop_phase_deg"] - choice.fitted + 180.0) % 360.0 - 180.0

@@ -94,7 +94,7 @@ def device_size(line):
     return sorted(token for token in line.split() if token.split("=")[0] in ("w", "l", "ng"))
 
 
-@pytest.mark.parametrize("include,count", [("tail.sp", 1), ("settle.sp", 2)])
+@pytest.mark.parametrize("include,count", [("tail.sp", 1), ("settle.sp", 1)])
 def test_tail_copies_match_the_core_tail(include, count):
     core = [line for line in netlist_lines(ROOT / "ip" / "core.sp") if line.startswith("xm1 ")]
     copies = [line for line in netlist_lines(ROOT / "benches" / include) if line.startswith("x")]

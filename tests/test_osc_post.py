@@ -247,21 +247,25 @@ def test_trough_margin_reads_the_window_only():
     assert osc_post.trough_margin_mv(wave, *whole(wave)) == pytest.approx(-100.0, abs=1.0)
 
 
-def settle_record(ref, line, stop=20e-9):
+def settle_record(line, gm=0.05, current=3e-3, stop=20e-9):
+    """The replica at 0.55 V and the filtered line following line(t)."""
     t = time_axis(stop)
-    return {"time": t, "i(vsettle_ref)": np.full_like(t, ref), "i(vsettle_line)": line(t)}
+    return {"time": t, "v(xosc.xbias.tail_ref)": np.full_like(t, 0.55),
+            "v(xosc.xbias.tail_filt)": line(t), osc_post.SETTLE_GM: np.full_like(t, gm),
+            osc_post.SETTLE_IDS: np.full_like(t, current)}
 
 
-@pytest.mark.parametrize("ref,line,pct", [(3e-3, 2.97e-3, -1.0), (2.97e-3, 3e-3, 1.0101)])
-def test_tail_settle_known_answer_in_both_orders(ref, line, pct):
-    wave = settle_record(ref, lambda t: np.full_like(t, line))
-    assert osc_post.tail_settle_pct(wave, 5e-9) == pytest.approx(pct, rel=1e-3)
+@pytest.mark.parametrize("offset,pct", [(-0.6e-3, -1.0), (0.3e-3, 0.5)])
+def test_tail_settle_known_answer_in_both_directions(offset, pct):
+    # gm/I of 16.7 per volt: 0.6 mV of line below the replica owes 1% of the tail
+    wave = settle_record(lambda t: np.full_like(t, 0.55 + offset))
+    assert osc_post.tail_settle_pct(wave, 5e-9) == pytest.approx(pct, rel=1e-6)
 
 
 def test_tail_settle_reads_the_start_of_the_window():
-    # the line creeps from 2.7 to 3 mA over the record: 10% short at 0, 5% short at 10 ns
-    wave = settle_record(3e-3, lambda t: 3e-3 * (0.9 + 0.1 * t / 20e-9))
-    assert osc_post.tail_settle_pct(wave, 10e-9) == pytest.approx(-4.75, abs=0.05)
+    # the line creeps up 6 mV over the record: 4.5 mV short over 5 to 6 ns, 7.5% of the tail
+    wave = settle_record(lambda t: 0.55 - 6e-3 + 6e-3 * t / 20e-9)
+    assert osc_post.tail_settle_pct(wave, 5e-9) == pytest.approx(-7.25, abs=0.01)
 
 
 def test_an_unsettled_record_is_refused_both_ways():
@@ -273,7 +277,7 @@ def test_an_unsettled_record_is_refused_both_ways():
 
 
 def test_tail_settle_refuses_a_dead_replica():
-    wave = settle_record(0.0, lambda t: np.full_like(t, 1e-3))
+    wave = settle_record(lambda t: np.full_like(t, 0.55), current=0.0)
     with pytest.raises(measure.MeasureError):
         osc_post.tail_settle_pct(wave, 5e-9)
 
@@ -304,5 +308,6 @@ def test_sample_flag_script_agrees_with_the_post(tmp_path):
     script = Path(__file__).resolve().parent.parent / "benches" / "sample_flag.sh"
     for lib, flag in (("mos_ss_mismatch", "1"), ("mos_ss", "0")):
         (tmp_path / "run.sp").write_text(f"* run\n.lib /kit/cornerMOSlv.lib {lib}\n.end\n")
-        subprocess.run(["sh", str(script)], cwd=tmp_path, check=True)
-        assert f"let sample = {flag}\n" in (tmp_path / "sample.cir").read_text()
+        result = subprocess.run(["sh", str(script)], cwd=tmp_path, check=True,
+                                capture_output=True, text=True)
+        assert result.stdout == f"{flag}\n"
