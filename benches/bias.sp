@@ -4,6 +4,7 @@
 .include $ROOT/benches/pins.sp
 .include $ROOT/benches/startup.sp
 .include $ROOT/benches/tail.sp
+.include $ROOT/benches/settle.sp
 
 * PIN LEVELS
 Ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
@@ -21,6 +22,7 @@ Xosc vdd 0 iref en inj_en test_en pd_q code0 code1 code2 code3 out pd_out oscill
 .save @n.xmtail.nsg13_lv_nmos[ids] @n.xosc.xbuffer.xm1.nsg13_lv_nmos[ids] @n.xosc.xbuffer.xm2.nsg13_lv_nmos[ids]
 + @n.xosc.xbias.xm8.nsg13_lv_pmos[ids] @n.xosc.xbias.xm9.nsg13_lv_pmos[ids] @n.xosc.xbias.xm10.nsg13_lv_pmos[ids]
 + @n.xosc.xbias.xm11.nsg13_lv_pmos[ids] @n.xosc.xbias.xm12.nsg13_lv_pmos[ids]
++ @n.xmsettle.nsg13_lv_nmos[ids] @n.xmsettle.nsg13_lv_nmos[gm] v(xosc.xbias.tail_ref) v(xosc.xbias.tail_filt)
 + v(xosc.tail_gate) v(xosc.bias_in) v(xosc.bias_out) v(xosc.bias_loop) v(xosc.bias_pd) v(vdd) v(iref) i(Vdd) i(Vbench) i(Viref)
 
 .control
@@ -50,10 +52,28 @@ meas tran iref_current avg i(Viref) from=35n to=40n
 let iref_ua = 1e6 * iref_current
 echo "iref_ua = $&iref_ua"
 * the bench's own reference current is left out
+* The record starts from the operating point with en low, which is the settled off state, so the
+* mean before the enable edge reads it. A drift before the edge would show that the point was
+* not found and a transient stood in for it.
 let macro_current = i(Vdd) + i(Vbench)
-meas tran off_current avg macro_current from=0 to=0.9n
+meas tran off_current avg macro_current from=0.2n to=0.9n
+meas tran off_start find macro_current at=0
+meas tran off_end find macro_current at=0.9n
+let off_drift_ua = 1e6 * abs(off_end - off_start)
+if off_drift_ua > 0.1
+  echo "bias: the off state drifted by $&off_drift_ua uA before enable"
+end
 let off_ua = -1e6 * off_current
 echo "off_current_ua = $&off_ua"
+
+* TAIL SETTLING
+* the tail line against its replica in tail-current terms, over the same 5 ns as the branches
+let settle_offset = v(xosc.xbias.tail_filt) - v(xosc.xbias.tail_ref)
+meas tran settle_dv avg settle_offset from=35n to=40n
+meas tran settle_gm avg @n.xmsettle.nsg13_lv_nmos[gm] from=35n to=40n
+meas tran settle_id avg @n.xmsettle.nsg13_lv_nmos[ids] from=35n to=40n
+let settle_pct = 100 * settle_gm * settle_dv / settle_id
+echo "tail_settle_pct = $&settle_pct"
 if failed = 0
   echo "bias_startup_ns = $&worst"
 end

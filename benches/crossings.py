@@ -10,6 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 CORNERS = ["slow_cold_high", "fast_hot_low", "slow_bcs", "fast_wcs"]
 BENCHES = ["core", "delay", "bias", "detector", "loop_gain"]
+# the whole macro at the two crossings where the bias bench once missed
+MACRO_CORNERS = ["slow_bcs", "fast_wcs"]
+MACRO_BENCHES = ["osc", "tester"]
 OUT = ROOT / "build" / "crossings"
 GENERATOR = "make crossings (benches/crossings.py)"
 
@@ -24,6 +27,7 @@ def run(bench, corner):
 
 def main():
     jobs = [(bench, corner) for corner in CORNERS for bench in BENCHES]
+    jobs += [(bench, corner) for corner in MACRO_CORNERS for bench in MACRO_BENCHES]
     with ThreadPoolExecutor(max_workers=3) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
 
