@@ -87,7 +87,7 @@ let design[1] = 1.15e-3
 let design[2] = 4.6e-3
 let design[3] = 300e-6
 let design[4] = 100e-6
-let design[5] = 225e-6
+let design[5] = 275e-6
 let design[6] = 100e-6
 let design[7] = 50e-6
 let branch = vector(8)

@@ -1316,3 +1316,59 @@ them, and the two planted faults are built side by side, so one KLayout run remo
 other's file. KLayout printed the error and exited 0. ``make layout`` now gives each run a
 temporary folder of its own (``TMPDIR``), removes the two GDS files first and fails unless both
 are written again.
+
+Coils at Q of 12 with the metal included
+----------------------------------------
+``ip/coil.sp`` added the metal's series resistance on top of a parallel loss that alone set
+Q = 12, so the tank coil had Q = 9.8 at 5.1 GHz and the other coils 11.3 to 11.6. The parallel
+loss is now Rp = (rs^2 + X^2) / (X/q - rs) with X = 2 pi f l, so the whole coil has Q = 12 at its
+working frequency (the tank coil's Rp goes from 192 to 248 ohm). ``tests/test_coil.py`` runs
+each coil of the IP alone in an AC analysis at its own frequency and holds Q within 0.5% of 12,
+and reads Q = 9.80 from the old form (``tests/cases/coil_series_loss.sp``).
+
+The tank's parallel resistance rose by about a fifth, so the drawn release's 5.5 mA tail moved
+further into voltage limiting. At typical its output then ran at 4f0: the tap carried 7.2 mV of
+2f0 under 51.6 mV of 4f0, and the post script refused the record.
+
+Tail current chosen on the repaired coils
+-----------------------------------------
+Three tail currents were compared on the repaired coils with the osc bench at typical,
+slow_hot and fast_cold (``runs/tail_candidates.csv``, drawn core and bank extracted, the other
+blocks schematic, the timer-released bias of that tree). The tail's PMOS branch alone was
+changed, 10:1 to the tail.
+
+========= ========== ============== =============== ============== ==================
+Design    Corner     Tap 2f0 (mV)   Trough (mV)     Output (dBm)   Start-up (ns)
+========= ========== ============== =============== ============== ==================
+5.5 mA    typical    7.2            101             (at 4f0)
+5.5 mA    slow_hot   50.1           130             -12.06         14.7
+5.5 mA    fast_cold  54.6           90              -4.14          8.0
+4.0 mA    typical    67.1           122             -5.11          12.8
+4.0 mA    slow_hot   77.5           180             -8.60          18.0
+4.0 mA    fast_cold  34.4           97              -7.58          9.2
+3.0 mA    typical    84.0           177             -3.55          15.9
+3.0 mA    slow_hot   69.5           269             -9.62          23.6
+3.0 mA    fast_cold  76.7           125             -1.47          11.7
+========= ========== ============== =============== ============== ==================
+
+The trough margin is the least drain-to-common voltage of the conducting pair device. Every
+record whose margin was 101 mV or less had lost most of its 2f0 (7.2, 54.6 under 55.2 mV of
+4f0, and 34.4 mV), so the push-push 2f0 falls where the pair is driven into deep triode at the
+trough, as the review found at fast_cold. The 3 mA tail keeps at least 125 mV at every corner
+and the most 2f0 at typical and fast_cold, at the cost of start-up at slow_hot (23.6 ns against
+the 25 ns budget) and of output at slow_hot. It is adopted, with own rows on the tap's 2f0 (at
+least 50 mV) and the trough margin (at least 110 mV) at every corner.
+
+The tail current still rises with process and supply: 2.96 mA at slow_hot, 3.37 at typical and
+3.76 at fast_cold for a 3 mA design. With the tail at 3 mA the fast_cold search of the tester
+bench picks a value again (code 3, loop phase 47.8 deg, trim error +3.8 deg, on the same tree).
+
+Tap 2f0 at fast_cold with the filter held, measured again
+---------------------------------------------------------
+An earlier note gave 95.5 mV of 2f0 at the tap at fast_cold with the tail filter held on its
+replica, against the review's 23.5 mV. The drawn release was run again at fast_cold with the
+filter's 300 kohm replaced by a 260 ohm rppd, so that the tail line sits on its replica within
+nanoseconds (5.5 mA design, coils of that release). A DFT over the last 20 ns gives 25.2 mV at
+2f0 and 44.4 mV at 4f0 at the tap, 3.4 mV at f0, and -10.4 dBm out. Half the tap's peak-to-peak
+swing is 67 mV. The 95.5 mV was not reproduced by any of these measures, and the review's
+figure stands: the collapse belongs to the operating point, not to the unsettled filter.

@@ -43,7 +43,8 @@ XM6 pgate pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
 XM7 pgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XM8 tail_ref pgate vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12
 XM9 in_ref pgate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-XM10 out_ref pgate vdd vdd sg13_lv_pmos w=45u l=0.5u ng=9
+* 275 uA makes up the current that the output driver loses at its low drain voltage under the cascode
+XM10 out_ref pgate vdd vdd sg13_lv_pmos w=55u l=0.5u ng=11
 XM11 loop_ref pgate vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
 XM12 bias_pd pgate vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 

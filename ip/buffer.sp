@@ -14,8 +14,15 @@ XR2 vdd drain_in vss rppd w=1u l=1.4u
 * OUTPUT DRIVER
 XC2 drain_in gate_out cap_cmim w=16.3u l=16.3u
 XR3 bias_out gate_out vss rppd w=0.5u l=6u
-* 40u/0.13u at 4 mA, 40:1 to its replica
-XM2 drain_out gate_out vss vss sg13_lv_nmos w=40u l=0.13u ng=20
+* 40u/0.13u, 20:1 to its replica. Under the cascode its drain sits near 0.4 V, so it draws less
+* than the ratio gives.
+XM2 cascode_source gate_out vss vss sg13_lv_nmos w=40u l=0.13u ng=20
+* The cascode's gate on vdd holds the drain's swing above vdd off both devices. 80u keeps the
+* driver's drain above 0.3 V at 1.08 V.
+XM9 drain_out vdd cascode_source vss sg13_lv_nmos w=80u l=0.13u ng=40
+* 6 fF from the drain makes up part of the gate's Miller load that the cascode took away. The input
+* stage is tuned against that load, and the loop's phase follows its tuning.
+XC5 drain_out gate_out cap_cmim w=2u l=2u
 * series 150 fF and the shunt choke match the 50 ohm load up to about 260 ohm at the drain
 Xchoke vdd drain_out coil l=1.2n f=10.2g rs=0.3
 XC3 drain_out out cap_cmim w=10u l=10u
