@@ -1372,3 +1372,64 @@ nanoseconds (5.5 mA design, coils of that release). A DFT over the last 20 ns gi
 2f0 and 44.4 mV at 4f0 at the tap, 3.4 mV at f0, and -10.4 dBm out. Half the tap's peak-to-peak
 swing is 67 mV. The 95.5 mV was not reproduced by any of these measures, and the review's
 figure stands: the collapse belongs to the operating point, not to the unsettled filter.
+
+Bias released on its own error, and iref blocked when off
+---------------------------------------------------------
+The tail filter (300 kohm rhigh and 3 pF) was bypassed for a window set by an RC timer of about
+20 ns. With best-case passives the timer is short, and at ss, bcs passives and 1.08 V it closed
+with the filter 41% short, after which the tail crept for about 1 us. With the 3 mA tail and the
+timer still in place, the osc bench at typical read the tail line 2.1% above its replica at the
+start of the settled window (and 0.45% and 1.02% on two mismatch samples), which the new check
+refuses.
+
+The bypass is now released by the filter's own error. Two 1u/0.26u copies at the tail's density,
+one on the replica and one on the filter node, compare the lines in tail-current terms. The
+filter's copy pulls against 0.9 of the replica's copy plus about 2 uA from a small PMOS unit, so
+the output stays high while both lines are still near ground. Once it trips, the comparator cuts
+its own pull-up, so it latches and draws nothing until en falls. From the trip, a 1/10 unit of
+the PMOS line charges a MIM to start the wide transmission gate's release about 12 ns later and a
+narrow one (a quarter of its width and channel charge) about 6 ns after that, so the narrow gate
+takes up the wide gate's charge. The delays follow the mirror's current, not the resistor
+corners, because the wide gate must wait out the mirror's last settling, which is slowest at ss
+with fast passives.
+
+Attempts that did not hold the filter within 1% of its replica (bias block alone, filter minus
+replica averaged over 35 to 40 ns, typical and ss with bcs passives):
+
+- Delays from rhigh and a MIM releasing at 22 to 25 ns: 2.2 and 3.6 mV. With a slow-edged narrow
+  gate 0.38 and 1.8 mV, but the one slow edge made the charge injection uneven. Longer delays
+  gave 0.06 and 0.97 mV with the release at 32 ns at typical, later still with wcs passives.
+- A PMOS-only soft release on a ramp: 8.3 and 7.2 mV, because the ramp coupled into the filter
+  through the gate while the PMOS was already weak.
+- Mirror-current delays releasing at 23 to 26 ns: 1.1 and 1.6 mV, because the mirror is still
+  settling then.
+
+With en low the reference diode used to sink the bench's 50 uA from vdd. An NMOS switch (8u/0.13u
+on en, 0.65 V of drive at 1.08 V) now blocks the iref pin. The 32u/2u diode is split: one eighth
+stays diode-connected on the gate line, and the rest joins through a switch while en is high. A
+keeper (a 210 kohm rhigh and a PMOS, about 4 uA) holds the gate line near its level with en low,
+and a 10u x 10u MIM sits on it. A MIM alone is not enough, because after a long off time the line
+would start from ground and 50 uA takes about 20 ns to charge the 2 pF of mirror gates. While
+blocked the pin rises to vdd, and at enable its charge lifts the gate line about 60 mV and the
+tail line about 20 mV for some 10 ns.
+
+Bias bench on this tree, schematic bias, 3 mA tail: off current 3.6 uA at typical, 2.1 uA at
+slow_cold and 4.9 uA at fast_cold (50.1 to 50.2 uA before); tail line against replica at
+35 to 40 ns -0.28, +0.01 and -0.47%; bias start-up 10.0, 19.3 and 6.5 ns.
+
+Settling read from one copy
+---------------------------
+The first settle check compared two bench-side copies of the tail, one gated by the replica and
+one by the filter node. On a mismatch sample the two 160u/0.26u copies differ by about 0.5% sigma
+in current, which the check would read as settling. The check now uses one copy gated by the
+replica, and multiplies its gm by the filter node's offset from the replica over its current.
+
+Mismatch samples run the closed loop only
+-----------------------------------------
+Every mismatch sample of the osc bench used to run the 80 ns open loop too, which only the
+nominal run's rows use. The deck now asks ``benches/sample_flag.sh`` whether its run uses the
+kit's mismatch model sections, through backquotes in its control section, and skips the open
+loop on a sample. ngspice's ``shell`` command cannot redirect, and ``source`` of a written flag
+file replaced the loaded circuit (the open loop then failed with "parameter 'inj' not found"),
+so backquotes are used. The post script reads the same model sections, so a nominal run that
+lacks its open-loop record still fails.
