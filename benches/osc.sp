@@ -21,12 +21,18 @@ Xosc vdd 0 iref en inj_en test_en pd_q code0 code1 code2 code3 out pd_out oscill
 
 .param inj=1
 .tran 4p 100n
-* every node for the device stress, which osc_post reads from stress.raw
-.save all @n.xmtail.nsg13_lv_nmos[ids] @n.xmtail.nsg13_lv_nmos[vdss] @n.xmsettle.nsg13_lv_nmos[gm] @n.xmsettle.nsg13_lv_nmos[ids]
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* SAVED VECTORS
+* the records below, and for the device stress every terminal net of the macro's thin-oxide
+* devices, listed from this run's own netlist so that an extracted cell's nets are included
+save v(out) v(en) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) v(xosc.common) i(Vdd) i(Vbench)
+save @n.xmtail.nsg13_lv_nmos[ids] @n.xmtail.nsg13_lv_nmos[vdss] @n.xmsettle.nsg13_lv_nmos[gm] @n.xmsettle.nsg13_lv_nmos[ids]
+save v(xosc.xbias.tail_ref) v(xosc.xbias.tail_filt)
+save `python3 $ROOT/benches/stress_nets.py`
 run
 wrdata closed.txt v(out) v(en) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) v(xosc.common) i(Vdd) i(Vbench) @n.xmtail.nsg13_lv_nmos[ids] @n.xmtail.nsg13_lv_nmos[vdss] v(xosc.xbias.tail_ref) v(xosc.xbias.tail_filt) @n.xmsettle.nsg13_lv_nmos[gm] @n.xmsettle.nsg13_lv_nmos[ids]
 set filetype=binary
