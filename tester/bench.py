@@ -14,8 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
-from benches.osc_post import (SETTLE, TAIL_IDS, check_settled, injection_ratios,  # noqa: E402
-                               tail_phasors, tail_settle_pct)
+from benches.osc_post import SETTLE, TAIL_IDS, injection_ratios, tail_phasors  # noqa: E402
+from benches.osc_post import check_settled as check_bias_settled  # noqa: E402
+from benches.osc_post import tail_settle_pct  # noqa: E402
 from tester.calibration import DETECTOR  # noqa: E402
 from tester.procedure import (CODES, FIT_WINDOW_DEG, Schedule,  # noqa: E402
                               TesterError, check_settled, code_vectors, fit_and_choose,
@@ -137,7 +138,7 @@ def stored_record(run):
     if not path.is_file():
         raise BenchError(f"no search record {path}")
     wave = measure.load_wrdata(path, ["v(pd_out)", "v(xosc.ctap)", "v(xosc.tail_gate)"] + SETTLE)
-    check_settled(tail_settle_pct(wave, T_SEARCH), "search's")
+    check_bias_settled(tail_settle_pct(wave, T_SEARCH), "search's")
     f2 = settled_before_search(wave["time"], wave["v(xosc.ctap)"], wave["v(xosc.tail_gate)"])
     return wave, search_schedule(), f2
 
@@ -210,7 +211,7 @@ def kick_figures(wave, closed):
     t = wave["time"]
     out = wave["v(out)"]
     settle = tail_settle_pct(wave, T_KICK - PRE_KICK)
-    check_settled(settle, "pre-kick")
+    check_bias_settled(settle, "pre-kick")
     f2 = measure.frequency(t, out, T_KICK - PRE_KICK, T_KICK)
     figures = {
         "tail_settle_pct": settle,

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import measure  # noqa: E402
 import tester  # noqa: E402
 from tester import bench  # noqa: E402
 
@@ -229,3 +230,40 @@ def test_start_up_noise_follows_its_points_under_every_decks_step(step, tmp_path
     assert np.allclose(np.interp(times, t, v), values, atol=1e-9)
     after = t > times[-1]
     assert np.count_nonzero(after) > 0 and np.all(v[after] == 0.0)
+
+
+# BIAS SETTLING IN THE TESTER'S RECORDS
+
+def write_search(path, offset):
+    """A search record that settles before the search, with the tail line offset from its
+    replica by the given volts (gm/I of 10 per volt)."""
+    t, tap, tail_gate = tap_record(3e-9)
+    names = ["v(pd_out)", "v(xosc.ctap)", "v(xosc.tail_gate)"] + list(bench.SETTLE)
+    columns = [t, np.full_like(t, 0.6), tap, tail_gate, np.full_like(t, 0.55),
+               np.full_like(t, 0.55 + offset), np.full_like(t, 0.03), np.full_like(t, 3e-3)]
+    lines = [" ".join(["time"] + names)]
+    lines += [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+    path.mkdir()
+    (path / "search.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_search_record_with_a_settled_bias_is_read(tmp_path):
+    write_search(tmp_path / "search", offset=0.5e-3)
+    _, _, f2 = bench.stored_record(tmp_path / "search")
+    assert f2 == pytest.approx(F2, rel=1e-4)
+
+
+@pytest.mark.parametrize("offset", [1.2e-3, -1.2e-3])
+def test_search_record_with_a_creeping_bias_is_refused(tmp_path, offset):
+    write_search(tmp_path / "search", offset=offset)
+    with pytest.raises(measure.MeasureError, match="off its replica"):
+        bench.stored_record(tmp_path / "search")
+
+
+def test_kick_record_with_a_creeping_bias_is_refused():
+    t = np.arange(0.0, bench.KICK_STOP, 2e-12)
+    wave = {"time": t, "v(out)": np.cos(2 * math.pi * F2 * t), "v(xosc.xbias.tail_ref)": np.full_like(t, 0.55),
+            "v(xosc.xbias.tail_filt)": np.full_like(t, 0.5515),
+            bench.SETTLE[2]: np.full_like(t, 0.03), bench.SETTLE[3]: np.full_like(t, 3e-3)}
+    with pytest.raises(measure.MeasureError, match="pre-kick"):
+        bench.kick_figures(wave, closed=True)
