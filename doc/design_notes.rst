@@ -1433,3 +1433,29 @@ loop on a sample. ngspice's ``shell`` command cannot redirect, and ``source`` of
 file replaced the loaded circuit (the open loop then failed with "parameter 'inj' not found"),
 so backquotes are used. The post script reads the same model sections, so a nominal run that
 lacks its open-loop record still fails.
+
+Cascode output driver
+---------------------
+The output driver's drain swings about vdd through its choke, so its settled V_DS peak is about
+vdd + sqrt(2 R P_out). With the 3 mA tail the tap's 2f0 rose, and the driver reached 1.69 V at
+typical and 1.95 V settled (2.03 V from enable on) at fast_cold, against the 1.65 V rating. A
+cascode NMOS (80u/0.13u) now sits on the 40u/0.13u driver with its gate on vdd, so the swing
+above vdd falls across the cascode. At 40u the cascode's source fell to 0.21 to 0.31 V at
+slow_hot, which pushed the driver into triode. Under the cascode the driver sees only about
+0.4 V on its drain and drew about 0.9 mA less, so its replica branch was widened from 45u to
+55u (275 uA, 20:1). The cascode took away the driver's Miller load, against which the input
+stage is tuned, and the input stage's drain fell from 165 to 108 mV with 10 degrees of phase
+moved, which upset the loop (one attempt at fast_cold without it: loop phase 40.8 against
+66.6 deg). About 6 fF from the output drain to the driver's gate restores most of it.
+
+The osc bench on the merged tree (full sign-off run before the tester fix, drawn core and bank
+extracted, other blocks schematic) reads settled stress of 1.17 to 1.47 V and 1.17 to 1.53 V
+from enable on over the corners, the worst device now being the input stage (its drain swings
+above vdd through its own coil), 1.34 to 1.35 V over the eight mismatch samples, and supply
+power 14.4 mW at typical and 14.0 to 15.0 mW over the samples. The output is -11.2 dBm at
+slow_hot and -3.1 dBm at fast_cold. Every corner clears -12 dBm, but the spread of 8.2 dB
+misses the 5 dB aim, because the input stage's drive to the driver's gate varies by about
+4.3 dB over the corners and the cascode with its gate on vdd does not limit at these swings.
+A wider driver (60u or 80u, replica scaled) moved the input stage's phase by 6 to 22 degrees,
+and a 0.9 to 1.0 nH choke cost 1.5 to 3 dB of output (a buffer-only bench with an ideal 2f0
+at the tap, which agreed with the macro within 0.3 dB at typical and slow_hot).
