@@ -348,3 +348,121 @@ shaping route on transistors). Figures name their bench and say schematic or ext
      - Built as attempt 3 on the first cut.
      - ``runs/isf_typical_code15_firstcut_doubler.csv``.
      - Confirmed: tank sensitivity +0.01 dB and pushing +11.6 dB. Not taken.
+
+Review of the drawn release
+---------------------------
+
+The release with the drawn core and bank was reviewed (Design Review, Review of the drawn
+release), and the plan revised after it once more (Review of the plan revised after the drawn
+release). Figures come from the osc, bias, core and tester benches with the drawn core and bank
+extracted and the other blocks as schematics, in the sign-off runs that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - RV1
+     - The push-push 2f0 collapses where the pair is voltage-limited; at fast_cold the tap had
+       about 20 mV under 48 mV of 4f0 and the tester's search was refused.
+     - blocker
+     - Three tail currents compared on settled records and repaired coils; 3 mA chosen.
+     - ``tap_2f0_mv`` and ``trough_margin_mv`` at every corner; ``runs/tail_candidates.csv``;
+       the tester bench at fast_cold.
+     - Fixed: 68.6 to 84.1 mV of tap 2f0 and at least 127 mV of trough margin over the corners;
+       the fast_cold search picks a code. The tail still rises with supply and process
+       (``bias_branch_error_pct``, open).
+   * - RV2
+     - Supply power 17.75 mW at typical, one sample at 18.24 mW.
+     - major
+     - The 3 mA tail and the cascode output driver.
+     - ``supply_power_samples_mw`` (at most 16.2 mW over the eight samples).
+     - Fixed: 14.0 to 15.0 mW over the samples, 14.4 mW nominal.
+   * - RV3
+     - The output driver reached 1.65 V between enable and settling at typical and 1.89 V at
+       fast_cold.
+     - major
+     - Stress rows settled and from enable on at every corner and over the samples; a cascode
+       output driver.
+     - ``device_stress_v``, ``device_stress_startup_v`` and their sample rows.
+     - Fixed: at most 1.53 V from enable on over the corners and 1.35 V over the samples.
+   * - RV4
+     - The coils' metal resistance came on top of the loss that set Q = 12, so the tank coil
+       had Q = 9.8.
+     - major
+     - The parallel loss chosen so that the whole coil has Q = 12 at its frequency.
+     - ``tests/test_coil.py`` (AC run of every coil alone, and the old form at 9.80).
+     - Fixed.
+   * - RV5
+     - Closing the loop raises the 2f0 pushing by 12 to 17 dB near 45 degrees.
+     - major
+     - The model carries each loop state's own 1/f^3 part.
+     - The model, not built.
+     - Open with the model.
+   * - RV6
+     - ``.ci/run`` took 91.4 minutes pinned to two cores, before the model.
+     - major
+     - Mismatch samples run the closed loop only; the stress record keeps the terminal nets of
+       the macro's thin-oxide devices.
+     - ``taskset -c 0,1 .ci/run`` on a clean clone, recorded in the README.
+     - See the README's CPU section.
+   * - RV7
+     - ``tester/bench.py`` is both the tester's command bench and a library.
+     - minor
+     - Belongs with the model's work.
+     - A read of the imports.
+     - Open.
+   * - RV8
+     - The crossings were not run on the whole macro; the bias bench read -45.2% at ss with bcs
+       passives.
+     - major
+     - The osc and tester benches at the two crossings, on the new bias.
+     - ``make crossings`` (``runs/crossings.*``).
+     - See ``runs/crossings.md`` and ``signoff/pending``.
+   * - RV9
+     - 29 of 75 mutants of the figure code passed the tests.
+     - major
+     - Tests of every figure-assembling function on synthetic records.
+     - Pytest cases; a mutation run at the next review.
+     - Open with the model's work. The functions added here (trough margin, bias settling,
+       sample detection, stress nets, the tester's refusals) have known-answer tests.
+   * - RR1
+     - Every whole-macro figure was read before the tail filter settled; at ss with bcs
+       passives the tail was 41% short when the 20 ns timer closed.
+     - blocker
+     - A comparator on the filter's own error releases the bypass; every settled window is
+       refused unless the tail line is within 1% of its replica.
+     - ``tail_settle_pct`` and ``tail_settle_open_pct`` (osc), ``tester_settle_pct`` and
+       ``kick_tail_settle_pct`` (tester), ``bias_tail_settle_pct`` (bias), at every corner and
+       in ``make crossings``.
+     - Fixed: within 0.57% at every corner (full sign-off run before the tester fix).
+   * - RR2
+     - The output driver's drain swings about vdd, 1.95 V at fast_cold, and the output spreads
+       8.7 dB.
+     - major
+     - A cascode output stage.
+     - The stress rows; ``output_window_dbm`` (-12 to -7 dBm at every corner).
+     - Stress fixed. The output spread is 8.2 dB (-11.2 to -3.1 dBm), open.
+   * - RR3
+     - The tail current was to be chosen before the coil repair.
+     - major
+     - Coils first, then the tail current, then the output stage.
+     - The order of the work (design notes).
+     - Fixed.
+   * - RR4
+     - The model's simulations as first written cost 150 to 180 CPU-minutes.
+     - blocker
+     - The model's kicks folded into the tester's two kick runs.
+     - ``taskset -c 0,1 .ci/run`` within 100 minutes with the model.
+     - Open with the model.
+   * - RR5
+     - Off mode drew 50 uA from vdd through the reference diode.
+     - major
+     - A series switch on iref driven by en, the gate line held by a keeper and a MIM.
+     - ``off_current_ua`` at every corner and in ``make crossings``.
+     - Fixed: 2.1 to 4.9 uA over the corners; start-up at slow_hot 22.3 ns.

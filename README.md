@@ -10,12 +10,14 @@ Techniques" (Section II). A 4-bit switched MIM bank in the pi sets the loop phas
 an I/Q passive-mixer detector compares the tap with the tail gate and puts a DC level on
 `pd_out`, from which the tester procedure picks the code nearest 45 degrees.
 
-This release carries the rebuilt bias, the three recorded attempts at the technique, a broken-loop
-stability bench, a trim delay that spans 120 degrees, and the core and bank drawn with
-klayout.db, DRC-clean, LVS-matched and extracted. The detector reads its own zero in test mode
-with the loop open, so the tester procedure picks a code at three corners, and the start-up
-noise of the benches now acts. The whole macro is simulated with the drawn
-core and bank extracted and the other blocks as schematics. What misses stands in
+This release repairs the core's operating point. The coils are at Q of 12 with their metal
+included, the tail runs at 3 mA so that the pair stays out of deep triode at the trough at every
+corner, and the bias releases its filter bypass on its own error rather than on a timer, so
+every settled window is read with the tail line on its replica. The iref pin is blocked when the
+macro is off, the output driver is cascoded so that every device stays within the thin-oxide
+rating from enable on, and the tester procedure picks a code at all four corners. The core and
+bank are drawn with klayout.db, DRC-clean, LVS-matched and extracted, and the whole macro is
+simulated with them extracted and the other blocks as schematics. What misses stands in
 `signoff/pending`, with the model, the control logic, its flow and the datasheet, which are not
 built yet. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off.
 
@@ -102,8 +104,8 @@ at 1 MHz, 390 of it from the tail filter's resistor.
 | Port | Direction | Level | Use |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | one supply |
-| iref | input | 50 uA into the mirror | bias reference |
-| en | input | CMOS | enables bias, core and buffer |
+| iref | input | 50 uA into the mirror | bias reference, blocked while en is low |
+| en | input | CMOS | enables bias, core and buffer; low, the macro draws at most 10 uA |
 | inj_en | input | CMOS | 1 closes the loop, 0 turns the loop driver off and, in test mode, puts the detector in its zero state |
 | test_en | input | CMOS | turns the detector and its follower on |
 | pd_q | input | CMOS | 0 puts the in-phase mixer on pd_out, 1 the quadrature mixer |
@@ -158,10 +160,24 @@ The osc bench takes 2f0 as twice the f0 of `tank_p` minus `tank_n`, and fails wh
 runs more than 0.5% away from it or when any figure is not finite. Tail headroom and the tail's
 mean current come from `benches/tail.sp`, a copy of the core's tail driven by the labelled nets
 `tail_gate` and `common`, so they hold on an extracted core. Its size must follow the core's tail,
-which a test checks. For device stress the closed-loop run writes every node to `stress.raw`
-(about 1 GB with the drawn cells extracted), and the post script finds every thin-oxide device of the macro in the run's
+which a test checks. The trough margin is the least voltage of the lower tank node above
+`common`, which is the drain-to-source voltage of the conducting pair device at its trough.
+
+Every bench that reads a settled window first checks that the bias has settled there.
+`benches/settle.sp` holds one more copy of the tail, gated by the replica's level with its drain
+on `common`, and the tail line's offset from the replica times the copy's gm over its current
+is the share of tail current that the filter still owes. The osc bench reads it at the start of
+each settled window (`tail_settle_pct`, `tail_settle_open_pct`), the tester bench before its
+search and before each kick, and the bias bench at its end. A record more than 1% off is
+refused, and each of its other figures fails with the reason.
+
+For device stress the closed-loop run saves every terminal net of the macro's thin-oxide
+devices, listed from the run's own netlist by `benches/stress_nets.py` (164 vectors, about
+50 MB with the drawn cells extracted), and the post script finds those devices in the same
 netlist. `device_stress_v` is the largest |V_GS|, |V_GD| or |V_DS| over the last 20 ns, and
-`device_stress_startup_v` the same from enable on.
+`device_stress_startup_v` the same from enable on, each at every corner and over the mismatch
+samples. A mismatch sample runs the closed loop only: the deck asks `benches/sample_flag.sh`
+whether the run uses the kit's mismatch model sections, and the post script reads the same.
 
 `make isf CORNER=typical CODE=5` runs the impulse-sensitivity bench outside CI. It kicks the tank,
 the tail gate, the common node and the loop's internal nodes at 12 points of the f0 cycle in both
@@ -191,8 +207,12 @@ quarter of the CPU time (design notes, Simulation time of the extracted macro).
 Outside CI, `make calibrate` rewrites `tester/calibration.py` from a search in the macro at
 typical: the Q mixer's gain and skew against the I mixer and the offset, fitted against the
 product of the tail gate's and the tap's 2f0 measured directly (`make calibrate_records` takes
-them again from the records of its last run, without simulating), and `make crossings` runs each block's shortest bench at the crossings of the
-specification's ranges (`benches/crossings.toml`) and records them in `runs/crossings.*`.
+them again from the records of its last run, without simulating), and `make crossings` runs
+each block's shortest bench at the crossings of the specification's ranges
+(`benches/crossings.toml`), and the osc and tester benches at the two crossings where the bias
+once missed (ss with bcs passives at 1.08 V, ff with wcs passives at 1.32 V), and records them in
+`runs/crossings.*`. `runs/tail_candidates.csv` holds the tail currents compared on the repaired
+coils.
 
 ## Layout of the repository
 
