@@ -26,8 +26,9 @@ def run(bench, corner):
 
 
 def main():
-    jobs = [(bench, corner) for corner in CORNERS for bench in BENCHES]
-    jobs += [(bench, corner) for corner in MACRO_CORNERS for bench in MACRO_BENCHES]
+    # the whole-macro runs are the longest, so they start first
+    jobs = [(bench, corner) for corner in MACRO_CORNERS for bench in MACRO_BENCHES]
+    jobs += [(bench, corner) for corner in CORNERS for bench in BENCHES]
     with ThreadPoolExecutor(max_workers=3) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
 

@@ -22,7 +22,7 @@ Xcore tank_p tank_n tail_gate common 0 core
 Itank tank_p tank_n dc 0 ac {tank_ac}
 
 * LOOP DRIVER
-* copy of the buffer's loop driver: 20u/0.13u at about 1.2 mA from a 12:1 replica, 100 ohm to vdd
+* copy of the buffer's loop driver: 25u/0.13u at about 1.5 mA from a 15:1 replica, 100 ohm to vdd
 Iloop vdd loop_ref 100u
 XMLR loop_ref loop_ref 0 0 sg13_lv_nmos w=1.67u l=0.13u
 XCLR loop_ref 0 cap_cmim w=10u l=10u
@@ -30,7 +30,7 @@ XRLB loop_ref gate_loop 0 rppd w=0.5u l=6u
 Vdrive drive_src 0 dc 0 ac {drive_ac}
 Rdrive drive_src drive 50
 XCD drive gate_loop cap_cmim w=16.3u l=16.3u
-XML loop gate_loop 0 0 sg13_lv_nmos w=20u l=0.13u ng=10
+XML loop gate_loop 0 0 sg13_lv_nmos w=25u l=0.13u ng=10
 XRL vdd loop 0 rppd w=4u l=1.4u
 
 * CODE PINS

@@ -1459,3 +1459,30 @@ misses the 5 dB aim, because the input stage's drive to the driver's gate varies
 A wider driver (60u or 80u, replica scaled) moved the input stage's phase by 6 to 22 degrees,
 and a 0.9 to 1.0 nH choke cost 1.5 to 3 dB of output (a buffer-only bench with an ideal 2f0
 at the tap, which agreed with the macro within 0.3 dB at typical and slow_hot).
+
+A second attempt at the spread held the cascode's gate below vdd with a clamp that does not
+follow the supply: a 0.5u/15u rhigh resistor from vdd into two stacked 0.5u/0.13u diode NMOS,
+decoupled by a 1 pF MIM, with the cascode widened to 120u. The osc bench at the four corners on
+a copy of the tree read -11.62 to -4.93 dBm, a spread of 6.69 dB, at 14.22 mW at typical, so the
+spread still misses 5 dB: slow_hot and slow_cold sit 4.4 dB apart at the same supply, which is
+the input stage's own drive over temperature. It also took the tail gate's 2f0 at typical from
+7.2 to 6.57 mV, which the detector at fast_cold cannot spare, so it was not adopted.
+
+Detector vector at fast_cold after the cascode
+----------------------------------------------
+With the cascode output driver the tester bench at fast_cold refused the search: the I/Q vector
+of codes 13 to 15 read 4.9 mV against the procedure's 5 mV floor, and the tail gate carried
+6.36 mV of 2f0 at code 5 (7.16 mV at typical, 9.8 mV before the cascode). Two changes were run
+on copies of the tree (osc bench at fast_cold and typical, drawn core and bank extracted, other
+blocks schematic; tester bench at fast_cold):
+
+- The Miller capacitor from the output drain to the driver's gate at 13.5 fF instead of 6 fF
+  moved the loop phase at code 5 from 59.1 to 81.5 deg at fast_cold and from 40.3 to 61.4 deg
+  at typical, and lowered the tail gate's 2f0 to 5.14 and 6.47 mV. The tester bench then
+  refused codes 7 to 11 (4.78 mV at code 9). Not adopted.
+- The loop driver widened from 20u to 25u (15:1 to its replica, about 1.5 mA) raised the tail
+  gate's 2f0 to 8.49 mV at fast_cold and 9.46 mV at typical, and moved the loop phase at code 5
+  to 69.7 and 51.0 deg. Supply power at typical rose from 14.44 to 14.94 mW. The tester bench at
+  fast_cold, still on the calibration of the earlier tree, chose code 3 at a loop phase of
+  49.9 deg (trim error +3.99 deg, fit residual 2.20 deg, kick settle 1.44 ns). Adopted, and the
+  detector was calibrated again on it (make calibrate).

@@ -51,7 +51,7 @@ XM12 bias_pd pgate vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 * REPLICA DIODES
 * each is its driven device scaled down at the same length, the tail at 10:1 and the input
 * stage and output driver at 10:1 and 20:1, wide enough that their PMOS branches stay saturated,
-* and the loop driver at 12:1, which sets its 1.2 mA from the same 100 uA branch
+* and the loop driver at 15:1, which sets its 1.5 mA from the same 100 uA branch
 * 250 ohm drops the tail replica's drain toward the tail's own 0.33 to 0.57 V
 XR9 tail_ref tail_rep vss rppd w=2u l=2u
 XM13 tail_rep tail_ref vss vss sg13_lv_nmos w=16u l=0.26u ng=4

@@ -30,8 +30,9 @@ XC3 drain_out out cap_cmim w=10u l=10u
 * LOOP DRIVER
 XC4 drain_in gate_loop cap_cmim w=16.3u l=16.3u
 XR5 bias_switched gate_loop vss rppd w=0.5u l=6u
-* 20u/0.13u at about 1.2 mA, 12:1 to its replica, doubles the injection and keeps the 2f0 loop gain under -6 dB
-XM3 loop gate_loop vss vss sg13_lv_nmos w=20u l=0.13u ng=10
+* 25u/0.13u at about 1.5 mA, 15:1 to its replica: 20u left the detector's vector under its 5 mV
+* floor at fast_cold, and 25u keeps the 2f0 loop gain under -6 dB
+XM3 loop gate_loop vss vss sg13_lv_nmos w=25u l=0.13u ng=10
 * 100 ohm source termination of the pi to vdd
 XR6 vdd loop vss rppd w=4u l=1.4u
 

@@ -5,4 +5,4 @@ from tester.procedure import DetectorCal
 
 # Loop phase = sign * atan2(Q', I) + offset, in degrees, where I and Q are the levels less
 # those of the offset steps, and Q' is Q with the Q mixer's gain and skew taken out.
-DETECTOR = DetectorCal(sign=-1, offset_deg=44.25, q_gain=1.1834, q_skew_deg=3.42)
+DETECTOR = DetectorCal(sign=-1, offset_deg=45.77, q_gain=1.0561, q_skew_deg=0.19)
