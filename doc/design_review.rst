@@ -374,15 +374,16 @@ extracted and the other blocks as schematics, in the sign-off runs that the READ
      - Three tail currents compared on settled records and repaired coils; 3 mA chosen.
      - ``tap_2f0_mv`` and ``trough_margin_mv`` at every corner; ``runs/tail_candidates.csv``;
        the tester bench at fast_cold.
-     - Fixed: 68.6 to 84.1 mV of tap 2f0 and at least 127 mV of trough margin over the corners;
-       the fast_cold search picks a code. The tail still rises with supply and process
+     - Fixed: 69.8 to 86.5 mV of tap 2f0 and at least 126 mV of trough margin over the corners
+       (SR8); the search picks a code at all four corners, loop phase 39.4 to 45.8 deg. The tail still rises with supply and process
        (``bias_branch_error_pct``, open).
    * - RV2
      - Supply power 17.75 mW at typical, one sample at 18.24 mW.
      - major
      - The 3 mA tail and the cascode output driver.
      - ``supply_power_samples_mw`` (at most 16.2 mW over the eight samples).
-     - Fixed: 14.0 to 15.0 mW over the samples, 14.4 mW nominal.
+     - Fixed: 14.46 to 15.54 mW over the samples, 14.94 mW nominal (SR8, with the loop driver at
+       25u).
    * - RV3
      - The output driver reached 1.65 V between enable and settling at typical and 1.89 V at
        fast_cold.
@@ -390,7 +391,7 @@ extracted and the other blocks as schematics, in the sign-off runs that the READ
      - Stress rows settled and from enable on at every corner and over the samples; a cascode
        output driver.
      - ``device_stress_v``, ``device_stress_startup_v`` and their sample rows.
-     - Fixed: at most 1.53 V from enable on over the corners and 1.35 V over the samples.
+     - Fixed: at most 1.53 V from enable on over the corners and 1.36 V over the samples (SR8).
    * - RV4
      - The coils' metal resistance came on top of the loss that set Q = 12, so the tank coil
        had Q = 9.8.
@@ -410,7 +411,8 @@ extracted and the other blocks as schematics, in the sign-off runs that the READ
      - Mismatch samples run the closed loop only; the stress record keeps the terminal nets of
        the macro's thin-oxide devices.
      - ``taskset -c 0,1 .ci/run`` on a clean clone, recorded in the README.
-     - See the README's CPU section.
+     - Open: the two-core run was not made on this release. SR8, unpinned on a clean clone,
+       took 154 CPU-minutes (184 in SR6), which is at least about 77 minutes on two cores.
    * - RV7
      - ``tester/bench.py`` is both the tester's command bench and a library.
      - minor
@@ -440,14 +442,14 @@ extracted and the other blocks as schematics, in the sign-off runs that the READ
      - ``tail_settle_pct`` and ``tail_settle_open_pct`` (osc), ``tester_settle_pct`` and
        ``kick_tail_settle_pct`` (tester), ``bias_tail_settle_pct`` (bias), at every corner and
        in ``make crossings``.
-     - Fixed: within 0.57% at every corner (full sign-off run before the tester fix).
+     - Fixed at the four corners: within 0.57% (SR8); the crossings in ``runs/crossings.md``.
    * - RR2
      - The output driver's drain swings about vdd, 1.95 V at fast_cold, and the output spreads
        8.7 dB.
      - major
      - A cascode output stage.
      - The stress rows; ``output_window_dbm`` (-12 to -7 dBm at every corner).
-     - Stress fixed. The output spread is 8.2 dB (-11.2 to -3.1 dBm), open.
+     - Stress fixed. The output spread is 8.0 dB (-10.7 to -2.7 dBm, SR8), open.
    * - RR3
      - The tail current was to be chosen before the coil repair.
      - major
@@ -465,4 +467,4 @@ extracted and the other blocks as schematics, in the sign-off runs that the READ
      - major
      - A series switch on iref driven by en, the gate line held by a keeper and a MIM.
      - ``off_current_ua`` at every corner and in ``make crossings``.
-     - Fixed: 2.1 to 4.9 uA over the corners; start-up at slow_hot 22.3 ns.
+     - Fixed: 2.1 to 4.9 uA over the corners; start-up at slow_hot 22.3 ns (SR8).

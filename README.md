@@ -39,62 +39,63 @@ built yet. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off
 
 ## Results
 
-Figures from sign-off run SR6 of 2026-12-24, the clean-clone CI check of this release (`.ci/run`
-on commit 0af4fca, with an empty HOME and the system Python first on PATH). It ran ngspice with
-the drawn core and bank extracted (Magic's extraction with each transistor's fingers merged,
-`make drawn`) and the other blocks as schematics, which the sign-off report calls the
-schematic. Limits are the specification's, and every figure that misses stands in
-`signoff/pending`. SR6 took 25.6 minutes of wall time and 184 CPU-minutes on an 8-core
-machine. A check of the commit before it (da63327) printed the same figures but failed on a
-planted layout fault, whose copy was not rebuilt (design notes, "Two layout runs side by side").
-SR7, the same check on commit 5fa6bff after the review's clean-up of the direct loop phase,
-exited 0 with the same figures in 28.4 minutes and 196 CPU-minutes.
+Figures from sign-off run SR8 of 2026-12-24, the clean-clone CI check of this release (`.ci/run`
+on commit 6daa7ea, with an empty HOME and the system Python first on PATH, not pinned: an
+8-core machine that also ran `make crossings`). It ran ngspice with the drawn core and bank
+extracted (Magic's extraction with each transistor's fingers merged, `make drawn`) and the other
+blocks as schematics, which the sign-off report calls the schematic; every figure below is of
+that kind unless it says extracted alone. Limits are the specification's, and every figure that
+misses stands in `signoff/pending`. SR8 exited 0 in 31.9 minutes of wall time and 154
+CPU-minutes (`/usr/bin/time`).
 
 | Row | Where | Figure | Limit |
 |---|---|---|---|
-| 2f0 | typical | 10.07 GHz | 9.5 to 10.5 GHz |
-| 2f0 | four corners | 9.63 to 10.57 GHz | 9.0 to 11.0 GHz |
-| Start-up to 90% | four corners | 8.1 to 17.5 ns (slow_cold) | at most 50 ns |
-| Fundamental rejection | typical, 8 mismatch samples | 51.4 dB worst | at least 20 dB |
-| Supply power | typical | 17.75 mW | at most 18 mW |
-| Output power | four corners | -11.7 (fast_cold) to -4.1 dBm | floor -20 dBm, stretch -15 dBm |
-| Loop phase at the chosen code | typical | 39.9 deg at code 5 | 25 to 65 deg |
-| Loop phase at the chosen code | slow_hot, slow_cold | 38.6 and 49.1 deg, both at code 8 | 25 to 65 deg |
-| Loop phase at the chosen code | fast_cold | no value: the tap's 2f0 at tester conditions is too small for the search's envelope check | 25 to 65 deg |
-| Kick settle | typical, slow_hot, slow_cold | 0.66 to 1.38 ns | at most 20 ns |
-| Trim error | typical, slow_hot, slow_cold | -7.28 (slow_hot) to +3.24 deg | within 12 deg |
+| 2f0 | typical | 10.08 GHz | 9.5 to 10.5 GHz |
+| 2f0 | four corners | 9.63 to 10.58 GHz | 9.0 to 11.0 GHz |
+| Start-up to 90% | four corners | 9.4 to 24.6 ns (slow_cold) | at most 50 ns |
+| Fundamental rejection | typical, 8 mismatch samples | 57.5 dB worst | at least 20 dB |
+| Supply power | typical | 14.94 mW | at most 18 mW |
+| Output power | four corners | -10.7 (slow_hot) to -2.7 dBm | floor -20 dBm, stretch -15 dBm |
+| Loop phase at the chosen code | four corners | 39.4 (slow_hot) to 45.8 deg (slow_cold) | 25 to 65 deg |
+| Kick settle | four corners | 0.58 to 2.24 ns | at most 20 ns |
+| Trim error | four corners | -5.24 (slow_hot) to +1.13 deg | within 12 deg |
 | Phase noise, improvement, model 2f0 | | model not built | |
-| Drawn core 2f0 (`signoff/core.toml`) | four corners, extracted | 9.64 to 10.59 GHz | 9.0 to 11.0 GHz |
-| Trim span with the drawn banks (`signoff/core.toml`) | four corners, extracted | 120.3 (fast_cold) to 123.1 deg | at least 120 deg |
+| Drawn core 2f0 (`signoff/core.toml`) | four corners, extracted | 9.65 to 10.59 GHz | 9.0 to 11.0 GHz |
+| Trim span with the drawn banks (`signoff/core.toml`) | four corners, extracted | 120.7 (fast_cold) to 123.6 deg | at least 120 deg |
 
 `signoff run signoff/core.toml` ends in `SIGNOFF PASS` (DRC, LVS, extraction, its rows and both
-planted layout faults), and `signoff run signoff/oscillator.toml` in `SIGNOFF OPEN`: every
-failure stands in `signoff/pending`, and its planted fault is caught.
+planted layout faults), and `signoff run signoff/oscillator.toml` in `SIGNOFF OPEN` (36 of 48
+rows met): every failure stands in `signoff/pending`, and its planted fault is caught.
 
-The same run gives these figures of the plan's budgets, which the configuration holds as rows of
-its own.
+The same run gives these figures of the plan's budgets and of the project's own rows.
 
-| Budget | Figure (four corners) | Budget |
+| Budget or own row | Figure (four corners) | Limit |
 |---|---|---|
-| Start-up to 90%, slow_hot | 16.5 ns | at most 25 ns |
-| Tail-gate 2f0 at code 5 | 2.9 (fast_cold) to 10.4 mV | 50 to 100 mV |
-| Tail current, closed against open loop | within 0.11% | within 10% |
-| Tail headroom, V_DS minus V_DSAT | 54 mV at slow_hot | at least 0 |
-| Tail gate to tap excess phase, small signal | 78.3 to 82.8 deg | within 45 deg |
-| Largest step of the trim | 8.9 to 9.4 deg | at most 10 deg |
-| Span of the trim | 121.1 to 123.8 deg | at least 120 deg |
+| Start-up to 90%, slow_hot | 22.3 ns | at most 25 ns |
+| Tail-gate 2f0 at code 5 | 6.7 (slow_hot) to 10.6 mV | 50 to 100 mV (missed, pending) |
+| Tail headroom, V_DS minus V_DSAT | 166 mV at slow_hot | at least 0 |
+| Tail gate to tap excess phase, small signal | 82.1 to 85.8 deg | within 45 deg (missed, pending) |
+| Largest step of the trim | 8.95 to 9.41 deg | at most 10 deg |
+| Span of the trim | 122.1 to 124.7 deg | at least 120 deg |
 | Gain tilt over the codes | 1.7 to 2.9 dB | within 3 dB |
-| Broken-loop gain at the 0 degree crossings | -22.1 to -12.4 dB (fast_cold) | at most -6 dB |
-| iref headroom | 677 mV at slow_cold | at least 250 mV |
-| Worst bias branch against design | -15.4 (slow_cold) to +17.2% (fast_cold) | within 10% |
-| Bias start-up to 99% | 7.5 to 16.2 ns | at most 25 ns |
-| Detector settling after a pd_q step | 1.9 to 3.9 ns | at most 5 ns |
-| Detector phase error | 0.27 to 3.65 deg | at most 4 deg |
-| Detector zero state against no RF | 0.35 to 0.65 mV | at most 1 mV |
-| Device stress, settled | 1.48 V at fast_cold | at most 1.65 V |
+| Broken-loop gain at the 0 degree crossings | -22.4 to -14.4 dB (fast_cold) | at most -6 dB |
+| Loop phase margin at the chosen code | 39.4 to 45.8 deg | 30 to 60 deg |
+| Worst bias branch against design | -19.3 (slow_cold) to +23.3% (fast_cold) | within 10% (missed, pending) |
+| Bias start-up to 99% | 6.6 to 19.4 ns | at most 25 ns |
+| Tail line against its replica, settled windows | within 0.57% (osc, tester and bias benches) | within 1% |
+| Off current, en low, reference on | 2.1 to 4.9 uA | at most 10 uA |
+| Tap 2f0, normal mode | 69.8 to 86.5 mV | at least 50 mV |
+| Trough margin of the conducting pair device | 126 mV at fast_cold | at least 110 mV |
+| Device stress, settled / from enable on | 1.47 / 1.53 V at fast_cold | at most 1.65 V |
+| Device stress over the 8 samples, settled / from enable on | 1.36 / 1.36 V | at most 1.65 V |
+| Supply power over the 8 samples, typical | 14.46 to 15.54 mW | at most 16.2 mW |
+| Output window | -10.7 to -2.7 dBm, spread 8.0 dB | -12 to -7 dBm (missed, pending) |
+| Detector settling after a pd_q step | 2.0 to 3.9 ns | at most 5 ns |
+| Detector phase error | 0.27 to 3.57 deg | at most 4 deg |
+| Detector zero state against no RF | 0.35 to 0.64 mV | at most 1 mV |
 
-At typical the osc bench also prints a loop phase of 39.9 deg at code 5 and an injected tail 2f0
-current of 5.2% of the DC tail current against a bound V_own / |Z| of 29%. The tail_noise bench
+At typical the tester bench also prints an injected tail 2f0 current of 9.9% of the DC tail
+current against a bound V_own / |Z| of 68% (SR8). The tail_noise bench
 (`signoff sim signoff/oscillator.toml tail_noise --corner typical --samples 0` on tree 91210ff,
 schematic bias, not part of CI because no row uses it) gives 435 pA/rtHz of tail current noise
 at 1 MHz, 390 of it from the tail filter's resistor.
@@ -230,25 +231,24 @@ coils.
 
 ## CPU time
 
-Wall time of each run in SR6 (from its run folders), on an 8-core machine that ran up to eight
-ngspice runs at once. The drawn core and bank are extracted with their fingers merged.
+Wall time of each run in SR8 (from its run folders), on an 8-core machine that ran up to eight
+ngspice runs at once besides `make crossings`, so each run's wall time is longer than its CPU.
 
 | Bench | Time a run | What runs |
 |---|---|---|
-| osc | 5.7 to 7.7 min wall | 100 ns closed loop with every node saved, then 80 ns open loop, whole macro; 4 corners and 8 mismatch samples |
-| tester | 15.5 to 17.0 min wall | one 353 ns search of the 16 codes, then two 130 ns kick runs side by side; at fast_cold the search's record is refused and no kick runs |
-| detector | 3.8 to 4.2 min wall | eight RF phases, the zero state, the true zero and a pd_q step |
-| bias | 0.9 to 1.4 min wall | 40 ns start-up, whole macro, loop open |
-| loop_gain | 15 to 17 s wall | AC 5 to 20 GHz over the 16 codes, loop broken at the tail gate |
-| delay | 12 to 14 s wall | AC at 2f0 over the 16 codes |
-| core | 1 s | AC at 2f0 |
+| osc | 6.8 to 9.2 min wall (nominal), 4.4 to 4.7 min (each of 8 samples) | 100 ns closed loop, then 80 ns open loop on the nominal runs only, whole macro |
+| tester | 17.2 to 20.6 min wall | one 353 ns search of the 16 codes, then two 130 ns kick runs side by side |
+| detector | 4.9 to 5.4 min wall | eight RF phases, the zero state, the true zero and a pd_q step |
+| bias | 1.1 to 1.8 min wall | 40 ns start-up, whole macro, loop open |
+| loop_gain | 18 to 30 s wall | AC 5 to 20 GHz over the 16 codes, loop broken at the tail gate |
+| delay | 12 to 24 s wall | AC at 2f0 over the 16 codes |
+| core | about 1 s | AC at 2f0 |
 
-The whole of SR6 took 25.6 minutes of wall time and 184 CPU-minutes against SR4's 23.4 and 143.
-The start-up noise now acts (design notes, "Start-up noise held at one value"), which adds time
-points in the first 50 ns of every whole-macro run, and the search's loop settle is 10 ns
-longer. A 2-core machine needs about 92 minutes, against the 30 minutes that CI aims at, and
-the tester's search at one corner is the longest single run, over the 10 CPU-minutes that a run
-aims at.
+The whole of SR8 took 31.9 minutes of wall time and 154 CPU-minutes (user time), against SR6's
+184. The two-core run that the plan asks for (`taskset -c 0,1 .ci/run` on a clean clone) was not
+made on this release; at 154 CPU-minutes it cannot take less than about 77 minutes on two cores,
+against the 75 that the plan allows, so it is listed as open in the design review table (RV6).
+The tester's search at one corner is the longest single run.
 
 Magic writes every finger of the drawn cells as a transistor of its own, 66 in the core and 106
 in each of the four banks. Written as one instance a finger group with `m`, the same netlist
