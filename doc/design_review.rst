@@ -425,7 +425,8 @@ extracted and the other blocks as schematics, in the sign-off runs that the READ
      - major
      - The osc and tester benches at the two crossings, on the new bias.
      - ``make crossings`` (``runs/crossings.*``).
-     - See ``runs/crossings.md`` and ``signoff/pending``.
+     - Open: ``runs/crossings.*`` still hold the earlier release, and ``make crossings`` has not yet
+       been recorded on this one (``signoff/pending``, crossing rows).
    * - RV9
      - 29 of 75 mutants of the figure code passed the tests.
      - major
@@ -442,7 +443,8 @@ extracted and the other blocks as schematics, in the sign-off runs that the READ
      - ``tail_settle_pct`` and ``tail_settle_open_pct`` (osc), ``tester_settle_pct`` and
        ``kick_tail_settle_pct`` (tester), ``bias_tail_settle_pct`` (bias), at every corner and
        in ``make crossings``.
-     - Fixed at the four corners: within 0.57% (SR8); the crossings in ``runs/crossings.md``.
+     - Fixed at the four corners: within 0.57% (SR8). ``runs/crossings.*`` still hold the earlier
+       release; ``make crossings`` has not yet been recorded on this one, so the crossings stay open.
    * - RR2
      - The output driver's drain swings about vdd, 1.95 V at fast_cold, and the output spreads
        8.7 dB.
