@@ -31,7 +31,7 @@ DRAINS = {
     "tank_p": ["xosc.xcore.xm2", "xosc.xcore.xm3"],
     "common": ["xosc.xcore.xm1"],
     "drain_in": ["xosc.xbuffer.xm1"],
-    "loop": ["xosc.xbuffer.xm3"],
+    "loop": ["xosc.xbuffer.xloop.xm3"],
 }
 STATES = {"closed": 1, "open": 0}
 LOOP_NODES = ["v(xosc.ctap)", "v(xosc.tail_gate)"]

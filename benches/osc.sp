@@ -33,7 +33,15 @@ save v(out) v(en) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) v
 save @n.xmtail.nsg13_lv_nmos[ids] @n.xmtail.nsg13_lv_nmos[vdss] @n.xmsettle.nsg13_lv_nmos[gm] @n.xmsettle.nsg13_lv_nmos[ids]
 save v(xosc.xbias.tail_ref) v(xosc.xbias.tail_filt)
 save `python3 $ROOT/benches/stress_nets.py`
-run
+* A mismatch sample's rows (rejection, supply power and stress, all at typical) need only a short
+* closed-loop run: at typical the macro starts within 15 ns and its tail line is settled by 25 ns,
+* so a 50 ns record leaves a settled window from 30 ns (benches/osc_post.py holds both stop times).
+set sample = `sh $ROOT/benches/sample_flag.sh`
+if $sample = 0
+  run
+else
+  tran 4p 50n
+end
 wrdata closed.txt v(out) v(en) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) v(xosc.common) i(Vdd) i(Vbench) @n.xmtail.nsg13_lv_nmos[ids] @n.xmtail.nsg13_lv_nmos[vdss] v(xosc.xbias.tail_ref) v(xosc.xbias.tail_filt) @n.xmsettle.nsg13_lv_nmos[gm] @n.xmsettle.nsg13_lv_nmos[ids]
 set filetype=binary
 write stress.raw all
@@ -41,7 +49,6 @@ write stress.raw all
 * OPEN LOOP
 * for the tail's mean current and the core phase, nominal runs only: a mismatch sample's rows
 * need only the closed loop
-set sample = `sh $ROOT/benches/sample_flag.sh`
 if $sample = 0
   alterparam inj=0
   reset

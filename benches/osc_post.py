@@ -14,6 +14,12 @@ sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 
 SETTLE_WINDOW = 20e-9
+# Stop times of the records that benches/osc.sp runs (a test reads them from the deck): a record
+# that ends short of its stop time is refused, since its settled window would sit earlier
+CLOSED_STOP = 100e-9
+SAMPLE_STOP = 50e-9            # a mismatch sample's short closed-loop run
+OPEN_STOP = 80e-9
+STOP_SLACK = 1e-12
 LOAD_OHM = 50.0
 AGREEMENT = 0.005               # output frequency against twice the tank's f0
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -237,11 +243,20 @@ def refused(named_figures, error):
         yield name, fail
 
 
+def check_complete(wave, stop, name):
+    """Refuse a record that ends short of its stop time."""
+    end = float(wave["time"][-1])
+    if not end >= stop - STOP_SLACK:
+        raise PostError(f"the {name} record ends at {end * 1e9:.4g} ns, short of its stop time "
+                        f"{stop * 1e9:.4g} ns")
+
+
 def figures(folder, vdd):
     closed = measure.load_wrdata(folder / "closed.txt", CLOSED)
     t = closed["time"]
-    t_start, t_stop = settled_window(closed)
     sample = is_mismatch_sample(folder)
+    check_complete(closed, SAMPLE_STOP if sample else CLOSED_STOP, "closed-loop")
+    t_start, t_stop = settled_window(closed)
 
     settle = tail_settle_pct(closed, t_start)
     yield "tail_settle_pct", lambda: settle
@@ -257,6 +272,7 @@ def figures(folder, vdd):
         return
 
     opened = measure.load_wrdata(folder / "open.txt", OPEN)
+    check_complete(opened, OPEN_STOP, "open-loop")
     o_start, _ = settled_window(opened)
     settle_open = tail_settle_pct(opened, o_start)
     yield "tail_settle_open_pct", lambda: settle_open

@@ -1,5 +1,7 @@
 * Loop-phase delay with the drawn banks over the 16 codes, small signal at the corner's own 2f0
 .include $ROOT/ip/delay.sp
+.include $ROOT/ip/buffer.sp
+.include $ROOT/ip/bias.sp
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -22,16 +24,12 @@ Xcore tank_p tank_n tail_gate common 0 core
 Itank tank_p tank_n dc 0 ac {tank_ac}
 
 * LOOP DRIVER
-* copy of the buffer's loop driver: 25u/0.13u at about 1.5 mA from a 15:1 replica, 100 ohm to vdd
+* the buffer's own loop driver on the bias block's own replica, fed the bias block's 100 uA
 Iloop vdd loop_ref 100u
-XMLR loop_ref loop_ref 0 0 sg13_lv_nmos w=1.67u l=0.13u
-XCLR loop_ref 0 cap_cmim w=10u l=10u
-XRLB loop_ref gate_loop 0 rppd w=0.5u l=6u
+Xloop_rep loop_ref 0 loop_replica
 Vdrive drive_src 0 dc 0 ac {drive_ac}
 Rdrive drive_src drive 50
-XCD drive gate_loop cap_cmim w=16.3u l=16.3u
-XML loop gate_loop 0 0 sg13_lv_nmos w=25u l=0.13u ng=10
-XRL vdd loop 0 rppd w=4u l=1.4u
+Xloop drive gate_loop loop loop_ref vdd 0 loop_driver
 
 * CODE PINS
 Vc0 code0_src 0 {vdd*b0}

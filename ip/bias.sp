@@ -57,7 +57,7 @@ XR9 tail_ref tail_rep vss rppd w=2u l=2u
 XM13 tail_rep tail_ref vss vss sg13_lv_nmos w=16u l=0.26u ng=4
 XM14 in_ref in_ref vss vss sg13_lv_nmos w=2u l=0.13u
 XM15 out_ref out_ref vss vss sg13_lv_nmos w=2u l=0.13u
-XM16 loop_ref loop_ref vss vss sg13_lv_nmos w=1.67u l=0.13u
+Xloop_rep loop_ref vss loop_replica
 XM17 bias_pd bias_pd vss vss sg13_lv_nmos w=2u l=0.5u
 
 * OFF STATE
@@ -72,7 +72,6 @@ XM23 tail_filt en_bar vss vss sg13_lv_nmos w=1u l=0.13u
 XC1 tail_ref vss cap_cmim w=10u l=10u
 XC2 in_ref vss cap_cmim w=10u l=10u
 XC3 out_ref vss cap_cmim w=10u l=10u
-XC4 loop_ref vss cap_cmim w=10u l=10u
 
 * TAIL FILTER
 * 300 kohm and 3 pF put the corner near 180 kHz, so the mirror's flicker is down 15 dB at 1 MHz
@@ -144,3 +143,10 @@ XR4 in_ref bias_in vss rppd w=2u l=1u
 XR5 out_ref bias_out vss rppd w=2u l=1u
 XR6 loop_ref bias_loop vss rppd w=2u l=1u
 .ends bias
+
+* Replica diode of the loop driver (loop_driver in the buffer), 15:1, with its decoupling: its own
+* subcircuit, so that the pi bench of the drawn banks biases its driver from the same one
+.subckt loop_replica ref vss
+XM16 ref ref vss vss sg13_lv_nmos w=1.67u l=0.13u
+XC4 ref vss cap_cmim w=10u l=10u
+.ends loop_replica

@@ -28,13 +28,8 @@ Xchoke vdd drain_out coil l=1.2n f=10.2g rs=0.3
 XC3 drain_out out cap_cmim w=10u l=10u
 
 * LOOP DRIVER
-XC4 drain_in gate_loop cap_cmim w=16.3u l=16.3u
-XR5 bias_switched gate_loop vss rppd w=0.5u l=6u
-* 25u/0.13u at about 1.5 mA, 15:1 to its replica: 20u left the detector's vector under its 5 mV
-* floor at fast_cold, and 25u keeps the 2f0 loop gain under -6 dB
-XM3 loop gate_loop vss vss sg13_lv_nmos w=25u l=0.13u ng=10
-* 100 ohm source termination of the pi to vdd
-XR6 vdd loop vss rppd w=4u l=1.4u
+* its own subcircuit below, so that the pi bench of the drawn banks drives the same one
+Xloop drain_in gate_loop loop bias_switched vdd vss loop_driver
 
 * LOOP ENABLE
 * inj_en low opens the bias path and grounds the driver gate, so the line and the tail gate sit at their bias.
@@ -48,5 +43,18 @@ XM7 inj_off inj_en vss vss sg13_lv_nmos w=0.5u l=0.13u
 * WIRE LOADS
 XW1 drain_in vss cparasitic c=10f
 XW2 drain_out vss cparasitic c=10f
-XW3 loop vss cparasitic c=10f
 .ends buffer
+
+* Loop driver of the 2f0 loop: the buffer's input stage drives it, its drain feeds the pi.
+* Its replica diode is loop_replica in the bias block.
+.subckt loop_driver in gate loop bias vdd vss
+XC4 in gate cap_cmim w=16.3u l=16.3u
+XR5 bias gate vss rppd w=0.5u l=6u
+* 25u/0.13u at about 1.5 mA, 15:1 to its replica: 20u left the detector's vector under its 5 mV
+* floor at fast_cold, and 25u keeps the 2f0 loop gain under -6 dB
+XM3 loop gate vss vss sg13_lv_nmos w=25u l=0.13u ng=10
+* 100 ohm source termination of the pi to vdd
+XR6 vdd loop vss rppd w=4u l=1.4u
+* wire load of the line to the pi
+XW3 loop vss cparasitic c=10f
+.ends loop_driver

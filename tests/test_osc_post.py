@@ -311,3 +311,39 @@ def test_sample_flag_script_agrees_with_the_post(tmp_path):
         result = subprocess.run(["sh", str(script)], cwd=tmp_path, check=True,
                                 capture_output=True, text=True)
         assert result.stdout == f"{flag}\n"
+
+
+# RECORD LENGTH
+
+def test_record_short_of_its_stop_time_is_refused():
+    wave = {"time": np.linspace(0, 99e-9, 50)}
+    with pytest.raises(osc_post.PostError):
+        osc_post.check_complete(wave, osc_post.CLOSED_STOP, "closed-loop")
+
+
+def test_record_that_reaches_its_stop_time_is_read():
+    wave = {"time": np.linspace(0, osc_post.CLOSED_STOP, 50)}
+    osc_post.check_complete(wave, osc_post.CLOSED_STOP, "closed-loop")
+
+
+def test_a_sample_length_record_is_refused_as_a_nominal_one():
+    # ns against s and the two stop times swapped: a 50 ns record never passes as 100 ns
+    wave = {"time": np.linspace(0, osc_post.SAMPLE_STOP, 50)}
+    osc_post.check_complete(wave, osc_post.SAMPLE_STOP, "closed-loop")
+    with pytest.raises(osc_post.PostError):
+        osc_post.check_complete(wave, osc_post.CLOSED_STOP, "closed-loop")
+
+
+def test_stop_times_agree_with_the_deck():
+    import re
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "osc.sp").read_text()
+    units = {"n": 1e-9, "p": 1e-12}
+
+    def seconds(text):
+        return float(text[:-1]) * units[text[-1]]
+
+    nominal = re.findall(r"(?m)^\.tran\s+\S+\s+(\S+)\s*$", deck)
+    controls = re.findall(r"(?m)^\s+tran\s+\S+\s+(\S+)\s*$", deck)
+    assert [seconds(x) for x in nominal] == [pytest.approx(osc_post.CLOSED_STOP)]
+    assert [seconds(x) for x in controls] == [pytest.approx(osc_post.SAMPLE_STOP),
+                                              pytest.approx(osc_post.OPEN_STOP)]
