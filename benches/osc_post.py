@@ -35,6 +35,7 @@ OPEN = ["v(out)", "v(xosc.ctap)", "v(xosc.tail_gate)", "v(xosc.tank_p)", "v(xosc
         TAIL_IDS] + SETTLE
 SETTLE_SPAN = 1e-9              # averaged at the start of the settled window, about 10 2f0 periods
 SETTLE_TOL_PCT = 1.0
+SETTLE_STEP = 0.5e-9            # the tail line's settling time is read every half nanosecond
 MISMATCH_LIB = re.compile(r"(?im)^\.lib\s.*_mismatch\s*$")
 
 
@@ -43,6 +44,10 @@ class PostError(Exception):
 
 
 class Unsettled(measure.MeasureError):
+    pass
+
+
+class NoCurrent(measure.MeasureError):
     pass
 
 
@@ -136,9 +141,32 @@ def tail_settle_pct(wave, t_start):
         return np.trapezoid(wave[name][keep], t[keep]) / (t[keep][-1] - t[keep][0])
     current = mean(SETTLE_IDS)
     if current <= 0.0:
-        raise measure.MeasureError("the settle copy carries no current")
+        raise NoCurrent("the settle copy carries no current")
     offset = mean("v(xosc.xbias.tail_filt)") - mean("v(xosc.xbias.tail_ref)")
     return 100.0 * mean(SETTLE_GM) * offset / current
+
+
+def tail_settled_ns(wave, t_enable, t_until, step=SETTLE_STEP):
+    """Time from enable after which the tail line stays within SETTLE_TOL_PCT of its replica,
+    read as tail_settle_pct reads it, over SETTLE_SPAN every step up to t_until. A span in which
+    the settle copy carries no current counts as unsettled."""
+    starts = np.arange(t_enable, t_until - SETTLE_SPAN + step / 2, step)
+    if len(starts) < 2:
+        raise measure.MeasureError("no room between enable and the settled window to read settling")
+    last = None
+    for start in starts:
+        try:
+            outside = abs(tail_settle_pct(wave, start)) > SETTLE_TOL_PCT
+        except NoCurrent:
+            outside = True
+        if outside:
+            last = start
+    if last is None:
+        return 0.0
+    if last == starts[-1]:
+        raise Unsettled(f"the tail line is still outside {SETTLE_TOL_PCT:g}% of its replica at "
+                        f"{last * 1e9:.4g} ns")
+    return 1e9 * (last + SETTLE_SPAN - t_enable)
 
 
 def check_settled(pct, where):
@@ -299,6 +327,7 @@ def closed_figures(folder, closed, vdd, t_start, t_stop):
     # periods=2 makes each envelope block a whole f0 period, so the f0 residual does not ripple it
     yield "startup_ns", lambda: 1e9 * measure.startup_time(t, closed["v(out)"], frequency(),
                                                            t_enable, SETTLE_WINDOW, periods=2)
+    yield "tail_settled_ns", lambda: tail_settled_ns(closed, t_enable, t_start)
     yield "output_power_dbm", lambda: output_power_dbm(closed, frequency(), t_start, t_stop)
     yield "fundamental_rejection_db", lambda: rejection_db(closed, frequency(), t_start, t_stop)
     yield "supply_power_mw", lambda: supply_power_mw(closed, vdd, t_start, t_stop)

@@ -1434,6 +1434,16 @@ file replaced the loaded circuit (the open loop then failed with "parameter 'inj
 so backquotes are used. The post script reads the same model sections, so a nominal run that
 lacks its open-loop record still fails.
 
+The samples' closed loop was then cut from 100 to 50 ns: their rows (rejection, supply power and
+stress, all at typical) need a settled window and the start-up, and at typical the macro starts
+within 15 ns and the tail line stays within 0.3% of its replica from 30 ns on (SR8's typical
+record). Two samples at typical on this tree (osc bench, drawn core and bank extracted, other
+blocks schematic) read a rejection of 61.7 and 60.8 dB (61.97 and 60.60 dB from the 100 ns runs
+of SR8), 14.51 and 15.27 mW, tail settle 0.15%, and took 2.1 to 2.4 minutes each against 4.4
+to 4.7. The post script holds the stop time of each record (100 ns nominal, 50 ns for a sample,
+80 ns open loop) and refuses a record that ends short of it; a test reads the stop times from the
+deck.
+
 Cascode output driver
 ---------------------
 The output driver's drain swings about vdd through its choke, so its settled V_DS peak is about
@@ -1486,3 +1496,48 @@ blocks schematic; tester bench at fast_cold):
   fast_cold, still on the calibration of the earlier tree, chose code 3 at a loop phase of
   49.9 deg (trim error +3.99 deg, fit residual 2.20 deg, kick settle 1.44 ns). Adopted, and the
   detector was calibrated again on it (make calibrate).
+
+Pi bench on the buffer's own loop driver
+----------------------------------------
+The pi bench of the drawn banks carried a hand copy of the loop driver (25u on a 1.67u replica,
+400 fF coupling, 3 kohm bias feed, 100 ohm termination), which had to follow the buffer by hand
+when the driver went from 20u to 25u. The driver is now the subcircuit ``loop_driver`` in the
+buffer's file and its replica diode ``loop_replica`` in the bias block's file; the buffer, the bias
+block and the pi bench all instantiate them. The bench's driver now also carries the 10 fF wire
+load of the line. At fast_cold the trim span reads 120.79 deg (120.75 before) and at typical
+123.07 deg (``signoff sim signoff/core.toml pi``, drawn banks extracted); the bias bench at typical
+reads the same figures as SR8.
+
+Settled waveforms with the 25u loop driver
+------------------------------------------
+Read from SR8's closed-loop records (osc bench, code 5, drawn core and bank extracted, other blocks
+schematic), over the settled window of 80 to 100 ns. Amplitudes are DFT magnitudes; the 4f0 at
+slow_hot is not given, because its record has under 20 points a period at 19.3 GHz.
+
+============ ======== ========= ============ ========= ============== ============== =============
+Corner       2f0      Tank      Common       Trough    Tap 2f0 / 4f0  Common 2f0 /   Output f0 /
+             GHz      range V   mean, range  margin    mV             4f0, mV        2f0 / 4f0, mV
+============ ======== ========= ============ ========= ============== ============== =============
+typical      10.075   0.71-1.54 0.555, 0.068 180 mV    84.6 / 14.5    32.5 / 2.1     0.19/189/8.9
+slow_hot     9.632    0.66-1.37 0.408, 0.052 272 mV    69.8 / --      25.1 / --      0.07/92/--
+slow_cold    9.635    0.64-1.37 0.395, 0.072 274 mV    86.5 / 7.8     34.9 / 1.2     0.10/150/4.2
+fast_cold    10.577   0.79-1.73 0.691, 0.062 126 mV    76.6 / 26.0    29.2 / 4.0     0.40/232/13.2
+============ ======== ========= ============ ========= ============== ============== =============
+
+No corner is voltage-limited into the 2f0 collapse: the conducting device's drain stays 126 mV
+or more above the common node, and the tap's 4f0 is a third of its 2f0 at fast_cold, where the
+margin is least, and a sixth or less elsewhere. fast_cold carries the most tank swing (0.92 V
+peak differential) and the most 4f0 at the output (13 mV against 232 mV of 2f0).
+
+The tail line against its replica, read over 1 ns every 0.5 ns through the same records, shows
+the fast path's two releases as short excursions after the start-up. The line is within 1% of
+its replica from about 11 ns at typical, 17 at slow_hot, 23 at slow_cold and 9 at fast_cold, and
+then each release kicks the replica side (its node rises by up to 6 mV at slow_cold, 3.7% in
+tail-current terms) for 1 to 2 ns. The tail gate itself moves by about 1.5 mV. The new row
+``tail_settled_ns``, the time from enable after which the line stays within 1%, reads 35.0 ns
+at typical, 42.0 at slow_hot, 51.0 at slow_cold and 29.5 at fast_cold against the 25 ns start-up
+budget, so it stands in ``signoff/pending``. The amplitude is settled by then (the output within
+0.08 dB of its final value from 30 ns on at every corner), and the settled windows from 80 ns are
+clear of the releases. The wide gate waits out the mirror's last settling by design (section Bias
+released on its own error), so the releases cannot simply move earlier; a release with less
+charge on the replica side is not attempted yet.

@@ -282,6 +282,55 @@ def test_tail_settle_refuses_a_dead_replica():
         osc_post.tail_settle_pct(wave, 5e-9)
 
 
+# 0.6 mV of line against the replica is 1% of the tail (gm/I of 16.7 per volt); 3 mV is 5%
+def excursions(*spans):
+    """The line on its replica but for each (start, stop, volts) span."""
+    def line(t):
+        level = np.full_like(t, 0.55)
+        for start, stop, volts in spans:
+            level = level + volts * ((t >= start) & (t < stop))
+        return level
+    return line
+
+
+@pytest.mark.parametrize("early,late", [(3e-3, -3e-3), (-3e-3, 3e-3)])
+def test_tail_settled_takes_the_last_excursion_in_both_orders(early, late):
+    wave = settle_record(excursions((10e-9, 11e-9, early), (14e-9, 15e-9, late)), stop=30e-9)
+    # the last 1 ns span that overlaps 14 to 15 ns by more than 0.2 ns starts at 14.5 ns, from
+    # an enable at 1 ns: 14.5 + 1 - 1 ns, in ns and not in seconds
+    assert osc_post.tail_settled_ns(wave, 1e-9, 25e-9) == pytest.approx(14.5, abs=1e-6)
+
+
+def test_tail_settled_reads_the_start_up_shortfall():
+    # the line sits 5% short until 8 ns and then on its replica
+    wave = settle_record(excursions((0.0, 8e-9, -3e-3)), stop=30e-9)
+    assert osc_post.tail_settled_ns(wave, 1e-9, 25e-9) == pytest.approx(7.5, abs=1e-6)
+
+
+def test_tail_settled_counts_a_dead_settle_copy_as_unsettled():
+    wave = settle_record(excursions(), stop=30e-9)
+    wave[osc_post.SETTLE_IDS] = np.where(wave["time"] < 6e-9, 0.0, 3e-3)
+    # the span from 5 to 6 ns carries no current and the next, from 5.5 ns, does
+    assert osc_post.tail_settled_ns(wave, 1e-9, 25e-9) == pytest.approx(5.0, abs=1e-6)
+
+
+def test_tail_settled_is_zero_for_a_line_on_its_replica():
+    wave = settle_record(excursions(), stop=30e-9)
+    assert osc_post.tail_settled_ns(wave, 1e-9, 25e-9) == 0.0
+
+
+def test_tail_settled_refuses_a_line_still_off_at_the_window():
+    wave = settle_record(excursions((20e-9, 30e-9, 3e-3)), stop=30e-9)
+    with pytest.raises(osc_post.Unsettled):
+        osc_post.tail_settled_ns(wave, 1e-9, 25e-9)
+
+
+def test_tail_settled_refuses_an_enable_at_the_window():
+    wave = settle_record(excursions(), stop=30e-9)
+    with pytest.raises(measure.MeasureError):
+        osc_post.tail_settled_ns(wave, 24.5e-9, 25e-9)
+
+
 def test_refused_figures_keep_their_names_and_fail():
     error = osc_post.Unsettled("creeping")
     named = list(osc_post.refused([("a", lambda: 1.0), ("b", None)], error))
