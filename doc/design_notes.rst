@@ -1539,5 +1539,22 @@ at typical, 42.0 at slow_hot, 51.0 at slow_cold and 29.5 at fast_cold against th
 budget, so it stands in ``signoff/pending``. The amplitude is settled by then (the output within
 0.08 dB of its final value from 30 ns on at every corner), and the settled windows from 80 ns are
 clear of the releases. The wide gate waits out the mirror's last settling by design (section Bias
-released on its own error), so the releases cannot simply move earlier; a release with less
-charge on the replica side is not attempted yet.
+released on its own error), so the releases cannot simply move earlier.
+
+Two attempts at smaller release excursions were run on a copy of the tree, with the bias bench
+lengthened to 60 ns and read with the same function. That bench, with the loop open, reads the
+same figures as the closed-loop records: 51.0 ns at slow_cold, 42.0 at slow_hot and 35.0 at
+typical.
+
+- Dummy switches on the replica side, half the width of each gate's devices and driven in
+  opposition (24u NMOS and PMOS for the wide gate, 6u for the narrow one): 52.5, 43.5 and 36.0 ns.
+  The excursions grew to -7.4% at slow_cold, so they come from the edges' feedthrough rather than
+  the channel charge that dummies cancel. Not adopted.
+- Slow release edges (the devices that turn each gate off made long: 0.5u/2u NMOS, 1u/1u PMOS;
+  the turn-on edges kept fast), to steer the channel charge to the low-impedance replica: the largest
+  excursion fell to -2.2%, but the filter then kept 1.0 to 1.1% of offset after the narrow gate's
+  release at slow_cold and slow_hot, and typical read 40.5 ns. Not adopted.
+
+At slow_cold the mirror itself reaches 1% of its final level only at about 23 ns, so any fast
+path that must wait out the mirror before it lets go leaves about 2 ns before the budget; a
+bias that meets the budget there needs another way to hold the filter than a released bypass.
