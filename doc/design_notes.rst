@@ -1555,6 +1555,14 @@ typical.
   excursion fell to -2.2%, but the filter then kept 1.0 to 1.1% of offset after the narrow gate's
   release at slow_cold and slow_hot, and typical read 40.5 ns. Not adopted.
 
+- The wide gate released early (its delay MIM at 4.25u or 6u square, about 3 or 6 ns after the
+  trip) and a narrower second gate (6u, 8u or 9u devices instead of 12u) left to follow the
+  mirror's last settling and released later (its MIM at 8.5u square): with 6u, 28.0 ns at
+  slow_cold and 21.0 at typical, but slow_hot never came within 1% (+1.5% to the end), because
+  the narrow gate is too weak there to take up the wide gate's charge; with 8u and the 6 ns delay
+  33.5 and 42.5 ns; with 9u 28.5 ns at slow_cold and +1.2% to the end at slow_hot. Not adopted.
+
+These are the three recorded attempts of the row, so it carries ``out_of_reach`` with them.
 At slow_cold the mirror itself reaches 1% of its final level only at about 23 ns, so any fast
 path that must wait out the mirror before it lets go leaves about 2 ns before the budget; a
 bias that meets the budget there needs another way to hold the filter than a released bypass.
