@@ -43,7 +43,7 @@ calibrate_records:
 
 # BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
 crossings: drawn
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) benches/crossings.py $(ONLY)
 
 # STABILITY SWEEP, OUTSIDE CI
 # It runs on the schematics for the same reason as make isf, and its table says so.

@@ -1,4 +1,4 @@
-* Whole macro at the nominal code, closed loop, then open loop
+* Whole macro at the nominal code, closed loop
 .include $ROOT/ip/delay.sp
 .include $ROOT/ip/oscillator.sp
 .include $ROOT/benches/pins.sp
@@ -34,26 +34,17 @@ save @n.xmtail.nsg13_lv_nmos[ids] @n.xmtail.nsg13_lv_nmos[vdss] @n.xmsettle.nsg1
 save v(xosc.xbias.tail_ref) v(xosc.xbias.tail_filt)
 save `python3 $ROOT/benches/stress_nets.py`
 * A mismatch sample's rows (rejection, supply power and stress, all at typical) need only a short
-* closed-loop run: at typical the macro starts within 15 ns and its tail line is settled by 25 ns,
-* so a 50 ns record leaves a settled window from 30 ns (benches/osc_post.py holds both stop times).
+* closed-loop run: at typical the macro starts within 15 ns and the bias filter's fast path has
+* let go by about 36 ns, so a 60 ns record leaves a settled window from 40 ns
+* (benches/osc_post.py holds both stop times).
 set sample = `sh $ROOT/benches/sample_flag.sh`
 if $sample = 0
   run
 else
-  tran 4p 50n
+  tran 4p 60n
 end
 wrdata closed.txt v(out) v(en) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) v(xosc.common) i(Vdd) i(Vbench) @n.xmtail.nsg13_lv_nmos[ids] @n.xmtail.nsg13_lv_nmos[vdss] v(xosc.xbias.tail_ref) v(xosc.xbias.tail_filt) @n.xmsettle.nsg13_lv_nmos[gm] @n.xmsettle.nsg13_lv_nmos[ids]
 set filetype=binary
 write stress.raw all
-
-* OPEN LOOP
-* for the tail's mean current and the core phase, nominal runs only: a mismatch sample's rows
-* need only the closed loop
-if $sample = 0
-  alterparam inj=0
-  reset
-  tran 4p 80n
-  wrdata open.txt v(out) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) @n.xmtail.nsg13_lv_nmos[ids] v(xosc.xbias.tail_ref) v(xosc.xbias.tail_filt) @n.xmsettle.nsg13_lv_nmos[gm] @n.xmsettle.nsg13_lv_nmos[ids]
-end
 .endc
 .end

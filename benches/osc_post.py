@@ -17,8 +17,7 @@ SETTLE_WINDOW = 20e-9
 # Stop times of the records that benches/osc.sp runs (a test reads them from the deck): a record
 # that ends short of its stop time is refused, since its settled window would sit earlier
 CLOSED_STOP = 100e-9
-SAMPLE_STOP = 50e-9            # a mismatch sample's short closed-loop run
-OPEN_STOP = 80e-9
+SAMPLE_STOP = 60e-9            # a mismatch sample's short closed-loop run
 STOP_SLACK = 1e-12
 LOAD_OHM = 50.0
 AGREEMENT = 0.005               # output frequency against twice the tank's f0
@@ -31,8 +30,6 @@ SETTLE_IDS = "@n.xmsettle.nsg13_lv_nmos[ids]"
 SETTLE = ["v(xosc.xbias.tail_ref)", "v(xosc.xbias.tail_filt)", SETTLE_GM, SETTLE_IDS]
 CLOSED = ["v(out)", "v(en)", "v(xosc.ctap)", "v(xosc.tail_gate)", "v(xosc.tank_p)",
           "v(xosc.tank_n)", "v(xosc.common)", "i(vdd)", "i(vbench)", TAIL_IDS, TAIL_VDSAT] + SETTLE
-OPEN = ["v(out)", "v(xosc.ctap)", "v(xosc.tail_gate)", "v(xosc.tank_p)", "v(xosc.tank_n)",
-        TAIL_IDS] + SETTLE
 SETTLE_SPAN = 1e-9              # averaged at the start of the settled window, about 10 2f0 periods
 SETTLE_TOL_PCT = 1.0
 SETTLE_STEP = 0.5e-9            # the tail line's settling time is read every half nanosecond
@@ -203,20 +200,6 @@ def locked(wave, names, f2, t_start, t_stop):
     return tuple(turn * measure.dft(t, wave[name], f2, t_start, t_stop) for name in names)
 
 
-def locked_phasors(wave, f2, t_start, t_stop):
-    """2f0 phasors of the tap and the tail gate, locked to the tank."""
-    return locked(wave, ("v(xosc.ctap)", "v(xosc.tail_gate)"), f2, t_start, t_stop)
-
-
-def core_phase_deg(closed, opened):
-    """Large-signal core excess phase: what closing the loop added at the tap over what it added
-    at the tail gate, each a (tap, gate) pair of locked phasors. The path inverts, so the excess
-    phase is the lag beyond 180 degrees."""
-    (tap_closed, gate_closed), (tap_open, gate_open) = closed, opened
-    lag = -np.degrees(np.angle((tap_closed - tap_open) / (gate_closed - gate_open))) - 180.0
-    return float((lag + 180.0) % 360.0 - 180.0)
-
-
 def injection_ratios(closed, opened, tail_dc_a):
     """Injected tail 2f0 current over the DC tail current, and its bound V_own / |Z| over the
     same, each a (tap, tail current) pair of locked phasors in V and A. V_own is the tap's own
@@ -292,25 +275,8 @@ def figures(folder, vdd):
         check_settled(settle, "closed-loop")
     except Unsettled as error:
         yield from refused(closed_figures(folder, closed, vdd, t_start, t_stop), error)
-        if not sample:
-            yield from refused(open_figures(folder, closed, None, 0.0), error)
         return
     yield from closed_figures(folder, closed, vdd, t_start, t_stop)
-    if sample:
-        return
-
-    opened = measure.load_wrdata(folder / "open.txt", OPEN)
-    check_complete(opened, OPEN_STOP, "open-loop")
-    o_start, _ = settled_window(opened)
-    settle_open = tail_settle_pct(opened, o_start)
-    yield "tail_settle_open_pct", lambda: settle_open
-    core_closed = tail_current_ma(t, closed[TAIL_IDS], t_start, t_stop)
-    try:
-        check_settled(settle_open, "open-loop")
-    except Unsettled as error:
-        yield from refused(open_figures(folder, closed, opened, core_closed), error)
-        return
-    yield from open_figures(folder, closed, opened, core_closed)
 
 
 def closed_figures(folder, closed, vdd, t_start, t_stop):
@@ -352,39 +318,6 @@ def closed_figures(folder, closed, vdd, t_start, t_stop):
     yield "device_stress_v", lambda: device_stress((t_start, t_stop))
     yield "device_stress_startup_v", lambda: device_stress((t_enable, t_stop))
     yield "core_current_closed_ma", lambda: tail_current_ma(t, closed[TAIL_IDS], t_start, t_stop)
-
-
-def open_figures(folder, closed, opened, core_closed):
-    """Figures that compare the loop states. opened is None when the closed loop was refused."""
-    if opened is None:
-        names = ["core_current_open_ma", "tail_rectification_pct", "tail_gate_2f0_open_mv",
-                 "core_phase_deg", "injection_ratio", "injection_bound_ratio"]
-        yield from ((name, None) for name in names)
-        return
-    t = closed["time"]
-    t_start, t_stop = settled_window(closed)
-    f2 = second_harmonic(closed, t_start, t_stop)
-    o_start, o_stop = settled_window(opened)
-    f2_open = 2 * measure.frequency(opened["time"], tank_voltage(opened), o_start, o_stop)
-    core_open = tail_current_ma(opened["time"], opened[TAIL_IDS], o_start, o_stop)
-    yield "core_current_open_ma", lambda: core_open
-    yield "tail_rectification_pct", lambda: 100.0 * (core_closed / core_open - 1.0)
-    yield "tail_gate_2f0_open_mv", lambda: amplitude_mv(opened, "v(xosc.tail_gate)", f2_open,
-                                                        o_start, o_stop)
-    yield "core_phase_deg", lambda: core_phase_deg(
-        locked_phasors(closed, f2, t_start, t_stop),
-        locked_phasors(opened, f2_open, o_start, o_stop))
-
-    ratios = {}
-
-    def injection(index):
-        if not ratios:
-            ratios["pair"] = injection_ratios(tail_phasors(closed, f2, t_start, t_stop),
-                                              tail_phasors(opened, f2_open, o_start, o_stop),
-                                              1e-3 * core_closed)
-        return ratios["pair"][index]
-    yield "injection_ratio", lambda: injection(0)
-    yield "injection_bound_ratio", lambda: injection(1)
 
 
 def settings():

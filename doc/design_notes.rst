@@ -1434,15 +1434,16 @@ file replaced the loaded circuit (the open loop then failed with "parameter 'inj
 so backquotes are used. The post script reads the same model sections, so a nominal run that
 lacks its open-loop record still fails.
 
-The samples' closed loop was then cut from 100 to 50 ns: their rows (rejection, supply power and
+The samples' closed loop was then cut from 100 ns: their rows (rejection, supply power and
 stress, all at typical) need a settled window and the start-up, and at typical the macro starts
-within 15 ns and the tail line stays within 0.3% of its replica from 30 ns on (SR8's typical
-record). Two samples at typical on this tree (osc bench, drawn core and bank extracted, other
-blocks schematic) read a rejection of 61.7 and 60.8 dB (61.97 and 60.60 dB from the 100 ns runs
-of SR8), 14.51 and 15.27 mW, tail settle 0.15%, and took 2.1 to 2.4 minutes each against 4.4
-to 4.7. The post script holds the stop time of each record (100 ns nominal, 50 ns for a sample,
-80 ns open loop) and refuses a record that ends short of it; a test reads the stop times from the
-deck.
+within 15 ns. A first cut to 50 ns (two samples at typical, osc bench, drawn core and bank
+extracted, other blocks schematic: rejection 61.7 and 60.8 dB against 61.97 and 60.60 dB from
+SR8's 100 ns runs, 14.51 and 15.27 mW, 2.1 to 2.4 minutes each against 4.4 to 4.7) put the
+settled window's start at 30 ns, only 2 ns after the fast path's first release at typical
+(section Settled waveforms with the 25u loop driver), where a sample's shifted release could
+have its record refused. The samples now run 60 ns, so the window starts at 40 ns, after both
+releases. The post script holds the stop time of each record (100 ns nominal, 60 ns for a
+sample) and refuses a record that ends short of it; a test reads the stop times from the deck.
 
 Cascode output driver
 ---------------------
@@ -1536,7 +1537,8 @@ then each release kicks the replica side (its node rises by up to 6 mV at slow_c
 tail-current terms) for 1 to 2 ns. The tail gate itself moves by about 1.5 mV. The new row
 ``tail_settled_ns``, the time from enable after which the line stays within 1%, reads 35.0 ns
 at typical, 42.0 at slow_hot, 51.0 at slow_cold and 29.5 at fast_cold against the 25 ns start-up
-budget, so it stands in ``signoff/pending``. The amplitude is settled by then (the output within
+budget, so it stands in ``signoff/pending``; the crossing records of ``make crossings`` read
+31.0 ns at ss with bcs passives and 35.5 ns at ff with wcs passives. The amplitude is settled by then (the output within
 0.08 dB of its final value from 30 ns on at every corner), and the settled windows from 80 ns are
 clear of the releases. The wide gate waits out the mirror's last settling by design (section Bias
 released on its own error), so the releases cannot simply move earlier.
@@ -1566,3 +1568,22 @@ These are the three recorded attempts of the row, so it carries ``out_of_reach``
 At slow_cold the mirror itself reaches 1% of its final level only at about 23 ns, so any fast
 path that must wait out the mirror before it lets go leaves about 2 ns before the budget; a
 bias that meets the budget there needs another way to hold the filter than a released bypass.
+
+Room on two cores
+-----------------
+SR8 took 154 CPU-minutes. Pinned to two cores on a clean clone (``taskset -c 0,1 .ci/run``,
+SR9, on commit dd7918b with the samples at 50 ns, while other runs used the machine's other six
+cores), the osc bench's twelve runs took about 30 minutes and each pair of tester runs about 24,
+so the run could not finish within 75 minutes.
+Three cuts take out simulated time that no row needs:
+
+- The mismatch samples run 60 ns instead of 100 (section Mismatch samples run the closed loop
+  only).
+- The osc bench no longer runs the open loop. Its only rows were the mean tail current closed
+  against open loop and the open record's settle check; both now come from the tester bench's
+  two kick runs, which already settle both loop states before their kick at the corner's own
+  supply and temperature, at the chosen code instead of code 5. The osc bench's large-signal
+  core phase and open-loop injection figures, which no row used, are gone; the tester bench
+  still prints the injection ratio and its bound.
+- The kick runs stop at 100 ns instead of 130: the kick at 70 ns settles within 2.3 ns at every
+  corner and crossing, and the envelope's final value is read over the last 20 ns.

@@ -40,7 +40,8 @@ RECORD_TAIL = 1e-9
 
 T_KICK = 70e-9
 KICK_WIDTH = 100e-12
-KICK_STOP = 130e-9
+# the kick settles within a few ns, and the envelope's final value is read over the last 20 ns
+KICK_STOP = 100e-9
 SETTLE_WINDOW = 20e-9
 PRE_KICK = 20e-9
 
@@ -233,6 +234,13 @@ def kick_figures(wave, closed):
     return figures
 
 
+def rectification_pct(closed_a, open_a):
+    """Mean tail current with the loop closed against the loop open, in percent."""
+    if not (math.isfinite(closed_a) and math.isfinite(open_a)) or closed_a <= 0 or open_a <= 0:
+        raise BenchError(f"tail currents must be positive, got {closed_a} and {open_a} A")
+    return 100.0 * (closed_a / open_a - 1.0)
+
+
 def report(name, value):
     value = float(value)
     if not math.isfinite(value):
@@ -274,6 +282,8 @@ def main():
                                         closed["tail_dc_a"])
         report("injection_ratio", ratio)
         report("injection_bound_ratio", bound)
+        # mean tail current closed against open loop, both settled before their kick
+        report("tail_rectification_pct", rectification_pct(closed["tail_dc_a"], opened["tail_dc_a"]))
     except (BenchError, TesterError, measure.MeasureError, OSError) as error:
         print(f"tester bench: {error}", file=sys.stderr)
         return 1

@@ -267,3 +267,18 @@ def test_kick_record_with_a_creeping_bias_is_refused():
             bench.SETTLE[2]: np.full_like(t, 0.03), bench.SETTLE[3]: np.full_like(t, 3e-3)}
     with pytest.raises(measure.MeasureError, match="pre-kick"):
         bench.kick_figures(wave, closed=True)
+
+
+# TAIL RECTIFICATION
+
+def test_rectification_known_answer_in_both_orders():
+    # 3.3 mA closed against 3.0 mA open is +10%; the same currents swapped is -9.09%
+    assert bench.rectification_pct(3.3e-3, 3.0e-3) == pytest.approx(10.0, rel=1e-9)
+    assert bench.rectification_pct(3.0e-3, 3.3e-3) == pytest.approx(-100 / 11, rel=1e-9)
+
+
+@pytest.mark.parametrize("closed,opened", [(0.0, 3e-3), (3e-3, 0.0), (float("nan"), 3e-3),
+                                           (3e-3, float("inf")), (-3e-3, 3e-3)])
+def test_rectification_refuses_a_tail_without_current(closed, opened):
+    with pytest.raises(bench.BenchError):
+        bench.rectification_pct(closed, opened)

@@ -112,19 +112,10 @@ def test_reference_current_sign():
                                                                                rel=1e-9)
 
 
-@pytest.mark.parametrize("excess", [30.0, -20.0])
-def test_core_phase_sign(excess):
-    gate_open, tap_open = 0.002 + 0.001j, 0.08 - 0.01j
-    added = 0.02 * np.exp(0.4j)
-    closed = (tap_open - 0.9 * added * np.exp(-1j * math.radians(excess)), gate_open + added)
-    assert osc_post.core_phase_deg(closed, (tap_open, gate_open)) == \
-        pytest.approx(excess, abs=1e-9)
-
-
 @pytest.mark.parametrize("tank_phase", [0.0, 1.0, -2.5])
 def test_locked_phasors_remove_the_tank_phase(tank_phase):
     wave = record(tank_phase, 0.05 * np.exp(0.3j), 0.02 * np.exp(-1.1j))
-    tap, gate = osc_post.locked_phasors(wave, 2 * F0, *whole(wave))
+    tap, gate = osc_post.locked(wave, ("v(xosc.ctap)", "v(xosc.tail_gate)"), 2 * F0, *whole(wave))
     assert tap == pytest.approx(0.05 * np.exp(0.3j), abs=2e-4)
     assert gate == pytest.approx(0.02 * np.exp(-1.1j), abs=2e-4)
 
@@ -376,7 +367,7 @@ def test_record_that_reaches_its_stop_time_is_read():
 
 
 def test_a_sample_length_record_is_refused_as_a_nominal_one():
-    # ns against s and the two stop times swapped: a 50 ns record never passes as 100 ns
+    # the two stop times swapped: a sample's record never passes as a nominal one
     wave = {"time": np.linspace(0, osc_post.SAMPLE_STOP, 50)}
     osc_post.check_complete(wave, osc_post.SAMPLE_STOP, "closed-loop")
     with pytest.raises(osc_post.PostError):
@@ -394,5 +385,4 @@ def test_stop_times_agree_with_the_deck():
     nominal = re.findall(r"(?m)^\.tran\s+\S+\s+(\S+)\s*$", deck)
     controls = re.findall(r"(?m)^\s+tran\s+\S+\s+(\S+)\s*$", deck)
     assert [seconds(x) for x in nominal] == [pytest.approx(osc_post.CLOSED_STOP)]
-    assert [seconds(x) for x in controls] == [pytest.approx(osc_post.SAMPLE_STOP),
-                                              pytest.approx(osc_post.OPEN_STOP)]
+    assert [seconds(x) for x in controls] == [pytest.approx(osc_post.SAMPLE_STOP)]

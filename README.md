@@ -168,17 +168,23 @@ Every bench that reads a settled window first checks that the bias has settled t
 `benches/settle.sp` holds one more copy of the tail, gated by the replica's level with its drain
 on `common`, and the tail line's offset from the replica times the copy's gm over its current
 is the share of tail current that the filter still owes. The osc bench reads it at the start of
-each settled window (`tail_settle_pct`, `tail_settle_open_pct`), the tester bench before its
-search and before each kick, and the bias bench at its end. A record more than 1% off is
-refused, and each of its other figures fails with the reason.
+its settled window (`tail_settle_pct`), the tester bench before its search and before each kick
+(`tail_settle_open_pct` is the open-loop kick run's), and the bias bench at its end. A record
+more than 1% off is refused, and each of its other figures fails with the reason. The osc bench
+also reads it over 1 ns every 0.5 ns from enable, and `tail_settled_ns` is the time after which
+it stays within 1%.
 
 For device stress the closed-loop run saves every terminal net of the macro's thin-oxide
 devices, listed from the run's own netlist by `benches/stress_nets.py` (164 vectors, about
 50 MB with the drawn cells extracted), and the post script finds those devices in the same
 netlist. `device_stress_v` is the largest |V_GS|, |V_GD| or |V_DS| over the last 20 ns, and
 `device_stress_startup_v` the same from enable on, each at every corner and over the mismatch
-samples. A mismatch sample runs the closed loop only: the deck asks `benches/sample_flag.sh`
-whether the run uses the kit's mismatch model sections, and the post script reads the same.
+samples. The osc bench runs the closed loop only, 100 ns nominal and 60 ns on a mismatch
+sample, whose rows need only the start-up and a settled window: the deck asks
+`benches/sample_flag.sh` whether the run uses the kit's mismatch model sections, and the post
+script reads the same and refuses a record that ends short of its stop time. The loop states are
+compared in the tester bench's two kick runs, which settle both before their kick: the mean tail
+current closed against open (`tail_rectification_pct`) and the injected tail 2f0 current.
 
 `make isf CORNER=typical CODE=5` runs the impulse-sensitivity bench outside CI. It kicks the tank,
 the tail gate, the common node and the loop's internal nodes at 12 points of the f0 cycle in both
@@ -212,7 +218,8 @@ them again from the records of its last run, without simulating), and `make cros
 each block's shortest bench at the crossings of the specification's ranges
 (`benches/crossings.toml`), and the osc and tester benches at the two crossings where the bias
 once missed (ss with bcs passives at 1.08 V, ff with wcs passives at 1.32 V), and records them in
-`runs/crossings.*`. `runs/tail_candidates.csv` holds the tail currents compared on the repaired
+`runs/crossings.*`; `make crossings ONLY=tester:slow_bcs` runs named jobs again and replaces
+their sections and rows in those records. `runs/tail_candidates.csv` holds the tail currents compared on the repaired
 coils.
 
 ## Layout of the repository
