@@ -20,7 +20,7 @@ Vc3 c3_src 0 0
 Xosc vdd 0 iref en inj_en test_en pd_q code0 code1 code2 code3 out pd_out oscillator
 
 .param inj=1
-.tran 4p 100n
+.tran 4p 80n
 
 .control
 set wr_singlescale

@@ -16,7 +16,7 @@ import measure  # noqa: E402
 SETTLE_WINDOW = 20e-9
 # Stop times of the records that benches/osc.sp runs (a test reads them from the deck): a record
 # that ends short of its stop time is refused, since its settled window would sit earlier
-CLOSED_STOP = 100e-9
+CLOSED_STOP = 80e-9
 SAMPLE_STOP = 60e-9            # a mismatch sample's short closed-loop run
 STOP_SLACK = 1e-12
 LOAD_OHM = 50.0

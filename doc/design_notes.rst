@@ -1443,7 +1443,8 @@ settled window's start at 30 ns, only 2 ns after the fast path's first release a
 (section Settled waveforms with the 25u loop driver), where a sample's shifted release could
 have its record refused. The samples now run 60 ns, so the window starts at 40 ns, after both
 releases. The post script holds the stop time of each record (100 ns nominal, 60 ns for a
-sample) and refuses a record that ends short of it; a test reads the stop times from the deck.
+sample; 80 ns nominal since the cuts of section Room on two cores) and refuses a record that
+ends short of it; a test reads the stop times from the deck.
 
 Cascode output driver
 ---------------------
@@ -1587,3 +1588,12 @@ Three cuts take out simulated time that no row needs:
   still prints the injection ratio and its bound.
 - The kick runs stop at 100 ns instead of 130: the kick at 70 ns settles within 2.3 ns at every
   corner and crossing, and the envelope's final value is read over the last 20 ns.
+- The nominal closed loop runs 80 ns instead of 100, so its settled window is 60 to 80 ns. The
+  tail line is last outside 1% of its replica at 51 ns (slow_cold), and SR8's records cut at
+  80 ns give the same figures at the four corners as at 100 ns (within 0.01 dB of output,
+  0.01 mW of supply power, 0.02 ns of start-up and 0.5 dB of rejection).
+
+On a copy of the tree with these cuts, the tester bench at typical and slow_cold chose codes 4
+and 6 at loop phases of 41.83 and 45.80 deg (SR8: 41.8 and 45.8), trim errors -1.28 and
++1.14 deg, kick settling 0.58 and 2.23 ns, and a mean tail current 0.15 and 0.27% higher closed
+than open; the osc bench's figures at typical and slow_cold matched SR8's.

@@ -356,7 +356,7 @@ def test_sample_flag_script_agrees_with_the_post(tmp_path):
 # RECORD LENGTH
 
 def test_record_short_of_its_stop_time_is_refused():
-    wave = {"time": np.linspace(0, 99e-9, 50)}
+    wave = {"time": np.linspace(0, 0.99 * osc_post.CLOSED_STOP, 50)}
     with pytest.raises(osc_post.PostError):
         osc_post.check_complete(wave, osc_post.CLOSED_STOP, "closed-loop")
 

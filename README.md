@@ -179,7 +179,7 @@ devices, listed from the run's own netlist by `benches/stress_nets.py` (164 vect
 50 MB with the drawn cells extracted), and the post script finds those devices in the same
 netlist. `device_stress_v` is the largest |V_GS|, |V_GD| or |V_DS| over the last 20 ns, and
 `device_stress_startup_v` the same from enable on, each at every corner and over the mismatch
-samples. The osc bench runs the closed loop only, 100 ns nominal and 60 ns on a mismatch
+samples. The osc bench runs the closed loop only, 80 ns nominal and 60 ns on a mismatch
 sample, whose rows need only the start-up and a settled window: the deck asks
 `benches/sample_flag.sh` whether the run uses the kit's mismatch model sections, and the post
 script reads the same and refuses a record that ends short of its stop time. The loop states are
