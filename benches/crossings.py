@@ -66,13 +66,17 @@ def section(bench, corner, stdout):
 def job_rows(bench, corner, folder, result):
     """The CSV rows of one job, or one row that says it gave no figure."""
     values = folder / "spec" / "values.csv"
-    if result.returncode != 0 and not values.exists():
+    rows = []
+    if values.exists():
+        with open(values, newline="") as handle:
+            rows = [{"bench": bench, "corner": entry["where"], "row": entry["row"],
+                     "value": entry["value"], "unit": entry["unit"], "netlist": entry["netlist"],
+                     "note": ""} for entry in csv.DictReader(handle)]
+    if not rows:
+        note = "bench did not run" if result.returncode != 0 else "bench gave no figure"
         return [{"bench": bench, "corner": corner, "row": "", "value": "", "unit": "",
-                 "netlist": "", "note": "bench did not run"}], False
-    with open(values, newline="") as handle:
-        return [{"bench": bench, "corner": entry["where"], "row": entry["row"],
-                 "value": entry["value"], "unit": entry["unit"], "netlist": entry["netlist"],
-                 "note": ""} for entry in csv.DictReader(handle)], True
+                 "netlist": "", "note": note}], False
+    return rows, True
 
 
 def split_sections(text):

@@ -33,16 +33,10 @@ save v(out) v(en) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) v
 save @n.xmtail.nsg13_lv_nmos[ids] @n.xmtail.nsg13_lv_nmos[vdss] @n.xmsettle.nsg13_lv_nmos[gm] @n.xmsettle.nsg13_lv_nmos[ids]
 save v(xosc.xbias.tail_ref) v(xosc.xbias.tail_filt)
 save `python3 $ROOT/benches/stress_nets.py`
-* A mismatch sample's rows (rejection, supply power and stress, all at typical) need only a short
-* closed-loop run: at typical the macro starts within 15 ns and the bias filter's fast path has
-* let go by about 36 ns, so a 60 ns record leaves a settled window from 40 ns
-* (benches/osc_post.py holds both stop times).
-set sample = `sh $ROOT/benches/sample_flag.sh`
-if $sample = 0
-  run
-else
-  tran 4p 60n
-end
+* Nominal runs and mismatch samples alike: the fast path of the bias filter lets go by 52 ns on
+* every sample, so the settled window from 60 ns is clear of it (benches/osc_post.py holds the
+* stop time and refuses a window that the tail line leaves).
+run
 wrdata closed.txt v(out) v(en) v(xosc.ctap) v(xosc.tail_gate) v(xosc.tank_p) v(xosc.tank_n) v(xosc.common) i(Vdd) i(Vbench) @n.xmtail.nsg13_lv_nmos[ids] @n.xmtail.nsg13_lv_nmos[vdss] v(xosc.xbias.tail_ref) v(xosc.xbias.tail_filt) @n.xmsettle.nsg13_lv_nmos[gm] @n.xmsettle.nsg13_lv_nmos[ids]
 set filetype=binary
 write stress.raw all

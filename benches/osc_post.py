@@ -14,10 +14,9 @@ sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 
 SETTLE_WINDOW = 20e-9
-# Stop times of the records that benches/osc.sp runs (a test reads them from the deck): a record
-# that ends short of its stop time is refused, since its settled window would sit earlier
+# Stop time of the record that benches/osc.sp runs (a test reads it from the deck): a record
+# that ends short of it is refused, since its settled window would sit earlier
 CLOSED_STOP = 80e-9
-SAMPLE_STOP = 60e-9            # a mismatch sample's short closed-loop run
 STOP_SLACK = 1e-12
 LOAD_OHM = 50.0
 AGREEMENT = 0.005               # output frequency against twice the tank's f0
@@ -33,7 +32,6 @@ CLOSED = ["v(out)", "v(en)", "v(xosc.ctap)", "v(xosc.tail_gate)", "v(xosc.tank_p
 SETTLE_SPAN = 1e-9              # averaged at the start of the settled window, about 10 2f0 periods
 SETTLE_TOL_PCT = 1.0
 SETTLE_STEP = 0.5e-9            # the tail line's settling time is read every half nanosecond
-MISMATCH_LIB = re.compile(r"(?im)^\.lib\s.*_mismatch\s*$")
 
 
 class PostError(Exception):
@@ -166,6 +164,25 @@ def tail_settled_ns(wave, t_enable, t_until, step=SETTLE_STEP):
     return 1e9 * (last + SETTLE_SPAN - t_enable)
 
 
+def settled_or_raise(value):
+    if isinstance(value, Exception):
+        raise value
+    return value
+
+
+def check_window_clear(settled_ns, t_enable, t_start):
+    """Refuse a settled window that the tail line leaves after its start. settled_ns is the
+    figure of tail_settled_ns read up to the record's end, or the error it raised."""
+    if isinstance(settled_ns, Unsettled):
+        raise settled_ns
+    if isinstance(settled_ns, Exception):
+        return
+    if t_enable + 1e-9 * settled_ns > t_start:
+        raise Unsettled(f"the tail line is outside {SETTLE_TOL_PCT:g}% of its replica until "
+                        f"{settled_ns:.4g} ns from enable, inside the settled window from "
+                        f"{t_start * 1e9:.4g} ns, so the record is refused")
+
+
 def check_settled(pct, where):
     if abs(pct) > SETTLE_TOL_PCT:
         raise Unsettled(f"the tail line is {pct:+.3g}% off its replica at the start of the "
@@ -181,15 +198,6 @@ def trough_margin_mv(wave, t_start, t_stop):
         raise measure.MeasureError("too few samples in the settled window")
     low = np.minimum(wave["v(xosc.tank_p)"][keep], wave["v(xosc.tank_n)"][keep])
     return 1e3 * float(np.min(low - wave["v(xosc.common)"][keep]))
-
-
-def is_mismatch_sample(folder):
-    """A signoff mismatch sample runs on the kit's mismatch model sections."""
-    deck = Path(folder) / "run.sp"
-    try:
-        return bool(MISMATCH_LIB.search(deck.read_text()))
-    except OSError as error:
-        raise PostError(f"cannot read the deck {deck}: {error.strerror}") from None
 
 
 def locked(wave, names, f2, t_start, t_stop):
@@ -265,14 +273,19 @@ def check_complete(wave, stop, name):
 def figures(folder, vdd):
     closed = measure.load_wrdata(folder / "closed.txt", CLOSED)
     t = closed["time"]
-    sample = is_mismatch_sample(folder)
-    check_complete(closed, SAMPLE_STOP if sample else CLOSED_STOP, "closed-loop")
+    check_complete(closed, CLOSED_STOP, "closed-loop")
     t_start, t_stop = settled_window(closed)
 
     settle = tail_settle_pct(closed, t_start)
     yield "tail_settle_pct", lambda: settle
     try:
+        settled_ns = tail_settled_ns(closed, enable_time(t, closed["v(en)"], vdd), t_stop)
+    except measure.MeasureError as error:
+        settled_ns = error
+    yield "tail_settled_ns", lambda: settled_or_raise(settled_ns)
+    try:
         check_settled(settle, "closed-loop")
+        check_window_clear(settled_ns, enable_time(t, closed["v(en)"], vdd), t_start)
     except Unsettled as error:
         yield from refused(closed_figures(folder, closed, vdd, t_start, t_stop), error)
         return
@@ -293,7 +306,6 @@ def closed_figures(folder, closed, vdd, t_start, t_stop):
     # periods=2 makes each envelope block a whole f0 period, so the f0 residual does not ripple it
     yield "startup_ns", lambda: 1e9 * measure.startup_time(t, closed["v(out)"], frequency(),
                                                            t_enable, SETTLE_WINDOW, periods=2)
-    yield "tail_settled_ns", lambda: tail_settled_ns(closed, t_enable, t_start)
     yield "output_power_dbm", lambda: output_power_dbm(closed, frequency(), t_start, t_stop)
     yield "fundamental_rejection_db", lambda: rejection_db(closed, frequency(), t_start, t_stop)
     yield "supply_power_mw", lambda: supply_power_mw(closed, vdd, t_start, t_stop)

@@ -1432,19 +1432,23 @@ kit's mismatch model sections, through backquotes in its control section, and sk
 loop on a sample. ngspice's ``shell`` command cannot redirect, and ``source`` of a written flag
 file replaced the loaded circuit (the open loop then failed with "parameter 'inj' not found"),
 so backquotes are used. The post script reads the same model sections, so a nominal run that
-lacks its open-loop record still fails.
+lacks its open-loop record still fails. (Since the cuts of section Room on two cores the osc
+bench runs no open loop at all, and the flag script is gone.)
 
-The samples' closed loop was then cut from 100 ns: their rows (rejection, supply power and
-stress, all at typical) need a settled window and the start-up, and at typical the macro starts
-within 15 ns. A first cut to 50 ns (two samples at typical, osc bench, drawn core and bank
-extracted, other blocks schematic: rejection 61.7 and 60.8 dB against 61.97 and 60.60 dB from
-SR8's 100 ns runs, 14.51 and 15.27 mW, 2.1 to 2.4 minutes each against 4.4 to 4.7) put the
-settled window's start at 30 ns, only 2 ns after the fast path's first release at typical
-(section Settled waveforms with the 25u loop driver), where a sample's shifted release could
-have its record refused. The samples now run 60 ns, so the window starts at 40 ns, after both
-releases. The post script holds the stop time of each record (100 ns nominal, 60 ns for a
-sample; 80 ns nominal since the cuts of section Room on two cores) and refuses a record that
-ends short of it; a test reads the stop times from the deck.
+The samples' closed loop was then cut from 100 ns, since their rows (rejection, supply power
+and stress, all at typical) need only the start-up and a settled window. A first cut to 50 ns
+(two samples at typical, osc bench, drawn core and bank extracted, other blocks schematic:
+rejection 61.7 and 60.8 dB against 61.97 and 60.60 dB from SR8's 100 ns runs, 14.51 and
+15.27 mW, 2.1 to 2.4 minutes each against 4.4 to 4.7) failed in SR9 on sample 5: its start-up
+was refused because the amplitude moved 1.38% over the window from 30 ns. At 60 ns the same
+sample failed again (1.41% from 40 ns). On that sample the comparator's mismatch delays the fast
+path's two releases to 44 and 52 ns (33 to 35 ns on the other seven, read with
+``tail_settled_ns`` from SR8's 100 ns records), so they fell inside the window. The samples now
+run the same 80 ns as the nominal runs, with no branch in the deck, and the post script reads
+the tail line up to the record's end and refuses a window that the line leaves after its start,
+which would have caught sample 5 as a refused record rather than as a start-up that does not
+settle. The post script holds the stop time and refuses a record that ends short of it; a test
+reads the stop time from the deck.
 
 Cascode output driver
 ---------------------
@@ -1578,8 +1582,8 @@ cores), the osc bench's twelve runs took about 30 minutes and each pair of teste
 so the run could not finish within 75 minutes.
 Three cuts take out simulated time that no row needs:
 
-- The mismatch samples run 60 ns instead of 100 (section Mismatch samples run the closed loop
-  only).
+- The mismatch samples run 80 ns instead of 100, like the nominal runs (section Mismatch
+  samples run the closed loop only).
 - The osc bench no longer runs the open loop. Its only rows were the mean tail current closed
   against open loop and the open record's settle check; both now come from the tester bench's
   two kick runs, which already settle both loop states before their kick at the corner's own

@@ -50,3 +50,25 @@ def test_jobs_are_named_bench_colon_corner():
     for bad in ("tester", "tester:no_corner", "slow_bcs:tester"):
         with pytest.raises(crossings.CrossingsError):
             crossings.chosen_jobs([bad])
+
+
+class Result:
+    def __init__(self, returncode):
+        self.returncode = returncode
+
+
+@pytest.mark.parametrize("returncode", [0, 1])
+def test_a_job_whose_values_hold_no_row_gave_no_figure(tmp_path, returncode):
+    # a time-out leaves spec/values.csv with its header only
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    rows, ran = crossings.job_rows("tester", "slow_bcs", tmp_path, Result(returncode))
+    assert not ran and rows[0]["note"] and rows[0]["value"] == ""
+
+
+def test_a_job_with_its_rows_ran(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nloop_phase_deg,slow_bcs,34.8,deg,schematic\n")
+    rows, ran = crossings.job_rows("tester", "slow_bcs", tmp_path, Result(1))
+    assert ran and [(r["row"], r["value"]) for r in rows] == [("loop_phase_deg", "34.8")]

@@ -331,28 +331,6 @@ def test_refused_figures_keep_their_names_and_fail():
             compute()
 
 
-@pytest.mark.parametrize("lib,sample", [("mos_tt_mismatch", True), ("mos_tt", False),
-                                        ("mos_tt_mismatch_off", False)])
-def test_mismatch_sample_is_read_from_the_model_sections(tmp_path, lib, sample):
-    (tmp_path / "run.sp").write_text(f"* run\n.lib /kit/cornerMOSlv.lib {lib}\n.end\n")
-    assert osc_post.is_mismatch_sample(tmp_path) is sample
-
-
-def test_mismatch_sample_refuses_a_missing_deck(tmp_path):
-    with pytest.raises(osc_post.PostError):
-        osc_post.is_mismatch_sample(tmp_path)
-
-
-def test_sample_flag_script_agrees_with_the_post(tmp_path):
-    import subprocess
-    script = Path(__file__).resolve().parent.parent / "benches" / "sample_flag.sh"
-    for lib, flag in (("mos_ss_mismatch", "1"), ("mos_ss", "0")):
-        (tmp_path / "run.sp").write_text(f"* run\n.lib /kit/cornerMOSlv.lib {lib}\n.end\n")
-        result = subprocess.run(["sh", str(script)], cwd=tmp_path, check=True,
-                                capture_output=True, text=True)
-        assert result.stdout == f"{flag}\n"
-
-
 # RECORD LENGTH
 
 def test_record_short_of_its_stop_time_is_refused():
@@ -366,14 +344,6 @@ def test_record_that_reaches_its_stop_time_is_read():
     osc_post.check_complete(wave, osc_post.CLOSED_STOP, "closed-loop")
 
 
-def test_a_sample_length_record_is_refused_as_a_nominal_one():
-    # the two stop times swapped: a sample's record never passes as a nominal one
-    wave = {"time": np.linspace(0, osc_post.SAMPLE_STOP, 50)}
-    osc_post.check_complete(wave, osc_post.SAMPLE_STOP, "closed-loop")
-    with pytest.raises(osc_post.PostError):
-        osc_post.check_complete(wave, osc_post.CLOSED_STOP, "closed-loop")
-
-
 def test_stop_times_agree_with_the_deck():
     import re
     deck = (Path(__file__).resolve().parent.parent / "benches" / "osc.sp").read_text()
@@ -383,6 +353,31 @@ def test_stop_times_agree_with_the_deck():
         return float(text[:-1]) * units[text[-1]]
 
     nominal = re.findall(r"(?m)^\.tran\s+\S+\s+(\S+)\s*$", deck)
-    controls = re.findall(r"(?m)^\s+tran\s+\S+\s+(\S+)\s*$", deck)
+    controls = re.findall(r"(?m)^\s*tran\s", deck)
     assert [seconds(x) for x in nominal] == [pytest.approx(osc_post.CLOSED_STOP)]
-    assert [seconds(x) for x in controls] == [pytest.approx(osc_post.SAMPLE_STOP)]
+    assert controls == []
+
+
+# SETTLED WINDOW CLEAR OF THE BIAS RELEASES
+
+def test_window_entered_by_the_tail_line_is_refused():
+    # enable at 1 ns, the line last outside 1% until 62 ns from enable, window from 60 ns
+    with pytest.raises(osc_post.Unsettled):
+        osc_post.check_window_clear(62.0, 1e-9, 60e-9)
+
+
+def test_window_after_the_last_excursion_is_read():
+    osc_post.check_window_clear(52.0, 1e-9, 60e-9)
+    osc_post.check_window_clear(0.0, 1e-9, 60e-9)
+
+
+def test_window_check_passes_an_unsettled_error_on():
+    with pytest.raises(osc_post.Unsettled):
+        osc_post.check_window_clear(osc_post.Unsettled("still off"), 1e-9, 60e-9)
+
+
+def test_settled_figure_fails_with_its_error():
+    with pytest.raises(measure.MeasureError):
+        osc_post.settled_or_raise(measure.MeasureError("no room"))
+    assert osc_post.settled_or_raise(35.0) == 35.0
+

@@ -171,18 +171,18 @@ is the share of tail current that the filter still owes. The osc bench reads it 
 its settled window (`tail_settle_pct`), the tester bench before its search and before each kick
 (`tail_settle_open_pct` is the open-loop kick run's), and the bias bench at its end. A record
 more than 1% off is refused, and each of its other figures fails with the reason. The osc bench
-also reads it over 1 ns every 0.5 ns from enable, and `tail_settled_ns` is the time after which
-it stays within 1%.
+also reads it over 1 ns every 0.5 ns from enable to the record's end, and `tail_settled_ns` is
+the time after which it stays within 1%.
 
 For device stress the closed-loop run saves every terminal net of the macro's thin-oxide
 devices, listed from the run's own netlist by `benches/stress_nets.py` (164 vectors, about
 50 MB with the drawn cells extracted), and the post script finds those devices in the same
 netlist. `device_stress_v` is the largest |V_GS|, |V_GD| or |V_DS| over the last 20 ns, and
 `device_stress_startup_v` the same from enable on, each at every corner and over the mismatch
-samples. The osc bench runs the closed loop only, 80 ns nominal and 60 ns on a mismatch
-sample, whose rows need only the start-up and a settled window: the deck asks
-`benches/sample_flag.sh` whether the run uses the kit's mismatch model sections, and the post
-script reads the same and refuses a record that ends short of its stop time. The loop states are
+samples. The osc bench runs the closed loop only, 80 ns on the nominal runs and the mismatch
+samples alike, and the post script refuses a record that ends short of it. It also refuses a
+settled window that the tail line leaves after its start (the fast path of the bias filter lets
+go as late as 52 ns on one of the eight samples). The loop states are
 compared in the tester bench's two kick runs, which settle both before their kick: the mean tail
 current closed against open (`tail_rectification_pct`) and the injected tail 2f0 current.
 
