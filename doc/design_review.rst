@@ -425,8 +425,14 @@ extracted and the other blocks as schematics, in the sign-off runs that the READ
      - major
      - The osc and tester benches at the two crossings, on the new bias.
      - ``make crossings`` (``runs/crossings.*``).
-     - Open: ``runs/crossings.*`` still hold the earlier release, and ``make crossings`` has not yet
-       been recorded on this one (``signoff/pending``, crossing rows).
+     - Run on this release's circuit (``runs/crossings.*``): the osc bench at both crossings starts
+       in 14.1 and 15.8 ns, settles its tail within 0.48%, keeps 146 and 238 mV of trough margin,
+       1.47 V of stress from enable on and -3.7 and -7.6 dBm out; the tester bench at ff with wcs
+       passives chose code 5 at 46.4 deg, and at ss with bcs passives code 3 at 34.8 deg (trim
+       error -6.2 deg, kick settling 2.4 ns; that job was run again alone, because its search
+       takes about 45 minutes and the first run hit the bench's time-out). The trim span
+       (117.6 deg at ss with bcs passives), the bias branches and the tail line's settling time
+       stay open in ``signoff/pending``.
    * - RV9
      - 29 of 75 mutants of the figure code passed the tests.
      - major
@@ -443,8 +449,14 @@ extracted and the other blocks as schematics, in the sign-off runs that the READ
      - ``tail_settle_pct`` and ``tail_settle_open_pct`` (osc), ``tester_settle_pct`` and
        ``kick_tail_settle_pct`` (tester), ``bias_tail_settle_pct`` (bias), at every corner and
        in ``make crossings``.
-     - Fixed at the four corners: within 0.57% (SR8). ``runs/crossings.*`` still hold the earlier
-       release; ``make crossings`` has not yet been recorded on this one, so the crossings stay open.
+     - Partly fixed. The settled windows: within 0.57% at the four corners (SR8) and within 0.58%
+       at the four crossings (``runs/crossings.*``). Within the start-up budget: not met. The new
+       row ``tail_settled_ns`` (the time after which the line stays within 1%) reads 29.5 to
+       51.0 ns at the corners and 31.0 and 35.5 ns at the two crossings of the whole macro against
+       25 ns, because the fast path's two releases kick the line for 1 to 2 ns each; three
+       recorded attempts (``runs/tail_settled/*.patch``) did not mend it, so the row carries
+       ``out_of_reach`` and stands in ``signoff/pending``. Every settled window is refused if the
+       line leaves 1% after its start.
    * - RR2
      - The output driver's drain swings about vdd, 1.95 V at fast_cold, and the output spreads
        8.7 dB.

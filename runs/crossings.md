@@ -13,8 +13,8 @@
 
 ## tester at slow_bcs
 
-    tester slow_bcs: the command of bench tester had not finished after 60 minutes (patience = 3 triples every time-out); see build/crossings/tester_slow_bcs/spec/tester/slow_bcs/command.log
-    row loop_phase_deg, not measured: 1 of 1 runs gave no value: at slow_bcs, the command of bench tester had not finished after 60 minutes (patience = 3 triples every time-out); see build/crossings/tester_slow_bcs/spec/tester/slow_bcs/command.log
+    tester slow_bcs: tester_settle_pct=0.12606, code=3, tester_fit_slope_deg=8.3576, tester_fit_residual_deg=1.7721, tester_fitted_phase_deg=40.962, tester_f2_ghz=10.59, kick_tail_settle_pct=0.49363, kick_tail_settle_open_pct=0.49407, loop_phase_deg=34.8, trim_error_deg=-6.1624, kick_settle_ns=2.3828, kick_phase_shift_closed_deg=0.8943, kick_phase_shift_open_deg=-7.159, kick_settle_open_ns=2.0002, tail_gate_2f0_mv=5.9685, injection_ratio=0.067227, injection_bound_ratio=0.70549, tail_rectification_pct=0.092608
+    row loop_phase_deg, met on the schematic: 34.7998 deg (at least 25, at most 65) at slow_bcs
     Not a sign-off. Schematic of buffer, bias, detector, coil; runs in build/crossings/tester_slow_bcs/spec
 
 ## osc at fast_wcs
