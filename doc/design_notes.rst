@@ -977,6 +977,19 @@ detector's phase error (0.30 to 3.10 degrees) and settling (2.6 to 4.4 ns), the 
 (17.5 to 19.5 ns), the iref headroom (692 to 1012 mV) and the broken loop's worst crossing
 (-12.7 to -20.9 dB) meet their rows at every crossing.
 
+On the repaired core (the circuit of tree 6daa7ea, ``make crossings`` and the tester at ss with
+bcs passives run again alone with ``make crossings ONLY=tester:slow_bcs``, ``runs/crossings.*``),
+the whole macro runs at both crossings where the bias once missed. The osc bench at ss with bcs
+passives and at ff with wcs passives starts in 15.8 and 14.1 ns, its tail line sits within 0.48%
+of its replica at the settled window, the trough margin is 238 and 146 mV, the stress from
+enable on 1.22 and 1.47 V and the output -7.6 and -3.7 dBm. The tester bench chose code 3 at a
+loop phase of 34.8 deg (trim error -6.2 deg) and code 5 at 46.4 deg (+1.3 deg). Its search at
+ss with bcs passives takes about 45 minutes with the machine shared, past the bench's 60-minute
+time-out once its kicks are added, so the crossings' tester time-out is 120 minutes. The trim
+span is still 117.6 deg at ss with bcs passives, and the worst bias branch -17.7% there and
++23.5% at ff with wcs passives; both stay listed. Read with ``tail_settled_ns`` from these
+records, the tail line stays within 1% of its replica from 31.0 and 35.5 ns.
+
 Simulation time of the extracted macro
 --------------------------------------
 The last whole sign-off run did not finish inside CI's two hours. Its tester bench ran four
