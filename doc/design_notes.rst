@@ -1614,3 +1614,10 @@ On a copy of the tree with these cuts, the tester bench at typical and slow_cold
 and 6 at loop phases of 41.83 and 45.80 deg (SR8: 41.8 and 45.8), trim errors -1.28 and
 +1.14 deg, kick settling 0.58 and 2.23 ns, and a mean tail current 0.15 and 0.27% higher closed
 than open; the osc bench's figures at typical and slow_cold matched SR8's.
+
+SR9 itself exited 1: one mismatch sample's 50 ns record was refused (section Mismatch samples
+run the closed loop only). With every cut, ``taskset -c 0,1 .ci/run`` on a clean clone (SR10,
+commit 14d9745) exited 0 in 84.8 minutes and 164 CPU-minutes, still over 75. The tester's
+searches take 13.7 to 15.9 CPU-minutes each, 59 of the 164, so they are the next to cut; a
+shorter hold per step was weighed on SR8's search records and not made, since at 6 ns the
+detector's level is still up to 0.6 mV from its level at 8 ns when the average starts.

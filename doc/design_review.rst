@@ -411,8 +411,11 @@ extracted and the other blocks as schematics, in the sign-off runs that the READ
      - Mismatch samples run the closed loop only; the stress record keeps the terminal nets of
        the macro's thin-oxide devices.
      - ``taskset -c 0,1 .ci/run`` on a clean clone, recorded in the README.
-     - Open: the two-core run was not made on this release. SR8, unpinned on a clean clone,
-       took 154 CPU-minutes (184 in SR6), which is at least about 77 minutes on two cores.
+     - Open. The samples and the nominal runs now run an 80 ns closed loop only, the loop states
+       are compared in the tester's kick runs, and those stop at 100 ns (design notes, Room on two
+       cores). ``taskset -c 0,1 .ci/run`` on a clean clone (SR10, commit 14d9745) exited 0 in
+       84.8 minutes and 164 CPU-minutes, against 75; the tester's four searches take 59 of them
+       (README, CPU time).
    * - RV7
      - ``tester/bench.py`` is both the tester's command bench and a library.
      - minor
