@@ -278,14 +278,15 @@ def figures(folder, vdd):
 
     settle = tail_settle_pct(closed, t_start)
     yield "tail_settle_pct", lambda: settle
+    t_enable = enable_time(t, closed["v(en)"], vdd)
     try:
-        settled_ns = tail_settled_ns(closed, enable_time(t, closed["v(en)"], vdd), t_stop)
+        settled_ns = tail_settled_ns(closed, t_enable, t_stop)
     except measure.MeasureError as error:
         settled_ns = error
     yield "tail_settled_ns", lambda: settled_or_raise(settled_ns)
     try:
         check_settled(settle, "closed-loop")
-        check_window_clear(settled_ns, enable_time(t, closed["v(en)"], vdd), t_start)
+        check_window_clear(settled_ns, t_enable, t_start)
     except Unsettled as error:
         yield from refused(closed_figures(folder, closed, vdd, t_start, t_stop), error)
         return
