@@ -9,7 +9,7 @@
 * PIN LEVELS
 * nominal code 5
 Ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
-Vinj inj_src 0 {vdd*inj}
+Vinj inj_src 0 {vdd}
 Vtest test_src 0 0
 Vq q_src 0 0
 Vc0 c0_src 0 {vdd}
@@ -19,8 +19,7 @@ Vc3 c3_src 0 0
 
 Xosc vdd 0 iref en inj_en test_en pd_q code0 code1 code2 code3 out pd_out oscillator
 
-.param inj=1
-.tran 4p 80n
+.tran 4p 70n
 
 .control
 set wr_singlescale

@@ -13,10 +13,11 @@ sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
 
-SETTLE_WINDOW = 20e-9
+SETTLE_WINDOW = 10e-9           # about 100 periods of 2f0
+STARTUP_WINDOW = 20e-9          # the envelope must hold within 1% over it for a start-up time
 # Stop time of the record that benches/osc.sp runs (a test reads it from the deck): a record
 # that ends short of it is refused, since its settled window would sit earlier
-CLOSED_STOP = 80e-9
+CLOSED_STOP = 70e-9
 STOP_SLACK = 1e-12
 LOAD_OHM = 50.0
 AGREEMENT = 0.005               # output frequency against twice the tank's f0
@@ -164,19 +165,9 @@ def tail_settled_ns(wave, t_enable, t_until, step=SETTLE_STEP):
     return 1e9 * (last + SETTLE_SPAN - t_enable)
 
 
-def settled_or_raise(value):
-    if isinstance(value, Exception):
-        raise value
-    return value
-
-
 def check_window_clear(settled_ns, t_enable, t_start):
     """Refuse a settled window that the tail line leaves after its start. settled_ns is the
-    figure of tail_settled_ns read up to the record's end, or the error it raised."""
-    if isinstance(settled_ns, Unsettled):
-        raise settled_ns
-    if isinstance(settled_ns, Exception):
-        return
+    figure of tail_settled_ns read up to the record's end."""
     if t_enable + 1e-9 * settled_ns > t_start:
         raise Unsettled(f"the tail line is outside {SETTLE_TOL_PCT:g}% of its replica until "
                         f"{settled_ns:.4g} ns from enable, inside the settled window from "
@@ -279,18 +270,20 @@ def figures(folder, vdd):
     settle = tail_settle_pct(closed, t_start)
     yield "tail_settle_pct", lambda: settle
     t_enable = enable_time(t, closed["v(en)"], vdd)
+    others = closed_figures(folder, closed, vdd, t_start, t_stop)
     try:
         settled_ns = tail_settled_ns(closed, t_enable, t_stop)
     except measure.MeasureError as error:
-        settled_ns = error
-    yield "tail_settled_ns", lambda: settled_or_raise(settled_ns)
+        yield from refused([("tail_settled_ns", None), *others], error)
+        return
+    yield "tail_settled_ns", lambda: settled_ns
     try:
         check_settled(settle, "closed-loop")
         check_window_clear(settled_ns, t_enable, t_start)
     except Unsettled as error:
-        yield from refused(closed_figures(folder, closed, vdd, t_start, t_stop), error)
+        yield from refused(others, error)
         return
-    yield from closed_figures(folder, closed, vdd, t_start, t_stop)
+    yield from others
 
 
 def closed_figures(folder, closed, vdd, t_start, t_stop):
@@ -306,7 +299,7 @@ def closed_figures(folder, closed, vdd, t_start, t_stop):
 
     # periods=2 makes each envelope block a whole f0 period, so the f0 residual does not ripple it
     yield "startup_ns", lambda: 1e9 * measure.startup_time(t, closed["v(out)"], frequency(),
-                                                           t_enable, SETTLE_WINDOW, periods=2)
+                                                           t_enable, STARTUP_WINDOW, periods=2)
     yield "output_power_dbm", lambda: output_power_dbm(closed, frequency(), t_start, t_stop)
     yield "fundamental_rejection_db", lambda: rejection_db(closed, frequency(), t_start, t_stop)
     yield "supply_power_mw", lambda: supply_power_mw(closed, vdd, t_start, t_stop)

@@ -9,7 +9,7 @@
 .include @ROOT@/benches/tail.sp
 
 * PIN LEVELS
-Ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
+Ven en_src 0 pwl(0 0 @EN0@ 0 @EN1@ {vdd})
 Vinj inj_src 0 {vdd*@INJ@}
 Vtest test_src 0 0
 Vq q_src 0 0

@@ -1618,6 +1618,71 @@ than open; the osc bench's figures at typical and slow_cold matched SR8's.
 SR9 itself exited 1: one mismatch sample's 50 ns record was refused (section Mismatch samples
 run the closed loop only). With every cut, ``taskset -c 0,1 .ci/run`` on a clean clone (SR10,
 commit 14d9745) exited 0 in 84.8 minutes and 164 CPU-minutes, still over 75. The tester's
-searches take 13.7 to 15.9 CPU-minutes each, 59 of the 164, so they are the next to cut; a
-shorter hold per step was weighed on SR8's search records and not made, since at 6 ns the
-detector's level is still up to 0.6 mV from its level at 8 ns when the average starts.
+searches take 13.7 to 15.9 CPU-minutes each, 59 of the 164, so they were cut next (section
+Search in one sweep each way).
+
+Search in one sweep each way
+----------------------------
+SR12's search records show why the 8 ns hold could not simply be shortened. Every step
+toggled ``pd_q``, so pd_out moved by 5 to 50 mV at each step and was still up to 3 mV off its
+final level 3 to 4 ns later at slow process. The search now steps I over the codes upwards and Q
+back down, then opens the loop and reads the offsets, Q first. Each step moves one pin, and a
+step that moves the code by one moves pd_out by a few mV. Such a step holds 5 ns. The three
+turns (to Q, to the loop open, back to I) hold 8 ns. Every level is averaged over the last 2 ns
+of its step. The 20 ns that the loop needed to settle after the offsets are gone, because the
+loop stays closed from enable until the offsets. The search is 240 ns instead of 353.
+
+The hold was chosen on copies of the tree, each search run at tester conditions at typical, slow
+and fast process (drawn core and bank extracted). Each record is read through a calibration
+fitted to that record, so that only the schedule's own error remains. The table gives the worst
+miss between the procedure's phase and the phase measured directly over the 16 codes:
+
+================================================ ======== ======== ========
+Schedule                                         Typical  Slow     Fast
+================================================ ======== ======== ========
+8 ns hold, ``pd_q`` toggled every step (SR12)    0.42 deg 0.74 deg 0.60 deg
+5 ns hold, one sweep each way                    0.76 deg 2.52 deg 0.52 deg
+4 ns hold, one sweep each way                    2.19 deg 4.61 deg 1.13 deg
+================================================ ======== ======== ========
+
+The largest misses are at codes 7 and 12 at slow process. The steps into them switch three or
+four bank bits at once, and at code 7 Q pd_out still moves by about 1.5 mV/ns at the end of a
+5 ns hold. We took 5 ns, since its 2.5 degrees sit well inside the trim budget's 12. ``make
+calibrate`` on this schedule gives a Q gain of 1.0623, a skew of -0.34 degrees and an offset of
+45.30 degrees, and reads the typical record back to within 0.76 degrees.
+
+The osc bench runs 70 ns, and its settled window is 60 to 70 ns, about 100 periods of 2f0. The
+start-up check still asks the envelope to hold within 1% over the last 20 ns, as before. At the
+four corners the figures match those of SR12's 80 ns records read from 60 to 80 ns to within
+0.002 dB of output, 0.012 mW of supply power, 0.013 ns of start-up, 0.42 dB of rejection,
+0.33 mV of trough margin and 0.014 degrees of loop phase, and the eight samples pass the 20 ns
+start-up check on their 70 ns records. A kick run 5 ns shorter was tried and dropped: the final
+value of the kicked envelope must hold within 1% over 20 ns, which leaves the kick at 70 ns.
+
+The search and the kick runs now refuse a record whose tail line leaves 1% of its replica inside
+its window, as the osc bench already did. SR12's kick records at slow_cold leave it until 52 ns,
+inside the pre-kick window from 50 ns, which had no such check, so that window now starts at
+55 ns. At tester conditions the search's tail line stays within 1% from 35 ns (typical), 43.5 ns
+(slow) and 27.5 ns (fast), well before the search starts at 60 ns.
+
+The tester bench on this tree, with its new calibration (``signoff sim signoff/oscillator.toml
+tester --corner C --samples 0`` on a copy, drawn core and bank extracted), chose the same codes
+as SR12:
+
+========== ==== ========== ============ =========================== ===========
+Corner     Code Residual   Loop phase   Trim error (SR12)           Kick settle
+========== ==== ========== ============ =========================== ===========
+typical    4    2.67 deg   41.83 deg    -1.29 deg (-1.28)           0.58 ns
+slow_hot   6    2.46 deg   39.43 deg    -6.00 deg (-5.23)           1.62 ns
+slow_cold  6    2.46 deg   45.80 deg    +0.37 deg (+1.14)           2.23 ns
+fast_cold  2    0.83 deg   40.73 deg    -1.04 deg (-1.15)           1.67 ns
+========== ==== ========== ============ =========================== ===========
+
+Two other ways to save time were tried and not adopted:
+
+- ngspice uses Sparse 1.3 here unless KLU is asked for. With ``.option klu`` the typical search
+  took the same CPU to within 2%, because the device models take the time, not the matrix.
+- The detector bench at a 4 ps step instead of 2 ps took 145 instead of 266 CPU-seconds at
+  slow_hot, but moved ``det_phase_error_deg`` from 3.57 to 3.99 degrees against its limit of
+  4. It stays at 2 ps.
+

@@ -230,7 +230,7 @@ shaping route on transistors). Figures name their bench and say schematic or ext
      - major
      - Every thin-oxide device of the macro is found in the run's netlist, and its largest
        \|V_GS\|, \|V_GD\| and \|V_DS\| are read from every node of the closed-loop run.
-       ``device_stress_v`` covers the last 20 ns and ``device_stress_startup_v`` the whole run
+       ``device_stress_v`` covers the settled window (the last 10 ns) and ``device_stress_startup_v`` the whole run
        from enable on.
      - Row ``device_stress_v`` at fast_cold, at most 1.65 V (SG13G2 Process Specification,
        Sections 2.1 and 2.2); ``tests/test_osc_post.py`` and ``tests/test_stress.py``.

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 from benches.osc_post import SETTLE, TAIL_IDS, injection_ratios, tail_phasors  # noqa: E402
 from benches.osc_post import check_settled as check_bias_settled  # noqa: E402
-from benches.osc_post import tail_settle_pct  # noqa: E402
+from benches.osc_post import check_window_clear, tail_settle_pct, tail_settled_ns  # noqa: E402
 from tester.calibration import DETECTOR  # noqa: E402
 from tester.procedure import (CODES, FIT_WINDOW_DEG, Schedule,  # noqa: E402
                               TesterError, check_settled, code_vectors, fit_and_choose,
@@ -28,22 +28,22 @@ REQUIRED = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
 
 T_ENABLE = 1e-9
 T_SEARCH = 60e-9          # start-up budget is 25 ns, the envelope check below guards it
-HOLD = 8e-9
-# The loop driver's bias takes about 15 ns to bring the tail gate's 2f0 back after the offset
-# steps (search record at typical)
-LOOP_SETTLE = 20e-9
+HOLD = 5e-9
+TURN_HOLD = 8e-9
 AVG_FRACTION = 0.4
 SETTLE_CHECK_WINDOW = 10e-9
 SETTLE_CHECK_TOL = 0.02
 # the record runs on past the last window, so that the stop time's rounding never cuts it
 RECORD_TAIL = 1e-9
 
+KICK_ENABLE = 1e-9
 T_KICK = 70e-9
 KICK_WIDTH = 100e-12
 # the kick settles within a few ns, and the envelope's final value is read over the last 20 ns
 KICK_STOP = 100e-9
 SETTLE_WINDOW = 20e-9
-PRE_KICK = 20e-9
+# the tail line is within 1% of its replica from 52 ns at slow_cold
+PRE_KICK = 15e-9
 
 
 class BenchError(Exception):
@@ -108,9 +108,9 @@ def settled_before_search(t, tap, tail_gate):
 
 
 def search_schedule():
-    """The search schedule at tester conditions: offsets, then the 16 codes after one power-up,
-    as a tester runs it."""
-    return Schedule(T_ENABLE, T_SEARCH, HOLD, LOOP_SETTLE, AVG_FRACTION, TESTER_VDD)
+    """The search schedule at tester conditions: the 16 codes, then the offsets, after one
+    power-up, as a tester runs it."""
+    return Schedule(T_ENABLE, T_SEARCH, HOLD, TURN_HOLD, AVG_FRACTION, TESTER_VDD)
 
 
 def search_record(env, folder):
@@ -139,9 +139,15 @@ def stored_record(run):
     if not path.is_file():
         raise BenchError(f"no search record {path}")
     wave = measure.load_wrdata(path, ["v(pd_out)", "v(xosc.ctap)", "v(xosc.tail_gate)"] + SETTLE)
+    schedule = search_schedule()
+    end = float(wave["time"][-1])
+    if end < schedule.stop:
+        raise BenchError(f"the search record ends at {end * 1e9:.4g} ns, before the schedule's "
+                         f"last step at {schedule.stop * 1e9:.4g} ns")
     check_bias_settled(tail_settle_pct(wave, T_SEARCH), "search's")
+    check_window_clear(tail_settled_ns(wave, T_ENABLE, schedule.stop), T_ENABLE, T_SEARCH)
     f2 = settled_before_search(wave["time"], wave["v(xosc.ctap)"], wave["v(xosc.tail_gate)"])
-    return wave, search_schedule(), f2
+    return wave, schedule, f2
 
 
 def code_windows(record):
@@ -195,6 +201,7 @@ def kick(env, folder, code, closed):
     deck = fill("tester_kick.sp", {
         "HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT,
         "INJ": 1 if closed else 0, **bits,
+        "EN0": f"{KICK_ENABLE:.6g}", "EN1": f"{KICK_ENABLE + 100e-12:.6g}",
         "KICK": f"{T_KICK:.6g}", "KICK1": f"{T_KICK + 10e-12:.6g}",
         "KICK2": f"{T_KICK + 10e-12 + KICK_WIDTH:.6g}",
         "KICK3": f"{T_KICK + 20e-12 + KICK_WIDTH:.6g}",
@@ -213,6 +220,7 @@ def kick_figures(wave, closed):
     out = wave["v(out)"]
     settle = tail_settle_pct(wave, T_KICK - PRE_KICK)
     check_bias_settled(settle, "pre-kick")
+    check_window_clear(tail_settled_ns(wave, KICK_ENABLE, T_KICK), KICK_ENABLE, T_KICK - PRE_KICK)
     f2 = measure.frequency(t, out, T_KICK - PRE_KICK, T_KICK)
     figures = {
         "tail_settle_pct": settle,

@@ -5,4 +5,4 @@ from tester.procedure import DetectorCal
 
 # Loop phase = sign * atan2(Q', I) + offset, in degrees, where I and Q are the levels less
 # those of the offset steps, and Q' is Q with the Q mixer's gain and skew taken out.
-DETECTOR = DetectorCal(sign=-1, offset_deg=45.77, q_gain=1.0561, q_skew_deg=0.19)
+DETECTOR = DetectorCal(sign=-1, offset_deg=45.30, q_gain=1.0623, q_skew_deg=-0.34)

@@ -65,23 +65,23 @@ class Choice:
 class Schedule:
     """Pin sequence of the loop-phase search and the averaging window of every step."""
 
-    def __init__(self, t_enable, t_search, hold, loop_settle, avg_fraction, vdd, edge=100e-12):
+    def __init__(self, t_enable, t_search, hold, turn_hold, avg_fraction, vdd, edge=100e-12):
         self.t_enable = float(t_enable)
         self.t_search = float(t_search)
         self.hold = float(hold)
-        self.loop_settle = float(loop_settle)
+        self.turn_hold = float(turn_hold)
         self.avg_fraction = float(avg_fraction)
         self.vdd = float(vdd)
         self.edge = float(edge)
 
-        values = (self.t_enable, self.t_search, self.hold, self.loop_settle,
+        values = (self.t_enable, self.t_search, self.hold, self.turn_hold,
                   self.avg_fraction, self.vdd, self.edge)
         if not all(math.isfinite(x) for x in values):
             raise TesterError(f"schedule parameters must be finite: {values}")
         if self.edge <= 0 or self.vdd <= 0:
             raise TesterError("edge time and vdd must be positive")
-        if self.t_enable < 0 or self.loop_settle < 0:
-            raise TesterError("t_enable and loop_settle must not be negative")
+        if self.t_enable < 0:
+            raise TesterError("t_enable must not be negative")
         if self.t_search <= self.t_enable + self.edge:
             raise TesterError(
                 f"t_search ({self.t_search:g} s) must come after the enable edge "
@@ -91,35 +91,35 @@ class Schedule:
         if self.hold * (1 - self.avg_fraction) <= self.edge:
             raise TesterError(
                 f"averaging window of a {self.hold:g} s step would include the {self.edge:g} s edge")
+        if self.turn_hold < self.hold:
+            raise TesterError(f"turn_hold ({self.turn_hold:g} s) must not be shorter than hold "
+                              f"({self.hold:g} s)")
 
         self.codes = CODES
-        self.segments = self._build_segments()
-        self.steps = [s for s in self.segments if s.label != "loop settle"]
-        self.stop = self.segments[-1].end
+        self.steps = self._build_steps()
+        self.segments = self.steps
+        self.stop = self.steps[-1].end
 
-    def _build_segments(self):
-        hold = self.hold
-        segments = []
+    def _build_steps(self):
+        # I over the codes upwards, Q back down, then the offsets with the loop open. A step
+        # that only moves the code by one moves pd_out by a few mV and settles within a short
+        # hold; the turn to Q and the offsets move it by up to 50 mV and hold longer.
+        plan = [(code, 0, 1, f"code {code} I") for code in self.codes]
+        plan += [(code, 1, 1, f"code {code} Q") for code in reversed(self.codes)]
+        plan += [(0, 1, 0, "offset Q"), (0, 0, 0, "offset I")]
 
-        # offsets, loop open
-        for index, (pd_q, name) in enumerate(((0, "I"), (1, "Q"))):
-            start = self.t_search + index * hold
-            segments.append(Step(start, start + hold, 0, pd_q, 0, f"offset {name}"))
-
-        # The loop settles in a gap of its own, so code 0 keeps the same step and window as the others.
-        gap = self.t_search + 2 * hold
-        if self.loop_settle > 0:
-            segments.append(Step(gap, gap + self.loop_settle, 0, 0, 1, "loop settle"))
-
-        # code sweep, loop closed
-        sweep = gap + self.loop_settle
-        for index, code in enumerate(self.codes):
-            for pd_q, name in ((0, "I"), (1, "Q")):
-                start = sweep + (2 * index + pd_q) * hold
-                segments.append(Step(start, start + hold, code, pd_q, 1, f"code {code} {name}"))
-        return segments
+        steps = []
+        start = self.t_search
+        state = (0, 1)                 # pd_q and inj_en through start-up
+        for code, pd_q, inj_en, label in plan:
+            length = self.hold if (pd_q, inj_en) == state else self.turn_hold
+            steps.append(Step(start, start + length, code, pd_q, inj_en, label))
+            start += length
+            state = (pd_q, inj_en)
+        return steps
 
     def window(self, step):
+        """The averaging window at the end of a step, as long after a turn as after a code step."""
         return (step.end - self.avg_fraction * self.hold, step.end)
 
     @property

@@ -132,9 +132,9 @@ def test_tester_environment_names_what_is_missing(monkeypatch, unset):
 F2 = 10.2e9
 
 
-def tap_record(tau, fourth=0.0):
+def tap_record(tau, fourth=0.0, stop=bench.T_SEARCH + 1e-9):
     """Time, tap and tail gate; the tap carries 4f0 at the fraction fourth of its 2f0."""
-    t = np.arange(0.0, bench.T_SEARCH + 1e-9, 2e-12)
+    t = np.arange(0.0, stop, 2e-12)
     grown = np.where(t > bench.T_ENABLE, 1 - np.exp(-(t - bench.T_ENABLE) / tau), 0.0)
     tap = 1.1 + 0.08 * grown * (np.cos(2 * math.pi * F2 * t)
                                 + fourth * np.cos(2 * math.pi * 2 * F2 * t + 1.0))
@@ -234,13 +234,19 @@ def test_start_up_noise_follows_its_points_under_every_decks_step(step, tmp_path
 
 # BIAS SETTLING IN THE TESTER'S RECORDS
 
-def write_search(path, offset):
+def write_search(path, offset, stop=None, excursion=None):
     """A search record that settles before the search, with the tail line offset from its
-    replica by the given volts (gm/I of 10 per volt)."""
-    t, tap, tail_gate = tap_record(3e-9)
+    replica by the given volts (gm/I of 10 per volt), and optionally by 5 mV more over the
+    (start, end) of excursion."""
+    if stop is None:
+        stop = bench.search_schedule().stop + bench.RECORD_TAIL
+    t, tap, tail_gate = tap_record(3e-9, stop=stop)
+    line = np.full_like(t, 0.55 + offset)
+    if excursion:
+        line[(t >= excursion[0]) & (t <= excursion[1])] += 5e-3
     names = ["v(pd_out)", "v(xosc.ctap)", "v(xosc.tail_gate)"] + list(bench.SETTLE)
     columns = [t, np.full_like(t, 0.6), tap, tail_gate, np.full_like(t, 0.55),
-               np.full_like(t, 0.55 + offset), np.full_like(t, 0.03), np.full_like(t, 3e-3)]
+               line, np.full_like(t, 0.03), np.full_like(t, 3e-3)]
     lines = [" ".join(["time"] + names)]
     lines += [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
     path.mkdir()
@@ -260,12 +266,40 @@ def test_search_record_with_a_creeping_bias_is_refused(tmp_path, offset):
         bench.stored_record(tmp_path / "search")
 
 
+def test_search_record_whose_tail_line_leaves_during_the_sweep_is_refused(tmp_path):
+    write_search(tmp_path / "search", offset=0.0, excursion=(150e-9, 152e-9))
+    with pytest.raises(measure.MeasureError, match="inside the settled window"):
+        bench.stored_record(tmp_path / "search")
+
+
+def test_search_record_whose_tail_line_settles_before_the_sweep_is_read(tmp_path):
+    write_search(tmp_path / "search", offset=0.0, excursion=(30e-9, 32e-9))
+    _, _, f2 = bench.stored_record(tmp_path / "search")
+    assert f2 == pytest.approx(F2, rel=1e-4)
+
+
+def test_search_record_short_of_the_schedule_is_refused(tmp_path):
+    write_search(tmp_path / "search", offset=0.0, stop=bench.search_schedule().stop - 2e-9)
+    with pytest.raises(bench.BenchError, match="ends at"):
+        bench.stored_record(tmp_path / "search")
+
+
 def test_kick_record_with_a_creeping_bias_is_refused():
     t = np.arange(0.0, bench.KICK_STOP, 2e-12)
     wave = {"time": t, "v(out)": np.cos(2 * math.pi * F2 * t), "v(xosc.xbias.tail_ref)": np.full_like(t, 0.55),
             "v(xosc.xbias.tail_filt)": np.full_like(t, 0.5515),
             bench.SETTLE[2]: np.full_like(t, 0.03), bench.SETTLE[3]: np.full_like(t, 3e-3)}
     with pytest.raises(measure.MeasureError, match="pre-kick"):
+        bench.kick_figures(wave, closed=True)
+
+
+def test_kick_record_whose_tail_line_leaves_before_the_kick_is_refused():
+    t = np.arange(0.0, bench.KICK_STOP, 2e-12)
+    line = np.where((t > bench.T_KICK - 8e-9) & (t < bench.T_KICK - 6e-9), 0.555, 0.55)
+    wave = {"time": t, "v(out)": np.cos(2 * math.pi * F2 * t), "v(xosc.xbias.tail_ref)": np.full_like(t, 0.55),
+            "v(xosc.xbias.tail_filt)": line,
+            bench.SETTLE[2]: np.full_like(t, 0.03), bench.SETTLE[3]: np.full_like(t, 3e-3)}
+    with pytest.raises(measure.MeasureError, match="inside the settled window"):
         bench.kick_figures(wave, closed=True)
 
 

@@ -371,13 +371,10 @@ def test_window_after_the_last_excursion_is_read():
     osc_post.check_window_clear(0.0, 1e-9, 60e-9)
 
 
-def test_window_check_passes_an_unsettled_error_on():
-    with pytest.raises(osc_post.Unsettled):
-        osc_post.check_window_clear(osc_post.Unsettled("still off"), 1e-9, 60e-9)
-
-
-def test_settled_figure_fails_with_its_error():
-    with pytest.raises(measure.MeasureError):
-        osc_post.settled_or_raise(measure.MeasureError("no room"))
-    assert osc_post.settled_or_raise(35.0) == 35.0
-
+def test_start_up_is_judged_over_a_longer_window_than_the_figures():
+    # the settled window shrank to 10 ns with the record; the start-up check keeps its 20 ns
+    assert osc_post.STARTUP_WINDOW == pytest.approx(20e-9)
+    wave = {"time": np.linspace(0, osc_post.CLOSED_STOP, 50)}
+    start, stop = osc_post.settled_window(wave)
+    assert stop - start == pytest.approx(10e-9)
+    assert start > 55e-9

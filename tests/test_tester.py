@@ -18,15 +18,16 @@ from tester import (
 
 VDD = 1.2
 EDGE = 100e-12
-HOLD = 8e-9
+HOLD = 5e-9
+TURN_HOLD = 8e-9
 T_ENABLE = 10e-9
 TAU_ENVELOPE = 10e-9
 TAU_PD = 1e-9
 I0, Q0 = 0.5, 0.45
 
 
-def make_schedule(t_search=T_ENABLE + 80e-9, loop_settle=10e-9):
-    return Schedule(T_ENABLE, t_search, HOLD, loop_settle, 0.4, VDD, EDGE)
+def make_schedule(t_search=T_ENABLE + 80e-9, turn_hold=TURN_HOLD):
+    return Schedule(T_ENABLE, t_search, HOLD, turn_hold, 0.4, VDD, EDGE)
 
 
 def loop_phases(first=5.0, step=8.0):
@@ -114,34 +115,43 @@ def choose(levels, schedule, cal, **kwargs):
 def test_steps_in_order():
     schedule = make_schedule()
     labels = [step.label for step in schedule.steps]
-    assert labels[:2] == ["offset I", "offset Q"]
-    assert labels[2:] == [f"code {c} {n}" for c in CODES for n in "IQ"]
+    assert labels[:16] == [f"code {c} I" for c in CODES]
+    assert labels[16:32] == [f"code {c} Q" for c in reversed(CODES)]
+    assert labels[32:] == ["offset Q", "offset I"]
     assert len(schedule.steps) == 34
 
-    for step in schedule.steps[:2]:
-        assert (step.inj_en, step.code) == (0, 0)
-    assert [s.pd_q for s in schedule.steps] == [0, 1] * 17
-    assert all(s.inj_en == 1 for s in schedule.steps[2:])
+    assert [s.pd_q for s in schedule.steps] == [0] * 16 + [1] * 17 + [0]
+    assert [s.inj_en for s in schedule.steps] == [1] * 32 + [0, 0]
+    assert [s.code for s in schedule.steps[32:]] == [0, 0]
     assert schedule.steps[0].start == pytest.approx(schedule.t_search)
     assert schedule.stop == pytest.approx(schedule.steps[-1].end)
 
 
-def test_code_zero_held_like_every_code():
-    schedule = make_schedule(loop_settle=12e-9)
-    offset_q, code0_i = schedule.steps[1], schedule.steps[2]
-    assert code0_i.start - offset_q.end == pytest.approx(12e-9)
+def test_each_step_moves_one_pin():
+    schedule = make_schedule()
+    for a, b in zip(schedule.steps, schedule.steps[1:]):
+        moved = [abs(a.code - b.code) > 0, a.pd_q != b.pd_q, a.inj_en != b.inj_en]
+        assert sum(moved) == 1, b.label
+        assert abs(a.code - b.code) <= 1, b.label
 
+
+@pytest.mark.parametrize("turn_hold", [HOLD, 12e-9])
+def test_turns_hold_longer_and_windows_stay_equal(turn_hold):
+    schedule = make_schedule(turn_hold=turn_hold)
+    turns = {"code 15 Q", "offset Q", "offset I"}
     for step, (w0, w1) in zip(schedule.steps, schedule.windows):
-        assert step.end - step.start == pytest.approx(HOLD)
+        length = turn_hold if step.label in turns else HOLD
+        assert step.end - step.start == pytest.approx(length), step.label
         assert w1 == pytest.approx(step.end)
         assert w1 - w0 == pytest.approx(0.4 * HOLD)
-    for a, b in zip(schedule.steps[2:], schedule.steps[3:]):
+    for a, b in zip(schedule.steps, schedule.steps[1:]):
         assert b.start == pytest.approx(a.end)
+    assert schedule.stop - schedule.t_search == pytest.approx(31 * HOLD + 3 * turn_hold)
 
 
-@pytest.mark.parametrize("loop_settle", [0.0, 10e-9])
-def test_pwl_sources_well_formed(loop_settle):
-    schedule = make_schedule(loop_settle=loop_settle)
+@pytest.mark.parametrize("turn_hold", [HOLD, TURN_HOLD])
+def test_pwl_sources_well_formed(turn_hold):
+    schedule = make_schedule(turn_hold=turn_hold)
     sources = schedule.sources()
     assert set(sources) == set(PINS)
     for pin, text in sources.items():
@@ -154,9 +164,9 @@ def test_pwl_sources_well_formed(loop_settle):
         assert np.allclose(np.diff(times)[moving], EDGE, rtol=1e-6), pin
 
 
-@pytest.mark.parametrize("loop_settle", [0.0, 10e-9])
-def test_pwl_matches_steps(loop_settle):
-    schedule = make_schedule(loop_settle=loop_settle)
+@pytest.mark.parametrize("turn_hold", [HOLD, TURN_HOLD])
+def test_pwl_matches_steps(turn_hold):
+    schedule = make_schedule(turn_hold=turn_hold)
     sources = schedule.sources()
 
     # PWL times are printed to 12 digits, so a step boundary can move by a fraction of an attosecond
@@ -180,22 +190,18 @@ def test_pwl_matches_steps(loop_settle):
     assert level("en", 0.5 * T_ENABLE) == 0
     assert level("test_en", 0.5 * T_ENABLE) == 0
 
-    # loop-settle gap
-    if loop_settle:
-        gap = schedule.steps[1].end + 0.5 * loop_settle
-        assert level("inj_en", gap) == 1
-        assert level("pd_q", gap) == 0
-
 
 def test_schedule_rejects_bad_parameters():
     with pytest.raises(tester.TesterError, match="avg_fraction"):
-        Schedule(T_ENABLE, 90e-9, HOLD, 0, 1.0, VDD)
+        Schedule(T_ENABLE, 90e-9, HOLD, TURN_HOLD, 1.0, VDD)
     with pytest.raises(tester.TesterError, match="t_search"):
-        Schedule(T_ENABLE, T_ENABLE, HOLD, 0, 0.4, VDD)
+        Schedule(T_ENABLE, T_ENABLE, HOLD, TURN_HOLD, 0.4, VDD)
     with pytest.raises(tester.TesterError, match="edge"):
-        Schedule(T_ENABLE, 90e-9, 150e-12, 0, 0.4, VDD)
+        Schedule(T_ENABLE, 90e-9, 150e-12, TURN_HOLD, 0.4, VDD)
     with pytest.raises(tester.TesterError, match="finite"):
-        Schedule(T_ENABLE, 90e-9, float("nan"), 0, 0.4, VDD)
+        Schedule(T_ENABLE, 90e-9, float("nan"), TURN_HOLD, 0.4, VDD)
+    with pytest.raises(tester.TesterError, match="turn_hold"):
+        Schedule(T_ENABLE, 90e-9, HOLD, 0.5 * HOLD, 0.4, VDD)
     with pytest.raises(tester.TesterError, match="unknown pin"):
         make_schedule().pwl("code4")
 
@@ -282,16 +288,16 @@ def test_missing_levels_refused():
     cal = DetectorCal(1, 0.0)
     levels = ideal_levels(schedule, loop_phases(), np.full(16, 0.1))
 
-    with pytest.raises(tester.TesterError, match="code 15 Q"):
+    with pytest.raises(tester.TesterError, match="offset I"):
         code_phases(levels[:-1], schedule, cal)
 
     holed = list(levels)
-    holed[2 + 2 * 7] = None
+    holed[7] = None
     with pytest.raises(tester.TesterError, match="code 7 I"):
         code_phases(holed, schedule, cal)
 
     holed = list(levels)
-    holed[1] = float("nan")
+    holed[32] = float("nan")
     with pytest.raises(tester.TesterError, match="offset Q"):
         code_phases(holed, schedule, cal)
 
@@ -433,8 +439,8 @@ def test_waveform_after_start_up(db):
     assert np.std(np.diff(t)) > 1e-12
 
     levels = step_levels(t, v, late)
-    assert levels[0] == pytest.approx(I0, abs=1e-3)
-    assert levels[1] == pytest.approx(Q0, abs=1e-3)
+    assert levels[-1] == pytest.approx(I0, abs=1e-3)
+    assert levels[-2] == pytest.approx(Q0, abs=1e-3)
     choice = choose(levels, late, cal)
     assert choice.code == 5
     assert abs(choice.slope - 8.0) < 0.1
@@ -458,14 +464,14 @@ def test_levels_refuse_short_record():
     schedule = make_schedule()
     t, v = pd_out_waveform(schedule, loop_phases(), np.full(16, 0.05))
     keep = t < schedule.windows[-3][1] + 0.1e-9
-    with pytest.raises(tester.TesterError, match="before the windows of code 15 I, code 15 Q"):
+    with pytest.raises(tester.TesterError, match="before the windows of offset Q, offset I"):
         step_levels(t[keep], v[keep], schedule)
 
 
 def test_levels_refuse_nan():
     schedule = make_schedule()
     t, v = pd_out_waveform(schedule, loop_phases(), np.full(16, 0.05))
-    w0, w1 = schedule.windows[2 + 2 * 9 + 1]
+    w0, w1 = schedule.windows[16 + 15 - 9]
     v = v.copy()
     v[np.flatnonzero((t > w0) & (t < w1))[10]] = np.nan
     with pytest.raises(tester.TesterError, match="window of code 9 Q"):
@@ -480,7 +486,7 @@ def test_levels_refuse_empty_window(remaining):
     inside = np.flatnonzero((t >= w0) & (t <= w1))
     drop = np.ones(t.size, dtype=bool)
     drop[inside[remaining:]] = False
-    with pytest.raises(tester.TesterError, match=f"window of code 2 Q holds {remaining} samples"):
+    with pytest.raises(tester.TesterError, match=f"window of code 7 I holds {remaining} samples"):
         step_levels(t[drop], v[drop], schedule)
 
 

@@ -174,14 +174,15 @@ its settled window (`tail_settle_pct`), the tester bench before its search and b
 (`tail_settle_open_pct` is the open-loop kick run's), and the bias bench at its end. A record
 more than 1% off is refused, and each of its other figures fails with the reason. The osc bench
 also reads it over 1 ns every 0.5 ns from enable to the record's end, and `tail_settled_ns` is
-the time after which it stays within 1%.
+the time after which it stays within 1%. The osc bench, the search and each kick run refuse a
+record whose tail line leaves 1% after its window has started.
 
 For device stress the closed-loop run saves every terminal net of the macro's thin-oxide
 devices, listed from the run's own netlist by `benches/stress_nets.py` (164 vectors, about
 50 MB with the drawn cells extracted), and the post script finds those devices in the same
-netlist. `device_stress_v` is the largest |V_GS|, |V_GD| or |V_DS| over the last 20 ns, and
-`device_stress_startup_v` the same from enable on, each at every corner and over the mismatch
-samples. The osc bench runs the closed loop only, 80 ns on the nominal runs and the mismatch
+netlist. `device_stress_v` is the largest |V_GS|, |V_GD| or |V_DS| over the settled window
+(the last 10 ns), and `device_stress_startup_v` the same from enable on, each at every corner and over the mismatch
+samples. The osc bench runs the closed loop only, 70 ns on the nominal runs and the mismatch
 samples alike, and the post script refuses a record that ends short of it. It also refuses a
 settled window that the tail line leaves after its start (the fast path of the bias filter lets
 go as late as 52 ns on one of the eight samples). The loop states are
