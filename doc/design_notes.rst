@@ -990,6 +990,15 @@ span is still 117.6 deg at ss with bcs passives, and the worst bias branch -17.7
 +23.5% at ff with wcs passives; both stay listed. Read with ``tail_settled_ns`` from these
 records, the tail line stays within 1% of its replica from 31.0 and 35.5 ns.
 
+With the search in one sweep each way and the 70 ns osc record (section Search in one sweep each
+way), the osc and tester benches at these two crossings were run again (``make crossings
+ONLY="tester:slow_bcs tester:fast_wcs osc:slow_bcs osc:fast_wcs"`` on commit 6e703b3,
+``runs/crossings.*``). The tester chose the same codes, 3 at 34.8 deg (trim error -6.3 deg) and
+5 at 46.4 deg (+1.2 deg), and the osc bench now prints ``tail_settled_ns`` itself: 31.0 and
+35.5 ns. Its other figures moved by at most 0.4 dB of rejection. The search at ff with wcs
+passives took about 30 CPU-minutes (read from its process), against about 9 at the corners; the
+one at ss with bcs passives was not timed to its end.
+
 Simulation time of the extracted macro
 --------------------------------------
 The last whole sign-off run did not finish inside CI's two hours. Its tester bench ran four
@@ -1685,4 +1694,8 @@ Two other ways to save time were tried and not adopted:
 - The detector bench at a 4 ps step instead of 2 ps took 145 instead of 266 CPU-seconds at
   slow_hot, but moved ``det_phase_error_deg`` from 3.57 to 3.99 degrees against its limit of
   4. It stays at 2 ps.
+
+Pinned to two cores on a clean clone (``taskset -c 0,1 .ci/run``, SR13, commit 6e703b3),
+CI exited 0 in 71.7 minutes and 138 CPU-minutes, against SR10's 84.8 minutes and 164. The four
+searches took 8.3 to 9.9 CPU-minutes each, the osc bench's twelve runs 34.0 (README, CPU time).
 

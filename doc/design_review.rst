@@ -411,11 +411,13 @@ extracted and the other blocks as schematics, in the sign-off runs that the READ
      - Mismatch samples run the closed loop only; the stress record keeps the terminal nets of
        the macro's thin-oxide devices.
      - ``taskset -c 0,1 .ci/run`` on a clean clone, recorded in the README.
-     - Open. The samples and the nominal runs now run an 80 ns closed loop only, the loop states
-       are compared in the tester's kick runs, and those stop at 100 ns (design notes, Room on two
-       cores). ``taskset -c 0,1 .ci/run`` on a clean clone (SR10, commit 14d9745) exited 0 in
-       84.8 minutes and 164 CPU-minutes, against 75; the tester's four searches take 59 of them
-       (README, CPU time).
+     - Fixed for the release before the model. The samples and the nominal runs run a 70 ns
+       closed loop only, the loop states are compared in the tester's kick runs, and the search
+       steps I up and Q down over the codes with 5 ns code steps and the offsets last, 240 ns
+       instead of 353 (design notes, Room on two cores, Search in one sweep each way).
+       ``taskset -c 0,1 .ci/run`` on a clean clone (SR13, commit 6e703b3) exited 0 in 71.7
+       minutes and 138 CPU-minutes, against 75 (README, CPU time). The model's runs are not
+       built, so the 100 minutes with the model are still to be shown.
    * - RV7
      - ``tester/bench.py`` is both the tester's command bench and a library.
      - minor

@@ -39,13 +39,13 @@ built yet. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off
 
 ## Results
 
-Figures from sign-off run SR10 of 2026-12-24, the clean-clone CI check of this release
-(`taskset -c 0,1 .ci/run` on commit 14d9745, with an empty HOME and the system Python first on
+Figures from sign-off run SR13 of 2026-12-24, the clean-clone CI check of this release
+(`taskset -c 0,1 .ci/run` on commit 6e703b3, with an empty HOME and the system Python first on
 PATH, pinned to two cores of an 8-core machine). It ran ngspice with the drawn core and bank
 extracted (Magic's extraction with each transistor's fingers merged, `make drawn`) and the other
 blocks as schematics, which the sign-off report calls the schematic; every figure below is of
 that kind unless it says extracted alone. Limits are the specification's, and every figure that
-misses stands in `signoff/pending`. SR10 exited 0 in 84.8 minutes of wall time and 164
+misses stands in `signoff/pending`. SR13 exited 0 in 71.7 minutes of wall time and 138
 CPU-minutes (`/usr/bin/time`).
 
 | Row | Where | Figure | Limit |
@@ -57,8 +57,8 @@ CPU-minutes (`/usr/bin/time`).
 | Supply power | typical | 14.93 mW | at most 18 mW |
 | Output power | four corners | -10.7 (slow_hot) to -2.7 dBm | floor -20 dBm, stretch -15 dBm |
 | Loop phase at the chosen code | four corners | 39.4 (slow_hot) to 45.8 deg (slow_cold) | 25 to 65 deg |
-| Kick settle | four corners | 0.58 to 2.24 ns | at most 20 ns |
-| Trim error | four corners | -5.24 (slow_hot) to +1.13 deg | within 12 deg |
+| Kick settle | four corners | 0.58 to 2.23 ns | at most 20 ns |
+| Trim error | four corners | -6.00 (slow_hot) to +0.37 deg | within 12 deg |
 | Phase noise, improvement, model 2f0 | | model not built | |
 | Drawn core 2f0 (`signoff/core.toml`) | four corners, extracted | 9.65 to 10.59 GHz | 9.0 to 11.0 GHz |
 | Trim span with the drawn banks (`signoff/core.toml`) | four corners, extracted | 120.7 (fast_cold) to 123.6 deg | at least 120 deg |
@@ -84,20 +84,20 @@ The same run gives these figures of the plan's budgets and of the project's own 
 | Bias start-up to 99% | 6.6 to 19.4 ns | at most 25 ns |
 | Tail line against its replica, settled windows | within 0.57% (osc, tester and bias benches) | within 1% |
 | Tail line within 1% of its replica for good, from enable | 29.5 (fast_cold) to 51.0 ns (slow_cold) | at most 25 ns (missed, out of reach after three attempts, pending) |
-| Mean tail current, closed against open loop (tester kick runs) | +0.10 to +0.27% | within 10% |
+| Mean tail current, closed against open loop (tester kick runs) | +0.10 to +0.28% | within 10% |
 | Off current, en low, reference on | 2.1 to 4.9 uA | at most 10 uA |
 | Tap 2f0, normal mode | 69.8 to 86.5 mV | at least 50 mV |
 | Trough margin of the conducting pair device | 126 mV at fast_cold | at least 110 mV |
 | Device stress, settled / from enable on | 1.47 / 1.53 V at fast_cold | at most 1.65 V |
 | Device stress over the 8 samples, settled / from enable on | 1.36 / 1.36 V | at most 1.65 V |
-| Supply power over the 8 samples, typical | 14.47 to 15.57 mW | at most 16.2 mW |
+| Supply power over the 8 samples, typical | 14.46 to 15.56 mW | at most 16.2 mW |
 | Output window | -10.7 to -2.7 dBm, spread 8.0 dB | -12 to -7 dBm (missed, pending) |
 | Detector settling after a pd_q step | 2.0 to 3.9 ns | at most 5 ns |
 | Detector phase error | 0.27 to 3.57 deg | at most 4 deg |
 | Detector zero state against no RF | 0.35 to 0.64 mV | at most 1 mV |
 
 At typical the tester bench also prints an injected tail 2f0 current of 9.7% of the DC tail
-current against a bound V_own / |Z| of 69% (SR10). The tail_noise bench
+current against a bound V_own / |Z| of 69% (SR13). The tail_noise bench
 (`signoff sim signoff/oscillator.toml tail_noise --corner typical --samples 0` on tree 91210ff,
 schematic bias, not part of CI because no row uses it) gives 435 pA/rtHz of tail current noise
 at 1 MHz, 390 of it from the tail filter's resistor.
@@ -241,31 +241,30 @@ coils.
 
 ## CPU time
 
-CPU of each run in SR10, the two-core run, read every 5 seconds from each ngspice process's
+CPU of each run in SR13, the two-core run, read every 5 seconds from each ngspice process's
 own user and system time (runs shorter than that, such as the core bench's, are not counted).
-The machine's other six cores ran one tester job of `make crossings` for the first hour.
+The machine's other six cores ran `make crossings` and tester runs of the design notes for the
+first 40 minutes.
 
 | Bench | CPU a run (CPU-minutes) | Four corners (and samples) | What runs |
 |---|---|---|---|
-| tester | search 13.7 to 15.9, each kick run 2.7 to 4.7 | 88.7 | one 353 ns search of the 16 codes at tester conditions, then two 100 ns kick runs side by side |
-| osc | 2.6 to 3.9 | 39.7 (12 runs) | 80 ns closed loop, whole macro, at the four corners and on eight mismatch samples at typical |
-| detector | 4.3 to 4.7 | 18.0 | eight RF phases, the zero state, the true zero and a pd_q step, 20 ns each at a 2 ps step |
-| bias | 1.1 to 1.5 | 5.1 | 40 ns start-up, whole macro, loop open |
-| tank (`signoff/core.toml`) | 0.8 to 1.9 | 4.6 | drawn core extracted, a 30 ns transient |
-| delay, loop_gain, pi | 0.3 to 0.5 | 4.5 | AC at 2f0 or 5 to 20 GHz over the 16 codes |
+| tester | search 8.3 to 9.9, each kick run 2.7 to 5.3 | 65.9 | one 240 ns search of the 16 codes at tester conditions, then two 100 ns kick runs side by side |
+| osc | 2.4 to 3.3 | 34.0 (12 runs) | 70 ns closed loop, whole macro, at the four corners and on eight mismatch samples at typical |
+| detector | 4.4 to 4.7 | 18.1 | eight RF phases, the zero state, the true zero and a pd_q step, 20 ns each at a 2 ps step |
+| bias | 1.1 to 1.6 | 5.3 | 40 ns start-up, whole macro, loop open |
+| tank (`signoff/core.toml`) | 1.0 to 2.0 | 5.3 | drawn core extracted, a 30 ns transient |
+| delay, loop_gain, pi | 0.2 to 0.6 | 5.0 | AC at 2f0 or 5 to 20 GHz over the 16 codes |
 
-The ngspice runs took 161 of SR10's 164 CPU-minutes. SR10 took 84.8 minutes on two cores,
-against the 75 that the plan allows before the model, so the two-core time stays open (design
-review, RV6). The tester's four searches are 59 CPU-minutes, more than a third of the whole,
-and are the next to cut. SR9, the same check pinned on commit dd7918b before the cuts of design
-notes section Room on two cores, took 95.9 minutes and 186 CPU-minutes and failed on one
-mismatch sample's 50 ns record; SR8, unpinned on 8 cores, took 31.9 minutes and 154 CPU-minutes.
-The tester's search at one corner is the longest single run.
+The ngspice runs took 134 of SR13's 138 CPU-minutes, and SR13 took 71.7 minutes on two cores,
+inside the 75 that the plan allows before the model (design review, RV6). The cuts from SR10
+(84.8 minutes, 164 CPU-minutes, commit 14d9745) are the search in one sweep each way with 5 ns
+code steps (240 ns instead of 353) and the 70 ns osc record (design notes, Search in one sweep
+each way). The longest single run is the search at fast_cold, 9.9 CPU-minutes.
 
 Magic writes every finger of the drawn cells as a transistor of its own, 66 in the core and 106
 in each of the four banks. Written as one instance a finger group with `m`, the same netlist
 runs 3.7 times faster at the same figures (design notes, Simulation time of the extracted
 macro). The search ran as four sessions of four codes until an earlier release (600 ns a
-corner) and as one now (353 ns). The tester bench is allowed 60 minutes. `make isf` runs on the schematics, as its recorded runs
-did when the extracted banks cost three times as much; one run at one code costs about 60 to 80
+corner), then as one of 353 ns, and now as one of 240 ns. The tester bench is allowed 60
+minutes. `make isf` runs on the schematics, as its recorded runs did when the extracted banks cost three times as much; one run at one code costs about 60 to 80
 CPU-minutes there.

@@ -2,36 +2,36 @@
 
 ## osc at slow_bcs
 
-    osc slow_bcs: tail_settle_pct=0.4838, f2_ghz=10.588, startup_ns=15.764, output_power_dbm=-7.635, fundamental_rejection_db=58.833, supply_power_mw=11.641, tap_2f0_mv=81.436, tail_gate_2f0_mv=5.3642, trough_margin_mv=237.97, loop_phase_deg=54.182, tail_headroom_mv=191.25, device_stress_v=1.2013, device_stress_startup_v=1.216, core_current_closed_ma=2.918, tail_settle_open_pct=0.49101, core_current_open_ma=3.0225, tail_rectification_pct=-3.4548, tail_gate_2f0_open_mv=2.4803, core_phase_deg=90.539, injection_ratio=0.050636, injection_bound_ratio=0.50733
-    row tail_settle_pct, met on the schematic: 0.483802 % (at least -1, at most 1) at slow_bcs
-    row startup_ns, met on the schematic: 15.7642 ns (at most 50) at slow_bcs
-    row tap_2f0_mv, met on the schematic: 81.4361 mV (at least 50) at slow_bcs
-    row trough_margin_mv, met on the schematic: 237.968 mV (at least 110) at slow_bcs
+    osc slow_bcs: tail_settle_pct=0.49364, tail_settled_ns=31, f2_ghz=10.588, startup_ns=15.771, output_power_dbm=-7.6335, fundamental_rejection_db=58.455, supply_power_mw=11.645, tap_2f0_mv=81.458, tail_gate_2f0_mv=5.3653, trough_margin_mv=237.93, loop_phase_deg=54.184, tail_headroom_mv=191.25, device_stress_v=1.2013, device_stress_startup_v=1.216, core_current_closed_ma=2.9181
+    row tail_settle_pct, met on the schematic: 0.493642 % (at least -1, at most 1) at slow_bcs
+    row startup_ns, met on the schematic: 15.771 ns (at most 50) at slow_bcs
+    row tap_2f0_mv, met on the schematic: 81.4578 mV (at least 50) at slow_bcs
+    row trough_margin_mv, met on the schematic: 237.929 mV (at least 110) at slow_bcs
     row device_stress_startup_v, met on the schematic: 1.21598 V (at most 1.65) at slow_bcs
-    row output_power_dbm, met on the schematic: -7.63505 dBm (at least -12) at slow_bcs
+    row output_power_dbm, met on the schematic: -7.63353 dBm (at least -12) at slow_bcs
     Not a sign-off. Schematic of coil, buffer, bias, detector; runs in build/crossings/osc_slow_bcs/spec
 
 ## tester at slow_bcs
 
-    tester slow_bcs: tester_settle_pct=0.12606, code=3, tester_fit_slope_deg=8.3576, tester_fit_residual_deg=1.7721, tester_fitted_phase_deg=40.962, tester_f2_ghz=10.59, kick_tail_settle_pct=0.49363, kick_tail_settle_open_pct=0.49407, loop_phase_deg=34.8, trim_error_deg=-6.1624, kick_settle_ns=2.3828, kick_phase_shift_closed_deg=0.8943, kick_phase_shift_open_deg=-7.159, kick_settle_open_ns=2.0002, tail_gate_2f0_mv=5.9685, injection_ratio=0.067227, injection_bound_ratio=0.70549, tail_rectification_pct=0.092608
-    row loop_phase_deg, met on the schematic: 34.7998 deg (at least 25, at most 65) at slow_bcs
+    tester slow_bcs: tester_settle_pct=0.12433, code=3, tester_fit_slope_deg=8.3076, tester_fit_residual_deg=1.4035, tester_fitted_phase_deg=41.128, tester_f2_ghz=10.59, kick_tail_settle_pct=0.49533, kick_tail_settle_open_pct=0.49434, loop_phase_deg=34.798, trim_error_deg=-6.3302, kick_settle_ns=2.3828, kick_phase_shift_closed_deg=0.86439, kick_phase_shift_open_deg=-6.7144, kick_settle_open_ns=1.9995, tail_gate_2f0_mv=5.9685, injection_ratio=0.067221, injection_bound_ratio=0.70574, tail_rectification_pct=0.098377
+    row loop_phase_deg, met on the schematic: 34.7977 deg (at least 25, at most 65) at slow_bcs
     Not a sign-off. Schematic of buffer, bias, detector, coil; runs in build/crossings/tester_slow_bcs/spec
 
 ## osc at fast_wcs
 
-    osc fast_wcs: tail_settle_pct=-0.28769, f2_ghz=9.6309, startup_ns=14.138, output_power_dbm=-3.7372, fundamental_rejection_db=58.154, supply_power_mw=18.183, tap_2f0_mv=73.515, tail_gate_2f0_mv=12.309, trough_margin_mv=146.1, loop_phase_deg=46.37, tail_headroom_mv=463.8, device_stress_v=1.4679, device_stress_startup_v=1.474, core_current_closed_ma=3.7115, tail_settle_open_pct=-0.3018, core_current_open_ma=3.6701, tail_rectification_pct=1.1293, tail_gate_2f0_open_mv=2.0156, core_phase_deg=81.938, injection_ratio=0.11127, injection_bound_ratio=0.52546
-    row tail_settle_pct, met on the schematic: -0.287692 % (at least -1, at most 1) at fast_wcs
-    row startup_ns, met on the schematic: 14.1377 ns (at most 50) at fast_wcs
-    row tap_2f0_mv, met on the schematic: 73.5152 mV (at least 50) at fast_wcs
-    row trough_margin_mv, met on the schematic: 146.105 mV (at least 110) at fast_wcs
+    osc fast_wcs: tail_settle_pct=-0.30242, tail_settled_ns=35.5, f2_ghz=9.6309, startup_ns=14.136, output_power_dbm=-3.7364, fundamental_rejection_db=58.378, supply_power_mw=18.181, tap_2f0_mv=73.528, tail_gate_2f0_mv=12.309, trough_margin_mv=146.12, loop_phase_deg=46.371, tail_headroom_mv=463.8, device_stress_v=1.4679, device_stress_startup_v=1.474, core_current_closed_ma=3.7117
+    row tail_settle_pct, met on the schematic: -0.302423 % (at least -1, at most 1) at fast_wcs
+    row startup_ns, met on the schematic: 14.1357 ns (at most 50) at fast_wcs
+    row tap_2f0_mv, met on the schematic: 73.5278 mV (at least 50) at fast_wcs
+    row trough_margin_mv, met on the schematic: 146.115 mV (at least 110) at fast_wcs
     row device_stress_startup_v, met on the schematic: 1.47401 V (at most 1.65) at fast_wcs
-    row output_power_dbm, met on the schematic: -3.73724 dBm (at least -12) at fast_wcs
+    row output_power_dbm, met on the schematic: -3.7364 dBm (at least -12) at fast_wcs
     Not a sign-off. Schematic of coil, buffer, bias, detector; runs in build/crossings/osc_fast_wcs/spec
 
 ## tester at fast_wcs
 
-    tester fast_wcs: tester_settle_pct=-0.005529, code=5, tester_fit_slope_deg=9.881, tester_fit_residual_deg=2.2555, tester_fitted_phase_deg=45.056, tester_f2_ghz=9.6341, kick_tail_settle_pct=-0.32936, kick_tail_settle_open_pct=-0.3296, loop_phase_deg=46.367, trim_error_deg=1.3104, kick_settle_ns=2.0215, kick_phase_shift_closed_deg=2.7793, kick_phase_shift_open_deg=7.4117, kick_settle_open_ns=1.9495, tail_gate_2f0_mv=12.31, injection_ratio=0.11511, injection_bound_ratio=0.54338
-    row loop_phase_deg, met on the schematic: 46.3667 deg (at least 25, at most 65) at fast_wcs
+    tester fast_wcs: tester_settle_pct=-0.0091349, code=5, tester_fit_slope_deg=9.8935, tester_fit_residual_deg=2.323, tester_fitted_phase_deg=45.161, tester_f2_ghz=9.6341, kick_tail_settle_pct=-0.31346, kick_tail_settle_open_pct=-0.31252, loop_phase_deg=46.37, trim_error_deg=1.2086, kick_settle_ns=2.0234, kick_phase_shift_closed_deg=2.6636, kick_phase_shift_open_deg=7.5069, kick_settle_open_ns=1.9505, tail_gate_2f0_mv=12.309, injection_ratio=0.1151, injection_bound_ratio=0.54323, tail_rectification_pct=0.17455
+    row loop_phase_deg, met on the schematic: 46.37 deg (at least 25, at most 65) at fast_wcs
     Not a sign-off. Schematic of buffer, bias, detector, coil; runs in build/crossings/tester_fast_wcs/spec
 
 ## core at slow_cold_high
