@@ -1695,6 +1695,16 @@ Two other ways to save time were tried and not adopted:
   slow_hot, but moved ``det_phase_error_deg`` from 3.57 to 3.99 degrees against its limit of
   4. It stays at 2 ps.
 
+The tail current behind ``tail_rectification_pct`` was read as a waveform from these kick
+records at the four corners. Over the pre-kick window it swings by about 0.3 mA either side of
+its mean at 2f0 with the loop closed and by about 0.1 mA open, and its mean over either half of
+the window agrees with the whole to within 0.05%. The bench's mean integrated the samples
+inside the window but divided by the window's full length, which the 4 ps grid misses by up to
+8 ps at the two edges. Each mean was low by up to 0.05%, and the ratio by about 0.01 points at
+typical (0.127 against 0.135%). The mean now interpolates the edges, and
+``tests/test_benches.py`` holds it to a constant and a ramp on a grid that misses both edges.
+The row reads +0.09 to +0.28%.
+
 Pinned to two cores on a clean clone (``taskset -c 0,1 .ci/run``, SR13, commit 6e703b3),
 CI exited 0 in 71.7 minutes and 138 CPU-minutes, against SR10's 84.8 minutes and 164. The four
 searches took 8.3 to 9.9 CPU-minutes each, the osc bench's twelve runs 34.0 (README, CPU time).

@@ -232,14 +232,25 @@ def kick_figures(wave, closed):
     # the tap and tail current before the kick, for the injection ratio
     window = (T_KICK - PRE_KICK, T_KICK)
     figures["tap_phasor"], figures["tail_phasor"] = tail_phasors(wave, f2, *window)
-    keep = (t >= window[0]) & (t <= window[1])
-    figures["tail_dc_a"] = float(np.trapezoid(wave[TAIL_IDS][keep], t[keep]) / (window[1] - window[0]))
+    figures["tail_dc_a"] = window_mean(t, wave[TAIL_IDS], *window)
     if closed:
         figures["loop_phase_deg"] = measure.phase_lag_deg(
             t, wave["v(xosc.ctap)"], wave["v(xosc.tail_gate)"], f2, T_KICK - PRE_KICK, T_KICK)
         figures["tail_gate_2f0_mv"] = 1e3 * abs(measure.dft(t, wave["v(xosc.tail_gate)"], f2,
                                                              T_KICK - PRE_KICK, T_KICK))
     return figures
+
+
+def window_mean(t, v, start, stop):
+    """Time average of v from start to stop, with its values at the two edges interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not (stop > start and t[0] <= start and t[-1] >= stop):
+        raise BenchError(f"the record ({t[0]:g} to {t[-1]:g} s) does not cover {start:g} to {stop:g} s")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([np.interp([start], t, v), v[inside], np.interp([stop], t, v)])
+    return float(np.trapezoid(values, times) / (stop - start))
 
 
 def rectification_pct(closed_a, open_a):
