@@ -1701,9 +1701,10 @@ its mean at 2f0 with the loop closed and by about 0.1 mA open, and its mean over
 the window agrees with the whole to within 0.05%. The bench's mean integrated the samples
 inside the window but divided by the window's full length, which the 4 ps grid misses by up to
 8 ps at the two edges. Each mean was low by up to 0.05%, and the ratio by about 0.01 points at
-typical (0.127 against 0.135%). The mean now interpolates the edges, and
-``tests/test_benches.py`` holds it to a constant and a ramp on a grid that misses both edges.
-The row reads +0.09 to +0.28%.
+typical (0.127 against 0.135%). The bench now takes the mean with ``measure.window_mean``,
+built on the edge interpolation that the supply power already used, and
+``tests/test_measure.py`` holds it to a constant and a ramp on a grid that misses both edges.
+The row reads +0.09 to +0.28% (SR14).
 
 Pinned to two cores on a clean clone (``taskset -c 0,1 .ci/run``, SR13, commit 6e703b3),
 CI exited 0 in 71.7 minutes and 138 CPU-minutes, against SR10's 84.8 minutes and 164. The four

@@ -453,7 +453,8 @@ extracted and the other blocks as schematics, in the sign-off runs that the READ
        refused unless the tail line is within 1% of its replica.
      - ``tail_settle_pct`` and ``tail_settle_open_pct`` (osc), ``tester_settle_pct`` and
        ``kick_tail_settle_pct`` (tester), ``bias_tail_settle_pct`` (bias), at every corner and
-       in ``make crossings``.
+       in ``make crossings``; the refusals of a line that leaves 1% inside a window in
+       ``tests/test_osc_post.py`` and ``tests/test_benches.py`` (search and kick records).
      - Partly fixed. The settled windows: within 0.57% at the four corners (SR8) and within 0.58%
        at the four crossings (``runs/crossings.*``). Within the start-up budget: not met. The new
        row ``tail_settled_ns`` (the time after which the line stays within 1%) reads 29.5 to

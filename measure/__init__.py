@@ -8,7 +8,7 @@ from .spectral import (LinearTrend, PhaseTrack, dft, envelope, phase_lag_deg,
                        phase_shift_deg, phase_track, rejection_db)
 from .stress import terminal_stress
 from .waveform import (MeasureError, NotSettledError, frequency, load_wrdata,
-                       power_dbm, supply_power_mw, worst)
+                       power_dbm, supply_power_mw, window_mean, worst)
 
 __all__ = [
     "LinearTrend",
@@ -40,6 +40,7 @@ __all__ = [
     "settle_time",
     "startup_time",
     "supply_power_mw",
+    "window_mean",
     "terminal_stress",
     "white_phase_noise_dbc",
     "worst",

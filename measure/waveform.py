@@ -210,6 +210,13 @@ def frequency(t, v, t_start, t_stop, hysteresis=0.1):
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
+def window_mean(t, v, t_start, t_stop):
+    """Time average of v over the window, with its values at the two edges interpolated."""
+    time, values = as_trace(t, v)
+    t_start, t_stop = check_window(time, t_start, t_stop)
+    return float(time_mean(*window_samples(time, values, t_start, t_stop)))
+
+
 def supply_power_mw(t, v, i, t_start, t_stop):
     """Mean power delivered by a supply in mW. The ngspice branch current of a
     source is negative when it delivers power, so the sign is inverted.

@@ -93,6 +93,15 @@ def simulate(folder, deck_text):
         raise BenchError(f"ngspice failed in {folder}, see {folder / 'run.log'}")
 
 
+def refuse_unsettled(wave, t_enable, t_start, t_until, where):
+    """The tail line's share against its replica at the start of a settled window, once the
+    line is within 1% there and stays within it up to t_until."""
+    settle = tail_settle_pct(wave, t_start)
+    check_bias_settled(settle, where)
+    check_window_clear(tail_settled_ns(wave, t_enable, t_until), t_enable, t_start)
+    return settle
+
+
 def settled_before_search(t, tap, tail_gate):
     """2f0, once the tap's envelope has settled before the search starts.
 
@@ -144,8 +153,7 @@ def stored_record(run):
     if end < schedule.stop:
         raise BenchError(f"the search record ends at {end * 1e9:.4g} ns, before the schedule's "
                          f"last step at {schedule.stop * 1e9:.4g} ns")
-    check_bias_settled(tail_settle_pct(wave, T_SEARCH), "search's")
-    check_window_clear(tail_settled_ns(wave, T_ENABLE, schedule.stop), T_ENABLE, T_SEARCH)
+    refuse_unsettled(wave, T_ENABLE, T_SEARCH, schedule.stop, "search's")
     f2 = settled_before_search(wave["time"], wave["v(xosc.ctap)"], wave["v(xosc.tail_gate)"])
     return wave, schedule, f2
 
@@ -218,9 +226,7 @@ def kick(env, folder, code, closed):
 def kick_figures(wave, closed):
     t = wave["time"]
     out = wave["v(out)"]
-    settle = tail_settle_pct(wave, T_KICK - PRE_KICK)
-    check_bias_settled(settle, "pre-kick")
-    check_window_clear(tail_settled_ns(wave, KICK_ENABLE, T_KICK), KICK_ENABLE, T_KICK - PRE_KICK)
+    settle = refuse_unsettled(wave, KICK_ENABLE, T_KICK - PRE_KICK, T_KICK, "pre-kick")
     f2 = measure.frequency(t, out, T_KICK - PRE_KICK, T_KICK)
     figures = {
         "tail_settle_pct": settle,
@@ -232,25 +238,13 @@ def kick_figures(wave, closed):
     # the tap and tail current before the kick, for the injection ratio
     window = (T_KICK - PRE_KICK, T_KICK)
     figures["tap_phasor"], figures["tail_phasor"] = tail_phasors(wave, f2, *window)
-    figures["tail_dc_a"] = window_mean(t, wave[TAIL_IDS], *window)
+    figures["tail_dc_a"] = measure.window_mean(t, wave[TAIL_IDS], *window)
     if closed:
         figures["loop_phase_deg"] = measure.phase_lag_deg(
             t, wave["v(xosc.ctap)"], wave["v(xosc.tail_gate)"], f2, T_KICK - PRE_KICK, T_KICK)
         figures["tail_gate_2f0_mv"] = 1e3 * abs(measure.dft(t, wave["v(xosc.tail_gate)"], f2,
                                                              T_KICK - PRE_KICK, T_KICK))
     return figures
-
-
-def window_mean(t, v, start, stop):
-    """Time average of v from start to stop, with its values at the two edges interpolated."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if not (stop > start and t[0] <= start and t[-1] >= stop):
-        raise BenchError(f"the record ({t[0]:g} to {t[-1]:g} s) does not cover {start:g} to {stop:g} s")
-    inside = (t > start) & (t < stop)
-    times = np.concatenate([[start], t[inside], [stop]])
-    values = np.concatenate([np.interp([start], t, v), v[inside], np.interp([stop], t, v)])
-    return float(np.trapezoid(values, times) / (stop - start))
 
 
 def rectification_pct(closed_a, open_a):

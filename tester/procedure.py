@@ -97,7 +97,6 @@ class Schedule:
 
         self.codes = CODES
         self.steps = self._build_steps()
-        self.segments = self.steps
         self.stop = self.steps[-1].end
 
     def _build_steps(self):
@@ -146,10 +145,10 @@ class Schedule:
 
     def _follow(self, value, level):
         changes = []
-        for segment in self.segments:
-            new = value(segment)
+        for step in self.steps:
+            new = value(step)
             if new != level:
-                changes.append((segment.start, new))
+                changes.append((step.start, new))
                 level = new
         return changes
 

@@ -305,22 +305,6 @@ def test_kick_record_whose_tail_line_leaves_before_the_kick_is_refused():
 
 # TAIL RECTIFICATION
 
-def test_window_mean_reads_the_whole_window_off_the_grid():
-    # a 4 ps grid that misses both edges by 1 ps; a constant and a ramp have known means
-    t = np.arange(0.0, 100e-9, 4e-12) + 1e-12
-    assert bench.window_mean(t, np.full_like(t, 3e-3), 55e-9, 70e-9) == pytest.approx(3e-3, rel=1e-9)
-    ramp = 1e6 * t
-    assert bench.window_mean(t, ramp, 55e-9, 70e-9) == pytest.approx(62.5e-3, rel=1e-9)
-    assert bench.window_mean(t, ramp, 20e-9, 30e-9) == pytest.approx(25e-3, rel=1e-9)
-
-
-@pytest.mark.parametrize("start,stop", [(90e-9, 110e-9), (0.0, 10e-9), (70e-9, 55e-9)])
-def test_window_mean_refuses_a_window_off_the_record(start, stop):
-    t = np.arange(0.0, 100e-9, 4e-12) + 1e-12
-    with pytest.raises(bench.BenchError):
-        bench.window_mean(t, np.ones_like(t), start, stop)
-
-
 def test_rectification_known_answer_in_both_orders():
     # 3.3 mA closed against 3.0 mA open is +10%; the same currents swapped is -9.09%
     assert bench.rectification_pct(3.3e-3, 3.0e-3) == pytest.approx(10.0, rel=1e-9)

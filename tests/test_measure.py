@@ -215,6 +215,30 @@ def test_supply_power_constant(time):
         pytest.approx(12.0, rel=1e-9)
 
 
+def test_window_mean_reads_the_whole_window_off_the_grid():
+    # a 4 ps grid that misses both edges by 1 ps; a constant and a ramp have known means
+    t = np.arange(0.0, 100e-9, 4e-12) + 1e-12
+    assert measure.window_mean(t, np.full_like(t, 3e-3), 55e-9, 70e-9) == pytest.approx(3e-3, rel=1e-9)
+    ramp = 1e6 * t
+    assert measure.window_mean(t, ramp, 55e-9, 70e-9) == pytest.approx(62.5e-3, rel=1e-9)
+    assert measure.window_mean(t, ramp, 20e-9, 30e-9) == pytest.approx(25e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("start,stop", [(90e-9, 110e-9), (0.0, 10e-9), (70e-9, 55e-9)])
+def test_window_mean_refuses_a_window_off_the_record(start, stop):
+    t = np.arange(0.0, 100e-9, 4e-12) + 1e-12
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(t, np.ones_like(t), start, stop)
+
+
+def test_window_mean_refuses_a_garbled_record():
+    t = np.arange(0.0, 100e-9, 4e-12)
+    values = np.ones_like(t)
+    values[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(t, values, 10e-9, 20e-9)
+
+
 def test_supply_power_weights_time():
     # Samples are four times denser while the current is high, so a plain
     # mean of the samples would read high.

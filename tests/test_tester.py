@@ -75,14 +75,14 @@ def pd_out_waveform(schedule, detector_deg, signal, seed=7):
 
     # target level
     target = np.full(t.shape, 0.2)
-    for segment in schedule.segments:
-        inside = (t >= segment.start) & (t < segment.end + 1e-9 * (segment is schedule.segments[-1]))
-        base = Q0 if segment.pd_q else I0
-        if segment.inj_en == 0:
+    for step in schedule.steps:
+        inside = (t >= step.start) & (t < step.end + 1e-9 * (step is schedule.steps[-1]))
+        base = Q0 if step.pd_q else I0
+        if step.inj_en == 0:
             target[inside] = base
             continue
-        trig = math.sin if segment.pd_q else math.cos
-        target[inside] = base + signal[segment.code] * trig(detector[segment.code]) * envelope(t[inside])
+        trig = math.sin if step.pd_q else math.cos
+        target[inside] = base + signal[step.code] * trig(detector[step.code]) * envelope(t[inside])
 
     # first-order settling
     v = np.empty_like(t)

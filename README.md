@@ -84,7 +84,7 @@ The same run gives these figures of the plan's budgets and of the project's own 
 | Bias start-up to 99% | 6.6 to 19.4 ns | at most 25 ns |
 | Tail line against its replica, settled windows | within 0.57% (osc, tester and bias benches) | within 1% |
 | Tail line within 1% of its replica for good, from enable | 29.5 (fast_cold) to 51.0 ns (slow_cold) | at most 25 ns (missed, out of reach after three attempts, pending) |
-| Mean tail current, closed against open loop (tester kick runs) | +0.09 to +0.28% (kick records of SR13's tree read again with the edge-interpolated mean) | within 10% |
+| Mean tail current, closed against open loop (tester kick runs) | +0.09 to +0.28% (SR14, the unpinned clean-clone run of the edge-interpolated mean; SR13's older mean read +0.10 to +0.28%) | within 10% |
 | Off current, en low, reference on | 2.1 to 4.9 uA | at most 10 uA |
 | Tap 2f0, normal mode | 69.8 to 86.5 mV | at least 50 mV |
 | Trough margin of the conducting pair device | 126 mV at fast_cold | at least 110 mV |
