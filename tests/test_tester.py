@@ -460,6 +460,28 @@ def test_levels_are_time_weighted():
     assert levels[5] == pytest.approx(0.5, abs=0.01)
 
 
+@pytest.mark.parametrize("arguments", [
+    (1e-9, 60e-9, 5e-9, 8e-9, 0.4, 1.2),
+    (2e-9, 70e-9, 8e-9, 14e-9, 0.4, 1.08),
+])
+def test_levels_of_a_record_as_long_as_the_pwl(arguments):
+    schedule = Schedule(*arguments)
+    stop = pwl_points(schedule.pwl("en"))[0][-1]
+    known = 0.3 + 0.01 * np.arange(len(schedule.steps))
+
+    # each level is held from one edge after its step starts, as pd_out would settle
+    corners = [(0.0, known[0])]
+    for step, previous, level in zip(schedule.steps[1:], known, known[1:]):
+        corners += [(step.start, previous), (step.start + schedule.edge, level)]
+    corner_times, corner_levels = map(np.array, zip(*corners))
+    t = np.union1d(np.linspace(0.0, stop, 50001), corner_times)
+    assert t[-1] == stop
+    v = np.interp(t, corner_times, corner_levels)
+
+    levels = step_levels(t, v, schedule)
+    assert levels == pytest.approx(known, abs=1e-9)
+
+
 def test_levels_refuse_short_record():
     schedule = make_schedule()
     t, v = pd_out_waveform(schedule, loop_phases(), np.full(16, 0.05))
