@@ -1710,3 +1710,19 @@ Pinned to two cores on a clean clone (``taskset -c 0,1 .ci/run``, SR13, commit 6
 CI exited 0 in 71.7 minutes and 138 CPU-minutes, against SR10's 84.8 minutes and 164. The four
 searches took 8.3 to 9.9 CPU-minutes each, the osc bench's twelve runs 34.0 (README, CPU time).
 
+
+Search record refused at its own stop time
+------------------------------------------
+The schedule's stop time was the floating-point sum of its step lengths, while its PWL sources
+write every time to 12 significant digits. With the tester bench's schedule the stop was
+2.390000000000001e-07 s against the sources' last point at 2.39e-07 s, so a pd_out record that
+ended where the sources end was taken as cut short before the last offset window, and no code
+was picked. The tester bench never showed it, because its transient runs 1 ns past the last
+window. The schedule now keeps every step edge as the PWL writes it, so the stop time is the
+sources' last point. ``tests/test_tester.py`` reads known step levels from records of exactly that
+length, for the bench's schedule and for a slower one at 1.08 V. The refusals of a record that
+stops short of the last window or holds a NaN keep their tests.
+
+The sources' text is the same as before, byte for byte, so no bench's simulation changes. On the
+synthetic search record of ``tests/test_tester.py`` (3 dB tilt), the levels move by at most
+1e-16 V and the fit chooses the same code with the same slope and residual. No row's figure moves.

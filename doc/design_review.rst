@@ -488,3 +488,10 @@ extracted and the other blocks as schematics, in the sign-off runs that the READ
      - A series switch on iref driven by en, the gate line held by a keeper and a MIM.
      - ``off_current_ua`` at every corner and in ``make crossings``.
      - Fixed: 2.1 to 4.9 uA over the corners; start-up at slow_hot 22.3 ns (SR8).
+   * - P1
+     - A whole search record ending at its PWL's last point was refused, since the schedule's
+       float-sum stop lay 1e-21 s beyond it.
+     - minor
+     - Step edges kept as the PWL writes them.
+     - ``tests/test_tester.py``, records as long as the PWL.
+     - Fixed.

@@ -33,7 +33,7 @@ TURN_HOLD = 8e-9
 AVG_FRACTION = 0.4
 SETTLE_CHECK_WINDOW = 10e-9
 SETTLE_CHECK_TOL = 0.02
-# the record runs on past the last window, so that the stop time's rounding never cuts it
+# the transient runs on past the last window, so that the deck's 6-digit stop time never cuts it
 RECORD_TAIL = 1e-9
 
 KICK_ENABLE = 1e-9

@@ -7,6 +7,7 @@ CODES = tuple(range(16))
 CODE_PINS = ("code0", "code1", "code2", "code3")
 PINS = ("en", "inj_en", "test_en", "pd_q") + CODE_PINS
 MAX_SKEW_DEG = 45.0            # beyond this the two mixers are not an I/Q pair
+PWL_DIGITS = 12                # significant digits of a time in a PWL source
 
 
 class TesterError(Exception):
@@ -62,6 +63,11 @@ class Choice:
 
 # SCHEDULE
 
+def pwl_time(t):
+    """A time as a PWL source writes it."""
+    return float(f"{t:.{PWL_DIGITS}g}")
+
+
 class Schedule:
     """Pin sequence of the loop-phase search and the averaging window of every step."""
 
@@ -107,13 +113,16 @@ class Schedule:
         plan += [(code, 1, 1, f"code {code} Q") for code in reversed(self.codes)]
         plan += [(0, 1, 0, "offset Q"), (0, 0, 0, "offset I")]
 
+        # Step edges are kept as the PWL sources write them, so that a record which ends at
+        # the sources' last point reaches the schedule's stop time exactly.
         steps = []
-        start = self.t_search
+        start = pwl_time(self.t_search)
         state = (0, 1)                 # pd_q and inj_en through start-up
         for code, pd_q, inj_en, label in plan:
             length = self.hold if (pd_q, inj_en) == state else self.turn_hold
-            steps.append(Step(start, start + length, code, pd_q, inj_en, label))
-            start += length
+            end = pwl_time(start + length)
+            steps.append(Step(start, end, code, pd_q, inj_en, label))
+            start = end
             state = (pd_q, inj_en)
         return steps
 
@@ -130,8 +139,8 @@ class Schedule:
         if pin == "en":
             return [(self.t_enable, 1)]
         if pin == "test_en":
-            # the detector and its follower take about 30 ns to come up, so test mode is
-            # entered with enable and settles during the wait for the envelope
+            # at 27 C and 1.2 V the detector and its follower take about 30 ns to come up, so
+            # test mode is entered with enable and settles during the wait for the envelope
             return [(self.t_enable, 1)]
         if pin == "inj_en":
             # loop closed from enable on, open only for the offset steps
@@ -167,10 +176,10 @@ class Schedule:
         if points[-1][0] < self.stop:
             points.append((self.stop, level))
 
-        times = [float(f"{t:.12g}") for t, _ in points]
-        if any(b <= a for a, b in zip(times, times[1:])) or times[-1] > float(f"{self.stop:.12g}"):
+        times = [pwl_time(t) for t, _ in points]
+        if any(b <= a for a, b in zip(times, times[1:])) or times[-1] > self.stop:
             raise TesterError(f"PWL of {pin} is not monotone within the stop time")
-        text = " ".join(f"{t:.12g} {self._volts(x)}" for t, x in points)
+        text = " ".join(f"{t:.{PWL_DIGITS}g} {self._volts(x)}" for t, x in points)
         return f"pwl({text})"
 
     def _volts(self, level):

@@ -169,7 +169,7 @@ def test_pwl_matches_steps(turn_hold):
     schedule = make_schedule(turn_hold=turn_hold)
     sources = schedule.sources()
 
-    # PWL times are printed to 12 digits, so a step boundary can move by a fraction of an attosecond
+    # interpolated levels carry rounding noise
     def level(pin, time):
         return round(pwl_at(sources[pin], time) / VDD, 6)
 
