@@ -3,10 +3,11 @@
 Galvex is a 10 GHz signal-source hard macro on IHP SG13G2 for a wearable vital-sign radar. An
 NMOS cross-coupled LC oscillator runs at f0 near 5.1 GHz, and its 2f0 is taken at the centre tap
 of the tank coil. A shared input stage feeds an output driver into 50 ohm and a loop driver into
-a C-L-C pi delay, whose output is coupled onto the gate of the tail transistor. This second-harmonic
-self-injection narrows the 2f0 phase noise while the loop phase lies between 0 and 90 degrees, as
-in "Phase-Noise Reduction of X-Band Push-Push Oscillator With Second-Harmonic Self-Injection
-Techniques" (Section II). A 4-bit switched MIM bank in the pi sets the loop phase. In test mode
+a C-L-C pi delay, whose output is coupled onto the gate of the tail transistor. In "Phase-Noise
+Reduction of X-Band Push-Push Oscillator With Second-Harmonic Self-Injection Techniques"
+(Section II) this second-harmonic self-injection narrows the 2f0 phase noise while the loop phase
+lies between 0 and 90 degrees. That narrowing is not reproduced on this design's transistors
+(Results). A 4-bit switched MIM bank in the pi sets the loop phase. In test mode
 an I/Q passive-mixer detector compares the tap with the tail gate and puts a DC level on
 `pd_out`, from which the tester procedure picks the code nearest 45 degrees.
 
@@ -15,7 +16,8 @@ included, the tail runs at 3 mA so that the pair stays out of deep triode at the
 corner, and the bias releases its filter bypass on its own error rather than on a timer, so
 every settled window is read with the tail line on its replica. The iref pin is blocked when the
 macro is off, the output driver is cascoded so that every device stays within the thin-oxide
-rating from enable on, and the tester procedure picks a code at all four corners. The core and
+rating from enable on, and the tester procedure picks a code on each corner's process at tester
+conditions (27 C and 1.2 V). The core and
 bank are drawn with klayout.db, DRC-clean, LVS-matched and extracted, and the whole macro is
 simulated with them extracted and the other blocks as schematics. What misses stands in
 `signoff/pending`, with the model, the control logic, its flow and the datasheet, which are not
@@ -59,7 +61,8 @@ CPU-minutes (`/usr/bin/time`).
 | Loop phase at the chosen code | four corners | 39.4 (slow_hot) to 45.8 deg (slow_cold) | 25 to 65 deg |
 | Kick settle | four corners | 0.58 to 2.23 ns | at most 20 ns |
 | Trim error | four corners | -6.00 (slow_hot) to +0.37 deg | within 12 deg |
-| Phase noise, improvement, model 2f0 | | model not built | |
+| Phase noise, model 2f0 | | model not built | |
+| Self-injection improvement at 1 MHz | typical, slow_hot, fast_cold, schematic (`make isf`, `runs/isf_*.csv`) | not reached on transistors: at loop phases of 28 to 56 deg, closing the loop moves the white-noise estimate by -0.27 to -0.45 dB and raises the pushing by 3.7 to 17.5 dB; the model is not built | at least 3 dB (out of reach after three recorded attempts) |
 | Drawn core 2f0 (`signoff/core.toml`) | four corners, extracted | 9.65 to 10.59 GHz | 9.0 to 11.0 GHz |
 | Trim span with the drawn banks (`signoff/core.toml`) | four corners, extracted | 120.7 (fast_cold) to 123.6 deg | at least 120 deg |
 
@@ -85,7 +88,7 @@ The same run gives these figures of the plan's budgets and of the project's own 
 | Tail line against its replica, settled windows | within 0.57% (osc, tester and bias benches) | within 1% |
 | Tail line within 1% of its replica for good, from enable | 29.5 (fast_cold) to 51.0 ns (slow_cold) | at most 25 ns (missed, out of reach after three attempts, pending) |
 | Mean tail current, closed against open loop (tester kick runs) | +0.09 to +0.28% (SR14, the unpinned clean-clone run of the edge-interpolated mean; SR13's older mean read +0.10 to +0.28%) | within 10% |
-| Off current, en low, reference on | 2.1 to 4.9 uA | at most 10 uA |
+| Off current, en low, test_en low, reference on | 2.1 to 4.9 uA | at most 10 uA (with test_en high it exceeds 10 uA on ff devices at 85 C) |
 | Tap 2f0, normal mode | 69.8 to 86.5 mV | at least 50 mV |
 | Trough margin of the conducting pair device | 126 mV at fast_cold | at least 110 mV |
 | Device stress, settled / from enable on | 1.47 / 1.53 V at fast_cold | at most 1.65 V |
@@ -108,7 +111,7 @@ at 1 MHz, 390 of it from the tail filter's resistor.
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | one supply |
 | iref | input | 50 uA into the mirror | bias reference, blocked while en is low |
-| en | input | CMOS | enables bias, core and buffer; low, the macro draws at most 10 uA |
+| en | input | CMOS | enables bias, core and buffer; raise en only after vdd has settled inside 1.08 to 1.32 V, since with en tied to vdd the start-up misses 50 ns; low, the macro draws at most 10 uA at the four corners with test_en low, and with test_en high it exceeds 10 uA on ff devices at 85 C |
 | inj_en | input | CMOS | 1 closes the loop, 0 turns the loop driver off and, in test mode, puts the detector in its zero state |
 | test_en | input | CMOS | turns the detector and its follower on |
 | pd_q | input | CMOS | 0 puts the in-phase mixer on pd_out, 1 the quadrature mixer |
