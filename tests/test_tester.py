@@ -158,7 +158,7 @@ def test_pwl_sources_well_formed(turn_hold):
         times, values = pwl_points(text)
         assert times[0] == 0.0
         assert np.all(np.diff(times) > 0), pin
-        assert times[-1] <= schedule.stop * (1 + 1e-12), pin
+        assert times[-1] == schedule.stop, pin
         assert set(values) <= {0.0, VDD}, pin
         moving = np.flatnonzero(np.diff(values) != 0)
         assert np.allclose(np.diff(times)[moving], EDGE, rtol=1e-6), pin
@@ -470,13 +470,13 @@ def test_levels_of_a_record_as_long_as_the_pwl(arguments):
     known = 0.3 + 0.01 * np.arange(len(schedule.steps))
 
     # each level is held from one edge after its step starts, as pd_out would settle
-    corners = [(0.0, known[0])]
+    breakpoints = [(0.0, known[0])]
     for step, previous, level in zip(schedule.steps[1:], known, known[1:]):
-        corners += [(step.start, previous), (step.start + schedule.edge, level)]
-    corner_times, corner_levels = map(np.array, zip(*corners))
-    t = np.union1d(np.linspace(0.0, stop, 50001), corner_times)
+        breakpoints += [(step.start, previous), (step.start + schedule.edge, level)]
+    break_times, break_levels = map(np.array, zip(*breakpoints))
+    t = np.union1d(np.linspace(0.0, stop, 50001), break_times)
     assert t[-1] == stop
-    v = np.interp(t, corner_times, corner_levels)
+    v = np.interp(t, break_times, break_levels)
 
     levels = step_levels(t, v, schedule)
     assert levels == pytest.approx(known, abs=1e-9)

@@ -62,7 +62,7 @@ CPU-minutes (`/usr/bin/time`).
 | Kick settle | four corners | 0.58 to 2.23 ns | at most 20 ns |
 | Trim error | four corners | -6.00 (slow_hot) to +0.37 deg | within 12 deg |
 | Phase noise, model 2f0 | | model not built | |
-| Self-injection improvement at 1 MHz | typical, slow_hot, fast_cold, schematic (`make isf`, `runs/isf_*.csv`) | not reached on transistors: at loop phases of 28 to 56 deg, closing the loop moves the white-noise estimate by -0.27 to -0.45 dB and raises the pushing by 3.7 to 17.5 dB; the model is not built | at least 3 dB (out of reach after three recorded attempts) |
+| Self-injection improvement at 1 MHz | typical, slow_hot, fast_cold, schematic (`make isf`: `runs/isf_typical_code5.csv` to `_code8.csv`, `isf_slow_hot_code9.csv`, `isf_fast_cold_code3.csv`, `isf_fast_cold_code5_tail3ma.csv`) | not reached on transistors: at loop phases of 28 to 56 deg, closing the loop moves the white-noise estimate by -0.27 to -0.45 dB and raises the pushing by 3.7 to 17.5 dB; the model is not built | at least 3 dB (out of reach after three recorded attempts) |
 | Drawn core 2f0 (`signoff/core.toml`) | four corners, extracted | 9.65 to 10.59 GHz | 9.0 to 11.0 GHz |
 | Trim span with the drawn banks (`signoff/core.toml`) | four corners, extracted | 120.7 (fast_cold) to 123.6 deg | at least 120 deg |
 
@@ -88,7 +88,7 @@ The same run gives these figures of the plan's budgets and of the project's own 
 | Tail line against its replica, settled windows | within 0.57% (osc, tester and bias benches) | within 1% |
 | Tail line within 1% of its replica for good, from enable | 29.5 (fast_cold) to 51.0 ns (slow_cold) | at most 25 ns (missed, out of reach after three attempts, pending) |
 | Mean tail current, closed against open loop (tester kick runs) | +0.09 to +0.28% (SR14, the unpinned clean-clone run of the edge-interpolated mean; SR13's older mean read +0.10 to +0.28%) | within 10% |
-| Off current, en low, test_en low, reference on | 2.1 to 4.9 uA | at most 10 uA (with test_en high it exceeds 10 uA on ff devices at 85 C) |
+| Off current, en low, test_en low, reference on | 2.1 to 4.9 uA | at most 10 uA (with test_en high it exceeds 10 uA on ff devices at 85 C, a case that the bias bench, with test_en low, does not run) |
 | Tap 2f0, normal mode | 69.8 to 86.5 mV | at least 50 mV |
 | Trough margin of the conducting pair device | 126 mV at fast_cold | at least 110 mV |
 | Device stress, settled / from enable on | 1.47 / 1.53 V at fast_cold | at most 1.65 V |
@@ -111,7 +111,7 @@ at 1 MHz, 390 of it from the tail filter's resistor.
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | one supply |
 | iref | input | 50 uA into the mirror | bias reference, blocked while en is low |
-| en | input | CMOS | enables bias, core and buffer; raise en only after vdd has settled inside 1.08 to 1.32 V, since with en tied to vdd the start-up misses 50 ns; low, the macro draws at most 10 uA at the four corners with test_en low, and with test_en high it exceeds 10 uA on ff devices at 85 C |
+| en | input | CMOS | enables bias, core and buffer; raise en only after vdd has settled inside 1.08 to 1.32 V, since with en tied to vdd the start-up misses 50 ns (the benches hold vdd from time zero and raise en at 1 ns, and none ramps vdd); low, the macro draws at most 10 uA at the four corners with test_en low, and with test_en high it exceeds 10 uA on ff devices at 85 C |
 | inj_en | input | CMOS | 1 closes the loop, 0 turns the loop driver off and, in test mode, puts the detector in its zero state |
 | test_en | input | CMOS | turns the detector and its follower on |
 | pd_q | input | CMOS | 0 puts the in-phase mixer on pd_out, 1 the quadrature mixer |
